@@ -78,11 +78,4 @@ XS1 st  SNS yp  VIN sg13_lv_pmos w=0.15u l=20u
 XS2 st  NB  VSS VSS sg13_lv_nmos w=0.5u  l=2u
 XS3 PB  st  ng  VSS sg13_lv_nmos w=0.3u  l=0.5u
 
-* ---- estimated wire loads ----
-XCW1 PB  VSS cparasitic c=5f
-XCW2 ng  VSS cparasitic c=5f
-XCW3 NB  VSS cparasitic c=5f
-XCW4 rs  VSS cparasitic c=3f
-XCW5 SNS VSS cparasitic c=3f
-XCW6 PCB VSS cparasitic c=3f
 .ends crivreg_bias

@@ -18,6 +18,4 @@ XMP4   VG   D2   VIN  VIN  sg13_lv_pmos w=10u l=0.5u
 XMN4   VG   NB   VSS  VSS  sg13_lv_nmos w=9u l=6u ng=3
 * feedforward gmf: a copy of XM2 (same W, L and current density), so that gmf tracks gm2
 XMF    VOUT V1   VSS  VSS  sg13_lv_nmos w=1u l=3u
-* estimated wire loads (removed once the core is drawn and extracted)
-XCW1   D2   VSS  cparasitic c=5f
 .ends crivreg_ea2
