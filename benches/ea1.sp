@@ -1,15 +1,17 @@
-* crivreg stage 1 (crivreg_ea1) in the running loop: gain and VIN injection at 0.5 mA
-* Runs and model: benches/stages.inc (v(v1) = A1 (v(vfb) - v(vref)) + H1 v(vin) + K1 v(vout)).
-* Prints gain_db (|A1| at 10 Hz), gain_100k_db, vin_inj_db (|H1| at 100 kHz), vin_inj_dc_db (|H1| at
-* 10 Hz) and vout_fb_100k_db (|K1| at 100 kHz); nothing unless the operating point is sane.
+* ==========================================================================
+* ea1.sp - stage 1 gain and supply injection in the loop
+* ==========================================================================
 
 .include spice/crivreg_core.spice
 .include spice/crivreg.spice
 .include benches/fixture.spice
 .include benches/stages.inc
 
+* v(v1) = A1 (vfb - vref) + H1 vin + K1 vout, solved in stages.inc
+
 .control
 if ($opok = 1) & (mean(m10) gt 0) & (mean(m100k) gt 0)
+  * gains at 10 Hz and 100 kHz
   let adb = db(a1)
   let hdb = db(h1)
   let kdb = db(k1)

@@ -1,15 +1,17 @@
-* crivreg stage 2 (crivreg_ea2) in the running loop: gain and VIN injection at 0.5 mA
-* Runs and model: benches/stages.inc (v(vg) = A2 v(v1) + H2 v(vin) + K2 v(vout)).
-* Prints gain_db (|A2| at 10 Hz), gain_100k_db, vin_inj_db (|H2| at 100 kHz), vin_inj_dc_db (|H2| at
-* 10 Hz) and vout_fb_100k_db (|K2| at 100 kHz); nothing unless the operating point is sane.
+* ==========================================================================
+* ea2.sp - stage 2 gain and supply injection in the loop
+* ==========================================================================
 
 .include spice/crivreg_core.spice
 .include spice/crivreg.spice
 .include benches/fixture.spice
 .include benches/stages.inc
 
+* v(vg) = A2 v1 + H2 vin + K2 vout, solved in stages.inc
+
 .control
 if ($opok = 1) & (mean(m10) gt 0) & (mean(m100k) gt 0)
+  * gains at 10 Hz and 100 kHz
   let adb = db(a2)
   let hdb = db(h2)
   let kdb = db(k2)

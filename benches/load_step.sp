@@ -1,11 +1,6 @@
-* crivreg load step 0.5 -> 5 -> 0.5 mA, 2 us edges (crivreg architecture, Benches; crivreg design review, DR6)
-* Timeline: VIN ramps 0 -> {vdd} over 10 us from t = 0, 0.5 mA from the start; at 40 us the load ramps
-* 0.5 -> 5 mA over 2 us; plateau to 60 us; 5 -> 0.5 mA over 2 us; plateau to 80 us.
-* Prints undershoot_mv: mean VOUT over 35-40 us less VOUT's minimum in 40-60 us;
-*        settle_us: last time after the edge's end (42 us) that VOUT lies outside +-1 % of its final value
-*                   (mean of 59-60 us), less 42 us; 0 if none;
-*        overshoot_mv: VOUT's maximum in 60-80 us less that window's final value (mean of 79-80 us).
-* All from vectors on a uniform 10 ns grid; nothing is printed unless VOUT regulates before the step.
+* ==========================================================================
+* load_step.sp - load step 0.5 -> 5 -> 0.5 mA, 2 us edges
+* ==========================================================================
 
 .include spice/crivreg_core.spice
 .include spice/crivreg.spice
@@ -13,21 +8,20 @@
 
 .option method=gear reltol=1e-4
 
-* Supply: power-up ramp; 0.5 ohm stands for the supply grid
+* supply: 10 us ramp, grid resistance
 Vsup vsup 0 PWL(0 0 10u {vdd})
 Rgrid vsup vin 0.5
 
-* Reference: 0.35 V through 10 kohm of rppd, the on-chip reference's source impedance
+* reference through its source impedance
 Vref vrefs 0 0.35
 XRref vrefs vref 0 rppd w=0.5u l=19.4u
 
 Xdut vin vref vout 0 crivreg
 
-* Decoupling of the core domain: 100 pF of MIM (bench fixture)
+* domain decoupling, 100 pF
 Xcl vout cload_100p
 
-* Switched MOS sink: NMOS cascode mirror 1:100 (bench fixture) fed by a linear reference ramp (5 uA = 0.5 mA, 50 uA = 5 mA);
-* Vload measures the real load current
+* switched sink, 1:100, reference ramps
 Iref 0 nsc PWL(0 5u 40u 5u 42u 50u 60u 50u 62u 5u)
 Xsink nsnk nsc load_sink
 Vload vout nsnk 0

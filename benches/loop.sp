@@ -1,15 +1,6 @@
-* crivreg loop gain: loop broken at VFB with Tian's probe, loads 0.5, 1, 2 and 5 mA (crivreg architecture, The loop)
-* The core and the pass cell are instantiated apart; the probe sits between the pass cell's VFB (the divider
-* tap, with its Cff and parasitics on the feedback side) and the core's VFB input. Vprb and Iprb are 0 at DC,
-* so the operating point is that of the closed loop.
-* Two AC runs: (1) voltage injection Vprb, (2) current injection Iprb into the divider side. With
-* Tv = -v(fb_div)/v(fb_core) from run 1 and Ti = i_div/i_core from run 2 (currents into each side),
-* the return ratio is T = (Tv*Ti - 1)/(Tv + Ti + 2) (Tian et al., "Striving for small-signal stability"),
-* checked against a controlled source's return ratio in a test loop with feedback both ways through the break.
-* Prints pm_deg, gm_db and fu_mhz once per load, all four or none of each figure.
-*   pm_deg: least 180 + phase(T) over the 0 dB crossings; fu_mhz: the highest 0 dB crossing;
-*   gm_db: least -|T| over the -180 and -540 deg crossings; with no such crossing up to 10 GHz, the least
-*   -|T| above fu (a lower bound whatever the phase).
+* ==========================================================================
+* loop.sp - loop gain by Tian probe at VFB, four loads
+* ==========================================================================
 
 .include spice/crivreg_core.spice
 .include spice/crivreg.spice
@@ -17,25 +8,25 @@
 
 .option method=gear reltol=1e-4
 
-* Supply: {vdd} through 0.5 ohm, the supply grid's resistance
+* supply through grid resistance
 Vsup vsup 0 {vdd}
 Rgrid vsup vin 0.5
 
-* Reference: 0.35 V through 10 kohm of rppd, the on-chip reference's source impedance
+* reference through its source impedance
 Vref vrefs 0 0.35
 XRref vrefs vref 0 rppd w=0.5u l=19.4u
 
 Xcore vin 0 vref fb_core vout vg crivreg_core
 Xpass vin vg vout fb_div 0 crivreg_pass
 
-* Tian probe: v(fb_core) - v(fb_div) = Vprb; Iprb drives into the divider side
+* Tian probe: Vprb in series, Iprb into the divider side
 Vprb fb_core fb_div DC 0 AC 1
 Iprb 0 fb_div DC 0 AC 0
 
-* Decoupling of the core domain: 100 pF of MIM (bench fixture)
+* domain decoupling, 100 pF
 Xcl vout cload_100p
 
-* Switched MOS sink: NMOS cascode mirror 1:100 (bench fixture); its DC reference sets the load (5 uA = 0.5 mA)
+* switched sink, 1:100, DC reference
 Iref 0 nsc DC 5u
 Xsink nsnk nsc load_sink
 Vload vout nsnk 0
@@ -58,7 +49,7 @@ foreach iref 5u 10u 20u 50u
   alter vprb acmag = 1
   alter iprb acmag = 0
   op
-  * the bias must have started: NB and VIN - PB each above 0.1 V, and VOUT within 10 % of 0.85 V
+  * bias started, output regulating
   let sane = (v(xcore.nb) gt 0.1) * ((v(vin) - v(xcore.pb)) gt 0.1) * (abs(v(vout) - 0.85) lt 0.085)
   let opv[j] = sane
   let iload_ma = 1e3 * i(vload)
@@ -70,6 +61,7 @@ foreach iref 5u 10u 20u 50u
   alter iprb acmag = 1
   ac dec 40 10 10g
   let ti = (1 + i(vprb)) / (-i(vprb))
+  * return ratio (Tian et al., "Striving for small-signal stability")
   let tt = ({$pv}.tv * ti - 1) / ({$pv}.tv + ti + 2)
   let f = frequency
   let gdb = db(tt)
@@ -114,11 +106,11 @@ foreach iref 5u 10u 20u 50u
     end
     let k = k + 1
   end
-  * no -180 deg crossing: the least -|T| above fu bounds the gain margin
+  * no -180 deg crossing: least -|T| above fu, a lower bound
   if (gm gt 1e8) & (fu gt 0)
     let gm = -vecmax(real(gdb) * (real(f) gt fu) - 1e3 * (real(f) le fu))
   end
-  * negative feedback: T real and positive at 10 Hz
+  * negative feedback: T positive at 10 Hz
   let neg = real(tt[0]) gt 0
   let okrun = opv[j] * neg
   if (okrun gt 0) & (fu gt 0) & (pm lt 1e8)

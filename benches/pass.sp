@@ -1,8 +1,6 @@
-* crivreg pass device transconductance at 0.5 mA (crivreg architecture, Blocks: crivreg_pass)
-* crivreg_pass alone: VIN = {vdd}, VOUT held at 0.85 V, VG swept from 1.4 V down to 0 in 1 mV steps.
-* Only the pass device touches VIN in that cell, so the VIN source's current is the pass current
-* (the divider draws from the VOUT source). gm = dI/dVG where that current crosses 0.5 mA,
-* interpolated between sweep points. Prints gm_ms.
+* ==========================================================================
+* pass.sp - pass-device transconductance at 0.5 mA
+* ==========================================================================
 
 .include spice/crivreg_core.spice
 .include spice/crivreg.spice
@@ -19,7 +17,7 @@ set num_threads=1
 option sparse
 save i(vin) v(vg)
 dc vg 1.4 0 -1m
-* current out of the VIN source into the pass device
+* pass current, out of the VIN source
 let ip = -i(vin)
 let vgs = v(vg)
 let gmv = abs(deriv(ip))

@@ -1,33 +1,27 @@
-* crivreg stages 1 and 2 in the running loop (shared by the benches ea1 and ea2; crivreg architecture,
-* Model; crivreg design review, DR3 and DR4). Each stage is loaded by its next stage and works at the
-* closed loop's operating point, 0.5 mA. Its output also hears VOUT through its Miller capacitor, so each
-* stage is modelled with three inputs:
-*   v(v1) = A1 (v(vfb) - v(vref)) + H1 v(vin) + K1 v(vout)
-*   v(vg) = A2 v(v1)              + H2 v(vin) + K2 v(vout)
-* with v(vin) the IP's VIN pin. Three AC runs excite the loop independently (A: the reference source;
-* B: the supply source; C: a current into VOUT) and the three equations are solved for A, H and K at
-* each frequency (Cramer's rule). Leaves a1 h1 k1 a2 h2 k2, f and opok for the deck that includes it.
+* ==========================================================================
+* stages.inc - stages 1 and 2 measured with three excitations
+* ==========================================================================
 
 .option method=gear reltol=1e-4
 
-* Supply: {vdd} through 0.5 ohm, the supply grid's resistance
+* supply through grid resistance
 Vsup vsup 0 DC {vdd} AC 0
 Rgrid vsup vin 0.5
 
-* Reference: 0.35 V through 10 kohm of rppd, the on-chip reference's source impedance
+* reference through its source impedance
 Vref vrefs 0 DC 0.35 AC 1
 XRref vrefs vref 0 rppd w=0.5u l=19.4u
 
 Xdut vin vref vout 0 crivreg
 
-* Decoupling of the core domain: 100 pF of MIM (bench fixture)
+* domain decoupling, 100 pF
 Xcl vout cload_100p
 
-* Switched MOS sink: NMOS cascode mirror 1:100 (bench fixture) at 5 uA (0.5 mA); Vload measures the real load current
+* switched sink at 0.5 mA
 Iref 0 nsc DC 5u
 Xsink nsnk nsc load_sink
 Vload vout nsnk 0
-* run C's excitation: an AC current into VOUT (0 at DC)
+* run C excitation
 Iexc 0 vout DC 0 AC 0
 
 .control
@@ -53,7 +47,7 @@ alter vsup acmag = 0
 alter iexc acmag = 1e-3
 ac dec 20 10 10meg
 set pc = $curplot
-* inputs (columns) and outputs of the three runs
+* inputs and outputs of the three runs
 let ea = {$pa}.v(xdut.vfb) - {$pa}.v(vref)
 let eb = {$pb}.v(xdut.vfb) - {$pb}.v(vref)
 let ec = v(xdut.vfb) - v(vref)
@@ -80,7 +74,7 @@ let a2 = (pag * (ub * oc - ob * uc) - ua * (pbg * oc - ob * pcg) + oa * (pbg * u
 let h2 = (pa1 * (pbg * oc - ob * pcg) - pag * (pb1 * oc - ob * pc1) + oa * (pb1 * pcg - pbg * pc1)) / d2
 let k2 = (pa1 * (ub * pcg - pbg * uc) - ua * (pb1 * pcg - pbg * pc1) + pag * (pb1 * uc - ub * pc1)) / d2
 let f = real(frequency)
-* one grid point within 1 % of each frequency (20 points a decade are 12 % apart)
+* one grid point within 1 % of each frequency
 let m10 = (f gt 9.9) * (f lt 10.1)
 let m100k = (f gt 99e3) * (f lt 101e3)
 .endc

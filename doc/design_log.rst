@@ -1,10 +1,14 @@
-# crivreg design log
+crivreg design log
+==================
 
-Each design failure met, with its cause and fix. Figures are from schematic simulations in ngspice
-(IHP SG13G2 models, the corner named), at 0.5 mA unless said otherwise; the runs were one-off design
-runs while the first cut was sized, not sign-off runs.
+Each design failure met, with its cause and fix. Figures come from schematic simulations in ngspice
+(IHP SG13G2 models, the corner named), at 0.5 mA unless said otherwise; sections 1 and 2 were one-off
+design runs while the first cut was sized, not sign-off runs.
 
-## First cut (whole circuit at typical, then a first look at the four corners)
+1. First cut
+------------
+
+The whole circuit at typical, then a first look at the four corners.
 
 1. **PSRR at DC of 43 dB at tt.** Cause: in the low-voltage PMOS cascode mirror of stage 1 the
    mirror input ML sits at VIN − VSG and follows VIN; the VFB-side NMOS branch (folding sink under its
@@ -47,7 +51,8 @@ runs while the first cut was sized, not sign-off runs.
    instead of 4u, 2.1 nA at tt and 8.2 nA at ff_hot (0.5 %, function bench), and it still starts the
    held-off core from 100 ns, 10 us and 1 ms ramps.
 
-## Benches
+2. Benches
+----------
 
 9. **Stage gains from two excitations were wrong.** Cause: V1 and VG also hear VOUT through Cm1 and
    Cm2, so two AC runs (reference, supply) could not separate three inputs; stage 1's gain came out
@@ -61,7 +66,10 @@ runs while the first cut was sized, not sign-off runs.
 12. **Start-up current not probed.** Cause: the bench named a start-up device that the bias cell does
     not have. Fix: the bench probes the cell's injector XS3 and sense pull-up XS1 by name.
 
-## Open observations (no limit missed)
+3. Open observations
+--------------------
+
+No limit was missed by these.
 
 - **Power-up overshoot.** From a 10 us VIN ramp VOUT peaks at 0.957 V at tt and 0.967 V at ss_hot
   before it settles (0.854 V at ss_cold; 0.85 to 0.90 V from a 100 ns ramp); no row of the
