@@ -1,47 +1,100 @@
-# crivreg make targets (crivreg specification, Make targets).
-# The benches run through `signoff sim`, the project's sign-off tool, so that `make spice` simulates the
-# very netlists and model corners that sign-off judges.
+# ==========================================================================
+# Makefile - crivreg benches, layout, extraction and sign-off
+# ==========================================================================
 
-SIGNOFF ?= signoff
-CONFIG  := signoff/crivreg.toml
-BENCHES := function psrr loop load_step dc iq pass noise ea1 ea2
-JOBS    ?= 8
+SIGNOFF   ?= signoff
+PYTHON    ?= python3
+CONFIG    := signoff/crivreg.toml
+SCHCONFIG := signoff/crivreg_schematic.toml
+BENCHES   := function psrr loop load_step dc iq pass noise ea1 ea2 boost
+SCHBENCH  := istart sat
+PEXBENCH  := loop psrr load_step
+CROSSINGS := ss_cold_hi,ff_hot_lo,ff_cold,ss_hot_slowpass,ff_hot_slowpass
+JOBS      ?= 8
 
 CORNER ?= tt
 VIN    ?= 1.20
 TEMP   ?= 27
 
-.PHONY: spice test slow-ramp review-runs layout pex model records datasheet help
+.PHONY: help spice pex crossings test slow-ramp review-runs layout model records datasheet
 
 help:
 	@echo "make spice [CORNER=tt|ss|ff|ss_cold|ss_hot|ff_hot] [VIN=1.15..1.32] [TEMP=-40..125]"
-	@echo "make test          signoff run on each configuration in signoff/, then the pending list"
-	@echo "make slow-ramp     the function bench from a 1 ms VIN ramp at ss_cold and ff_hot (recorded run)"
-	@echo "make review-runs   the design-review variant runs (DR2, DR6, second review case 1) at tt"
-	@echo "make layout | pex | model | records | datasheet   (not built yet)"
+	@echo "make pex   [same arguments]  extract the core, rerun loop, psrr, load_step on it"
+	@echo "make layout       draw the core, DRC in Magic and KLayout, LVS, own rule script"
+	@echo "make test         layout, rule-script tests, signoff run on each configuration, pending list"
+	@echo "make crossings    shortest benches at the corner crossings, into doc/crossings.rst"
+	@echo "make slow-ramp    function bench from a 1 ms VIN ramp at ss_cold and ff_hot"
+	@echo "make review-runs  the design-review variant runs"
+	@echo "make model | records | datasheet   (not built yet)"
 
-# CORNER names a process (tt, ss, ff) or one of the locked corners. A process takes the passive
-# corner of the locked corner it belongs to: ss below 27 C takes ss_cold (wcs resistors and
-# capacitors), ss at 27 C or above takes ss_hot (bcs), ff takes ff_hot (bcs), tt typical.
-spice:
-	@corner=$$(case "$(CORNER)" in \
+# CORNER to a locked corner (ss below 27 C: ss_cold, else ss_hot; ff: ff_hot);
+# VIN and TEMP inside the specification's ranges, else stop.
+ARGS = corner=$$(case "$(CORNER)" in \
 	  tt) echo tt;; \
 	  ss) awk 'BEGIN{ if ($(TEMP) + 0 < 27) print "ss_cold"; else print "ss_hot" }';; \
 	  ff|ff_hot) echo ff_hot;; \
 	  ss_cold|ss_hot) echo $(CORNER);; \
 	  *) echo "";; esac); \
 	if [ -z "$$corner" ]; then \
-	  echo "make spice: unknown corner '$(CORNER)' (tt, ss, ff, ss_cold, ss_hot, ff_hot)" >&2; exit 2; fi; \
+	  echo "make $@: unknown corner '$(CORNER)' (tt, ss, ff, ss_cold, ss_hot, ff_hot)" >&2; exit 2; fi; \
 	if ! awk 'BEGIN{ v = "$(VIN)"; if (v !~ /^[0-9]*\.?[0-9]+$$/ || v + 0 < 1.15 || v + 0 > 1.32) exit 1 }'; then \
-	  echo "make spice: VIN=$(VIN) is outside the specification's input range, 1.15 to 1.32 V" >&2; exit 2; fi; \
+	  echo "make $@: VIN=$(VIN) is outside the input range, 1.15 to 1.32 V" >&2; exit 2; fi; \
 	if ! awk 'BEGIN{ t = "$(TEMP)"; if (t !~ /^-?[0-9]*\.?[0-9]+$$/ || t + 0 < -40 || t + 0 > 125) exit 1 }'; then \
-	  echo "make spice: TEMP=$(TEMP) is outside the specification's range, -40 to 125 C" >&2; exit 2; fi; \
-	echo "make spice: corner $$corner, VIN = $(VIN) V, $(TEMP) C"; \
-	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $$corner --at vdd=$(VIN) --at temp=$(TEMP) -j $(JOBS)
+	  echo "make $@: TEMP=$(TEMP) is outside the temperature range, -40 to 125 C" >&2; exit 2; fi; \
+	echo "make $@: corner $$corner, VIN = $(VIN) V, $(TEMP) C"
 
-# Every configuration in signoff/ (the locked limits files are included by them, not run alone).
-test:
+# every bench on the schematic
+spice:
+	@$(ARGS); \
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --schematic --corner $$corner --at vdd=$(VIN) --at temp=$(TEMP) \
+	  -j $(JOBS) --out build/spice/nets && \
+	$(SIGNOFF) sim $(SCHCONFIG) $(SCHBENCH) --corner $$corner --at vdd=$(VIN) --at temp=$(TEMP) \
+	  -j $(JOBS) --out build/spice/devices
+
+# core drawn by Magic, its DRC count, then rppd's EXTBlock and body pSD, which Magic leaves out of
+# the GDS (pSD fills the guard ring, so that EXTBlock keeps its distance to no pSD edge)
+layout-gds:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/crivreg_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep "^crivreg_core box\|^magic drc\|^magic_drc_errors" build/layout/magic.log || true
+	@grep -q "^magic_drc_errors = 0$$" build/layout/magic.log \
+	  || { echo "make $@: Magic's DRC count is not zero, or Magic did not finish" >&2; exit 1; }
+	$${PYTHON_EXE:-python3} -c 'import klayout.db as db; g = "build/layout/crivreg_core.gds"; \
+	  ly = db.Layout(); ly.read(g); d = lambda um: int(round(um / ly.dbu)); L = lambda n: ly.layer(n, 0); \
+	  [(c.shapes(L(111)).insert((lambda b: b + db.Region(c.shapes(L(5))).interacting(b))( \
+	    db.Region(c.shapes(L(128)))).sized(d(0.18)).sized(d(0.155)).sized(-d(0.155))), \
+	    c.shapes(L(14)).insert(db.Region(c.shapes(L(14))).bbox())) \
+	    for c in ly.each_cell() if c.name.startswith("rppd")]; ly.write(g)'
+
+# core layout: Magic's DRC count, then the kit's KLayout deck and netgen through signoff
+layout: layout-gds
+	$(SIGNOFF) run signoff/crivreg_core.toml --only drc,lvs
+
+# core extracted (C only), then the stability, PSRR and transient benches on it
+pex: layout-gds
+	@$(ARGS); \
+	$(SIGNOFF) extract signoff/crivreg_core.toml crivreg_core && \
+	$(SIGNOFF) sim $(CONFIG) $(PEXBENCH) --corner $$corner --at vdd=$(VIN) --at temp=$(TEMP) \
+	  -j $(JOBS) --out build/pex
+
+# shortest bench of each block at the crossings; every figure into doc/
+crossings: layout-gds
+	$(SIGNOFF) sim benches/crossings.toml dc ea1 ea2 pass loop psrr boost --corner $(CROSSINGS) \
+	  --samples 0 -j $(JOBS) --out build/crossings/nets
+	$(SIGNOFF) sim benches/crossings.toml $(SCHBENCH) --schematic --corner $(CROSSINGS) \
+	  --samples 0 -j $(JOBS) --out build/crossings/devices
+	$(PYTHON) benches/figures.py benches/crossings.toml doc/crossings.rst "crivreg corner crossings" \
+	  "make crossings" build/crossings/nets build/crossings/devices
+
+# CI: layout built, rule script and its tests, every configuration, pending list
+test: layout-gds
 	@status=0; \
+	echo "== rule script: known-answer tests"; \
+	bash tests/cases/rules/run.sh || status=1; \
+	echo "== rule script on the core"; \
+	$(PYTHON) layout/rules.py build/layout/crivreg_core.gds crivreg_core || status=1; \
 	for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c || status=1; \
@@ -50,19 +103,17 @@ test:
 	cat signoff/pending; \
 	exit $$status
 
-# Start-up from a slow VIN ramp (crivreg design review, DR8): too long for CI, recorded in the
-# review table. t_start_us counts from the ramp's start, so it follows the ramp here; the rows that
-# judge it are meant for the 10 us ramp, and their misses in this run are expected.
+# start-up from a 1 ms ramp; the start-up rows' misses are expected here
 slow-ramp:
-	$(SIGNOFF) sim $(CONFIG) function --corner ss_cold,ff_hot --at tramp=1m --samples 0 -j 2
+	$(SIGNOFF) sim $(CONFIG) function --schematic --corner ss_cold,ff_hot --at tramp=1m --samples 0 -j 2 \
+	  --out build/slow-ramp
 
-# Design-review variant runs (crivreg design review, DR2 and DR6), recorded in the review table:
-# each applies a patch from tests/cases to a copy of the sources and runs one bench at tt.
+# design variants: a patch from tests/cases on a copy, one bench
 review-runs:
-	tests/cases/variant.sh tests/cases/dr2_no_gmf.patch loop --corner tt,ss_hot
+	tests/cases/variant.sh tests/cases/dr2_no_gmf.patch loop psrr load_step --corner ss_hot,ff_hot
 	tests/cases/variant.sh tests/cases/dr6_cm1_x4.patch load_step --corner tt
 	tests/cases/variant.sh tests/cases/dr6_slow_loop.patch load_step --corner tt
 	tests/cases/variant.sh tests/cases/loop_lost_load_point.patch loop --corner tt
 
-layout pex model records datasheet:
-	@echo "make $@: not built yet (crivreg architecture, Order of work)" >&2; exit 1
+model records datasheet:
+	@echo "make $@: not built yet" >&2; exit 1
