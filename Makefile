@@ -3,13 +3,14 @@
 # ==========================================================================
 
 SIGNOFF   ?= signoff
-PYTHON    ?= python3
+PYTHON    ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIG    := signoff/crivreg.toml
 SCHCONFIG := signoff/crivreg_schematic.toml
 BENCHES   := function psrr loop load_step dc iq pass noise ea1 ea2 boost
 SCHBENCH  := istart sat
 PEXBENCH  := loop psrr load_step
 CROSSINGS := ss_cold_hi,ff_hot_lo,ff_cold,ss_hot_slowpass,ff_hot_slowpass
+CROSSNETS := dc ea1 ea2 pass loop psrr boost
 JOBS      ?= 8
 
 CORNER ?= tt
@@ -80,13 +81,16 @@ pex: layout-gds
 	  -j $(JOBS) --out build/pex
 
 # shortest bench of each block at the crossings; every figure into doc/
+# signoff sim exits 1 on a missed row as on a failed run: the misses go into the document, and
+# figures.py stops on a void run, a run with no figure, or one that disagrees with values.csv
 crossings: layout-gds
-	$(SIGNOFF) sim benches/crossings.toml dc ea1 ea2 pass loop psrr boost --corner $(CROSSINGS) \
-	  --samples 0 -j $(JOBS) --out build/crossings/nets
-	$(SIGNOFF) sim benches/crossings.toml $(SCHBENCH) --schematic --corner $(CROSSINGS) \
-	  --samples 0 -j $(JOBS) --out build/crossings/devices
-	$(PYTHON) benches/figures.py benches/crossings.toml doc/crossings.rst "crivreg corner crossings" \
-	  "make crossings" build/crossings/nets build/crossings/devices
+	rm -rf build/crossings
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSNETS) --corner $(CROSSINGS) \
+	  --samples 0 -j $(JOBS) --out build/crossings/nets; test $$? -le 1
+	$(SIGNOFF) sim benches/crossings_devices.toml $(SCHBENCH) --schematic --corner $(CROSSINGS) \
+	  --samples 0 -j $(JOBS) --out build/crossings/devices; test $$? -le 1
+	$(PYTHON) benches/figures.py doc/crossings.rst "crivreg corner crossings" "make crossings" \
+	  benches/crossings.toml build/crossings/nets benches/crossings_devices.toml build/crossings/devices
 
 # CI: layout built, rule script and its tests, every configuration, pending list
 test: layout-gds

@@ -4,6 +4,8 @@
 
 .include spice/crivreg_core.spice
 .include spice/crivreg.spice
+* pass device: the core's configuration does not supply it
+.include spice/crivreg_pass.spice
 .include benches/fixture.spice
 .include benches/stages.inc
 

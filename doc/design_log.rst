@@ -66,7 +66,47 @@ The whole circuit at typical, then a first look at the four corners.
 12. **Start-up current not probed.** Cause: the bench named a start-up device that the bias cell does
     not have. Fix: the bench probes the cell's injector XS3 and sense pull-up XS1 by name.
 
-3. Open observations
+3. Corners and mismatch
+-----------------------
+
+13. **Stage-1 mirror load at the edge of saturation under mismatch.** Cause: in the low-voltage
+    cascode mirror the diode side shares VSG(load) between the load and its cascode, a window of
+    about 85 mV at ff_hot, and the PCB replica (item 6) left the loads 13 to 33 mV above VSDsat;
+    in 30 mismatch samples at ss_cold one load came within 2.3 mV of triode. The spread of the
+    margins was 3 to 10 mV (one sigma), most of it from the small replica devices and from V1.
+    Fix: the diode side without a cascode (its VSD is its VSG), loads at W/L = 4 (16u/4u, four
+    fingers) so that ML rises and the VFB-side NMOS cascode gains headroom, NMOS cascodes at
+    24u/1u for a lower VDsat, and the stage-2 device at L = 3.3u to centre V1 between the NMOS
+    cascode below it and the PMOS cascode above it. Least margin over stages 1 and 2: 41.6 mV
+    nominal (ff_hot) and 30.2 mV in the worst of 120 samples (sat bench, 30 a corner).
+14. **DC PSRR lost to the new mirror.** Cause: with the diode side uncascoded, the output-side load's
+    VSD still follows the PCB replica and the output cascode's drain-induced shift while the diode
+    side does not, so the mirror ratio moves with VIN: stage 1's VIN-to-V1 injection rose from
+    −2.2 to +13.1 dB at tt, and psrr_dc_5ma fell from 72.4 to 59.1 dB at tt and from 62.5 to
+    57.1 dB at ss_hot (limit 50 dB; the architecture's budget is 58 dB). Attempts: a cascode on the
+    replica's NMOS sink (gate on the start-up sense level) gave 64.6 dB at tt and 57.7 dB at ss_hot;
+    with an output cascode of 32u/2u as well, 58.2 dB at ss_hot. Both moved the least saturation
+    margin in the mismatch samples under 25 mV (22.2 and 16.6 mV, output cascode at ss_hot) and
+    were not kept. The circuit as built meets the locked row by 7 dB and misses the architecture's
+    budget by about 1 dB at ss_hot.
+
+4. Layout
+---------
+
+15. **Resistor bodies open in the drawn core.** Cause: the kit's rppd snake generator leaves one end
+    0.13 um short of the body. Fix: the layout script extends both ends' poly.
+16. **Resistors 4 % short in the extraction.** Cause: Magic extracts a snake's leg shorter than
+    drawn. Fix: legs drawn long enough that the extracted length is the schematic's 13 um.
+17. **rppd refused by the kit's deck.** Cause: Magic writes rppd without its EXTBlock layer. Fix:
+    `make layout-gds` adds EXTBlock over each resistor body and fills the body's pSD.
+18. **Wide-metal and latch-up rules not reported by the kit's deck.** Cause: the kit's KLayout deck
+    never reports M1.e/f, M2.e/f to M5.e/f or TopMetal2's wide-line space, since the wide part
+    shields itself, and its LU.b check flags only N+ shapes with no part near a tie. Fix: an own
+    rule script (layout/rules.py) measures LU.b and the wide-line spaces on the GDS, with
+    known-answer layouts in tests/cases/rules; the item stands in the pending list with a reason
+    that starts with "tool:".
+
+5. Open observations
 --------------------
 
 No limit was missed by these.

@@ -1,9 +1,7 @@
 # ==========================================================================
 # crivreg_core.tcl - core layout from the kit's device generators
 # ==========================================================================
-# Run from the project root; writes build/layout/. Devices stand in rows of
-# segments; every terminal is an M2 stub to a track (M3) in the channel above
-# (drain, source) or below (gate), and each net has one M4 trunk on the left.
+# usage: magic -dnull -noconsole -rcfile SG13G2_MAGICRC layout/crivreg_core.tcl
 
 set out build/layout
 file mkdir $out
@@ -21,7 +19,7 @@ array set U {
   XN2   {n 10 4 PB ng rs}
   XN3   {n 3 6 NB NB VSS}
   XN4a  {n 0.5 0.5 SNS SNS xn}
-  XN4b  {n 0.15 2 xn SNS VSS}
+  XN4b  {n 0.15 20 xn SNS VSS}
   XN5   {n 3 6 PCB NB VSS}
   XS2   {n 0.5 2 st NB VSS}
   XS3   {n 0.3 0.5 PB st ng}
@@ -68,6 +66,8 @@ array set U {
 }
 
 # ---- floorplan, bottom row first: {segment kind, well or tie net, units} ----
+# wiring: M2 stub from each terminal to an M3 track in the channel above
+# (drain, source) or below (gate); one M4 trunk a net on the left
 set rows {
   { {n VSS {XN2 XN2 XN1 XN2 XN2  XN3 XN5 XS2 XS3 XN4a XN4b  XMN4 XMN4 XMN4}} }
   { {n VSS {XMN1 XMN2 XMN2 XMN1 XMN1 XMN2 XMN2 XMN1  XM2 XMF}} }

@@ -27,10 +27,12 @@ XP3 NB PB VIN VIN sg13_lv_pmos w=2u l=2u
 XN3 NB NB VSS VSS sg13_lv_nmos w=3u l=6u
 
 * ---- SNS: start-up sense level ----
-* composite diode: 0.5 to 0.7 V running, 0 V while the core is off
+* composite diode, 0 V while the core is off
+* XN4b long, strong inversion: SNS stays high at fast cold and keeps
+* XS1 off there (at L 2u it bled 64 nA at ff, -40 C, 1.32 V)
 XP4  SNS PB  VIN VIN sg13_lv_pmos w=2u    l=2u
 XN4a SNS SNS xn  VSS sg13_lv_nmos w=0.5u  l=0.5u
-XN4b xn  SNS VSS VSS sg13_lv_nmos w=0.15u l=2u
+XN4b xn  SNS VSS VSS sg13_lv_nmos w=0.15u l=20u
 
 * ---- PCB: output cascode gate of stage 1 ----
 * NB unit pulls I through a composite PMOS diode
@@ -45,9 +47,9 @@ XP5b yp  PCB VIN VIN sg13_lv_pmos w=0.4u l=2u
 * While SNS is low, XS1 raises st and XS3 pulls PB into ng until the
 * core conducts. Running, XS2 holds st below 1 mV, XS1 sees VSG = yp - SNS
 * below |VTp| and XS3 sees VGS = st - ng < 0: the start-up shuts off.
-* XS1: L 20u for a bleed of 2 nA tt, 8 nA ff_hot (at L 4u: 10 and 37 nA);
-* starts the core at ss_cold from 100 ns, 10 us and 1 ms ramps with the
-* NMOS diode node held down by 10 MOhm (leakage alone starts these models)
+* XS1: L 20u, bleed under 0.02 nA once running; starts the core at
+* ss_cold from 100 ns and 10 us ramps with the NMOS diode node held down
+* by 10 MOhm (leakage alone starts these models)
 XS1 st  SNS yp  VIN sg13_lv_pmos w=0.15u l=20u
 * NB mirror, about 0.5 uA: over 100 x what XS1 gives once NB is up
 XS2 st  NB  VSS VSS sg13_lv_nmos w=0.5u  l=2u
