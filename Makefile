@@ -17,12 +17,13 @@ CORNER ?= tt
 VIN    ?= 1.20
 TEMP   ?= 27
 
-.PHONY: help spice pex crossings test slow-ramp review-runs layout model records datasheet
+.PHONY: help spice pex crossings test slow-ramp review-runs layout layout-gds layout-png model records datasheet
 
 help:
 	@echo "make spice [CORNER=tt|ss|ff|ss_cold|ss_hot|ff_hot] [VIN=1.15..1.32] [TEMP=-40..125]"
 	@echo "make pex   [same arguments]  extract the core, rerun loop, psrr, load_step on it"
 	@echo "make layout       draw the core, DRC in Magic and KLayout, LVS, own rule script"
+	@echo "make layout-png   layout picture into doc/"
 	@echo "make test         layout, rule-script tests, signoff run on each configuration, pending list"
 	@echo "make crossings    shortest benches at the corner crossings, into doc/crossings.rst"
 	@echo "make slow-ramp    function bench from a 1 ms VIN ramp at ss_cold and ff_hot"
@@ -30,7 +31,7 @@ help:
 	@echo "make model | records | datasheet   (not built yet)"
 
 # CORNER to a locked corner (ss below 27 C: ss_cold, else ss_hot; ff: ff_hot);
-# VIN and TEMP inside the specification's ranges, else stop.
+# VIN and TEMP inside the input and temperature ranges, else stop.
 ARGS = corner=$$(case "$(CORNER)" in \
 	  tt) echo tt;; \
 	  ss) awk 'BEGIN{ if ($(TEMP) + 0 < 27) print "ss_cold"; else print "ss_hot" }';; \
@@ -72,6 +73,11 @@ layout-gds:
 # core layout: Magic's DRC count, then the kit's KLayout deck and netgen through signoff
 layout: layout-gds
 	$(SIGNOFF) run signoff/crivreg_core.toml --only drc,lvs
+	$(PYTHON) layout/rules.py build/layout/crivreg_core.gds crivreg_core
+
+# layout picture for the documents (committed, generated)
+layout-png: layout-gds
+	$(PYTHON) layout/png.py build/layout/crivreg_core.gds doc/crivreg_core_layout.png 480
 
 # core extracted (C only), then the stability, PSRR and transient benches on it
 pex: layout-gds
@@ -110,14 +116,14 @@ test: layout-gds
 # start-up from a 1 ms ramp; the start-up rows' misses are expected here
 slow-ramp:
 	$(SIGNOFF) sim $(CONFIG) function --schematic --corner ss_cold,ff_hot --at tramp=1m --samples 0 -j 2 \
-	  --out build/slow-ramp
+	  --out build/slow-ramp; test $$? -le 1
 
 # design variants: a patch from tests/cases on a copy, one bench
 review-runs:
 	tests/cases/variant.sh tests/cases/dr2_no_gmf.patch loop psrr load_step --corner ss_hot,ff_hot
 	tests/cases/variant.sh tests/cases/dr6_cm1_x4.patch load_step --corner tt
 	tests/cases/variant.sh tests/cases/dr6_slow_loop.patch load_step --corner tt
-	tests/cases/variant.sh tests/cases/loop_lost_load_point.patch loop --corner tt
+	tests/cases/variant.sh tests/cases/loop_lost_load_point.patch loop --corner tt; test $$? -le 1
 
 model records datasheet:
 	@echo "make $@: not built yet" >&2; exit 1

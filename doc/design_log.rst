@@ -90,16 +90,26 @@ The whole circuit at typical, then a first look at the four corners.
     were not kept. The circuit as built meets the locked row by 7 dB and misses the architecture's
     budget by about 1 dB at ss_hot.
 
+15. **Start-up bleed at the fast, cold crossing.** `make crossings` found the start-up branch at
+    6.9 % of the core current at ff, −40 °C, 1.32 V (limit 1 %) and 1.25 % at ff, 125 °C with slow
+    passives. Cause: the sense level SNS, from a composite NMOS diode with a 2u-long lower device,
+    sat at 0.46 V at fast cold, leaving the pull-up XS1 0.66 V of VSG. Fix: the lower device 20u
+    long, in strong inversion, so SNS stays high; the bleed is now under 0.02 nA and the branch
+    under 0.06 % at every corner and crossing (the rest is the injector XS3's leakage, at most
+    0.77 nA, at ff, 125 °C with slow passives). The core, held
+    off by 10 MΩ on its NMOS diode node in a design run at ss_cold, still starts from 10 us and
+    100 ns ramps, and stays off with the injector XS3 removed.
+
 4. Layout
 ---------
 
-15. **Resistor bodies open in the drawn core.** Cause: the kit's rppd snake generator leaves one end
+16. **Resistor bodies open in the drawn core.** Cause: the kit's rppd snake generator leaves one end
     0.13 um short of the body. Fix: the layout script extends both ends' poly.
-16. **Resistors 4 % short in the extraction.** Cause: Magic extracts a snake's leg shorter than
+17. **Resistors 4 % short in the extraction.** Cause: Magic extracts a snake's leg shorter than
     drawn. Fix: legs drawn long enough that the extracted length is the schematic's 13 um.
-17. **rppd refused by the kit's deck.** Cause: Magic writes rppd without its EXTBlock layer. Fix:
+18. **rppd refused by the kit's deck.** Cause: Magic writes rppd without its EXTBlock layer. Fix:
     `make layout-gds` adds EXTBlock over each resistor body and fills the body's pSD.
-18. **Wide-metal and latch-up rules not reported by the kit's deck.** Cause: the kit's KLayout deck
+19. **Wide-metal and latch-up rules not reported by the kit's deck.** Cause: the kit's KLayout deck
     never reports M1.e/f, M2.e/f to M5.e/f or TopMetal2's wide-line space, since the wide part
     shields itself, and its LU.b check flags only N+ shapes with no part near a tie. Fix: an own
     rule script (layout/rules.py) measures LU.b and the wide-line spaces on the GDS, with
@@ -109,12 +119,12 @@ The whole circuit at typical, then a first look at the four corners.
 5. Open observations
 --------------------
 
-No limit was missed by these.
+No locked limit is missed by these.
 
-- **Power-up overshoot.** From a 10 us VIN ramp VOUT peaks at 0.957 V at tt and 0.967 V at ss_hot
-  before it settles (0.854 V at ss_cold; 0.85 to 0.90 V from a 100 ns ramp); no row of the
-  specification holds it. Seen in a copy of the function bench that printed VOUT's peak. Not yet
-  analysed; a soft start belongs with the later power-down and wake-up work.
+- **Power-up overshoot.** From a 10 us VIN ramp VOUT peaks at 0.97 V at tt and ss_hot before it
+  settles (0.86 V at ss_cold; 0.86 to 0.93 V from a 100 ns ramp; 0.86 V from a 1 ms ramp), more
+  than 5 % over 0.85 V. The project's stretch row powerup_peak prints it and misses; it stands in
+  signoff/pending until a soft start comes with the power-down state.
 - **Pass device gm at ff_hot.** 8.8 mS at 0.5 mA (row: at least 6 mS), under the architecture's own
   target of 9 mS at the hot corners; the loop's margins at ff_hot (PM 65.9°, GM 13.2 dB) meet the
   architecture's targets all the same.

@@ -27,51 +27,69 @@ device with the reason for its size beside it; benches under benches/.
 
 ## Results
 
-Every locked row of the crivreg specification, from `make test` (the sign-off run of
-signoff/crivreg.toml) on 2026-12-24. All figures come from the **schematic** (transistor netlists
-with estimated wire loads): the core is not drawn or extracted yet, so the rows that the
-specification holds "with the core extracted" are met on the schematic only, and the model does not
-exist yet. What is not met or not built stands in signoff/pending.
+Every locked row and the project's own rows, worst over the four locked corners (tt, ss_cold, ss_hot,
+ff_hot), from two runs on 2026-12-24:
 
-| row | limit | tt (schematic) | worst of tt, ss_cold, ss_hot, ff_hot (schematic) |
+- **extracted**: `make test`, the sign-off run of signoff/crivreg.toml, with the drawn core extracted
+  by Magic (capacitance only) and the pass device and divider from their schematic (with estimated
+  wire loads; they are not drawn yet), mismatch rows in 30 fixed-seed samples a corner;
+- **schematic**: `signoff sim signoff/crivreg.toml function psrr loop load_step dc iq pass noise boost
+  --schematic --corner tt,ss_cold,ss_hot,ff_hot --samples 0`, every cell from its SPICE netlist.
+
+The rows that probe devices run on the schematic alone in signoff/crivreg_schematic.toml (`make
+test`), since the extraction renumbers devices and leaves the DC point as drawn.
+
+| row | limit | schematic | extracted |
 |---|---|---|---|
-| regulates_tt: \|VOUT − 0.85 V\| after power-up, settled at 0.5 and 5 mA | ≤ 30 mV | 0.11 mV | (tt only) |
-| regulates: the same at every corner | ≤ 30 mV | 0.11 mV | 0.17 mV (ff_hot) |
-| starts: VOUT within 1 % after a 10 us VIN ramp starts | ≤ 50 us | 8.4 us | 9.5 us (ss_cold) |
-| psrr_dc_5ma | ≥ 50 dB | 72.4 dB | 62.5 dB (ss_hot) |
-| psrr_100k_0p5ma | ≥ 25 dB (stretch 30) | 45.9 dB | 43.8 dB (ss_hot) |
-| psrr_100k_5ma | ≥ 25 dB (stretch 30) | 45.4 dB | 43.1 dB (ss_hot) |
-| phase_margin, 0.5 / 1 / 2 / 5 mA | ≥ 45° | 70.8 / 71.2 / 71.3 / 71.1° | 65.9° (ff_hot, 0.5 mA) |
-| gain_margin, 0.5 / 1 / 2 / 5 mA | ≥ 10 dB | 16.1 / 18.6 / 20.5 / 22.0 dB | 13.2 dB (ff_hot, 0.5 mA) |
-| undershoot, 0.5 → 5 mA in 2 us | ≤ 200 mV | 7.3 mV | 8.3 mV (ss_hot) |
-| recovery to within 1 % after the edge | ≤ 5 us | 0 us (never left the band) | 0 us |
-| vout_accuracy over VIN and load | ≤ 30 mV | 0.08 mV | 0.13 mV (ff_hot) |
-| vout_accuracy_mismatch, 30 seeds a corner | ≤ 30 mV | 4.7 mV (worst seed) | 4.9 mV (ss_hot, worst seed) |
-| ground_current at 0.5 mA | ≤ 100 uA (stretch 60) | 39.5 uA | (tt only) |
-| pass_gm at 0.5 mA | ≥ 6 mS | 11.2 mS | 8.8 mS (ff_hot) |
+| regulates_tt: \|VOUT − 0.85 V\| after power-up, 0.5 and 5 mA, tt | ≤ 30 mV | 2.08 mV | 2.06 mV |
+| regulates: the same at every corner | ≤ 30 mV | 2.83 mV (ss_cold) | 2.82 mV (ss_cold) |
+| starts: from a 10 us VIN ramp | ≤ 50 us | 9.8 us (ss_cold) | 10.5 us (ss_cold) |
+| psrr_dc_5ma | ≥ 50 dB | 57.3 dB (ss_hot) | 57.4 dB (ss_hot) |
+| psrr_100k_0p5ma (stretch 30 dB) | ≥ 25 dB | 43.0 dB (ss_hot) | 43.2 dB (ss_cold) |
+| psrr_100k_5ma (stretch 30 dB) | ≥ 25 dB | 42.3 dB (ss_hot) | 42.7 dB (ss_cold) |
+| phase_margin, 0.5 to 5 mA | ≥ 45° | 64.1° (ff_hot, 0.5 mA) | 61.0° (ff_hot, 0.5 mA) |
+| gain_margin, 0.5 to 5 mA | ≥ 10 dB | 13.1 dB (ff_hot, 0.5 mA) | 11.4 dB (ff_hot, 0.5 mA) |
+| undershoot, 0.5 → 5 mA in 2 us | ≤ 200 mV | 8.7 mV (ss_hot) | 10.2 mV (ss_hot) |
+| recovery to within 1 % | ≤ 5 us | 0 us | 0 us |
+| vout_accuracy, VIN 1.15 to 1.32 V, 0.5 to 5 mA | ≤ 30 mV | 2.75 mV (ss_cold) | 2.74 mV (ss_cold) |
+| vout_accuracy_mismatch | ≤ 30 mV | not run | 9.1 mV (ss_cold, sample 3) |
+| ground_current at 0.5 mA, tt (stretch 60 uA) | ≤ 100 uA | 39.4 uA | 39.3 uA |
+| pass_gm at 0.5 mA | ≥ 6 mS | 8.8 mS (ff_hot) | 8.8 mS (ff_hot; pass device schematic) |
 | model_psrr_100k: model against transistors | ≤ 3 dB | not built | not built (signoff/pending) |
-| output_noise, 10 Hz to 10 MHz (reported, gates nothing) | none | 316 uVrms | 403 uVrms (largest) |
+| output_noise, 10 Hz to 10 MHz (gates nothing) | none | 418 uVrms (largest) | 435 uVrms (largest) |
+| own: starts_seeded, 30 samples at ss_cold and ff_hot | ≤ 50 us | not run | 10.8 us |
+| own: starts_fast_ramp, 100 ns ramp | ≤ 50 us | 1.43 us (ss_cold) | 1.27 us (ss_cold) |
+| own: boost_phase_margin, 0.5 and 5 mA | ≥ 45° | 79.1° (ff_hot) | 91.0° (ss_hot) |
+| own: powerup_peak (stretch) | ≤ 892.5 mV | 967 mV (tt), missed | 970 mV (tt), missed |
+| own: stage1_gain, crivreg_core.toml | ≥ 60 dB | not run | 72.7 dB (ss_hot) |
+| own: core_area, crivreg_core.toml | ≤ 30,000 um² | — | 27,742 um² (drawn) |
+| own: sat_margin, crivreg_schematic.toml | ≥ 25 mV | 41.6 mV (ff_hot) | — |
+| own: sat_margin_mismatch, 30 samples a corner | ≥ 25 mV | 30.2 mV (ff_hot, sample 9) | — |
+| own: startup_off, start-up branch once running | ≤ 1 % | 0.033 % (ff_hot) | — |
 
-The project's own rows (crivreg design review, DR8), same run: start-up over 30 mismatch seeds at
-ss_cold and ff_hot, 7.6 to 9.7 us; from a 100 ns VIN ramp, 0.8 to 1.2 us. The review table,
-docs/review.md, gives the run behind each design-review finding; docs/design-log.md, each design
-failure met and its fix.
-
-Seen in the function bench and not held by any row: during a 10 us power-up ramp VOUT overshoots to
-0.957 V at tt and up to 0.967 V at ss_hot before it settles (0.85 to 0.90 V from a 100 ns ramp);
-schematic, from a copy of the function bench that also printed VOUT's peak.
+The drawn core passes the kit's KLayout DRC deck, Magic's DRC (zero errors) and LVS in netgen
+(`make layout`; signoff/crivreg_core.toml ends SIGNOFF PASS); the own rule script finds no LU.b or
+wide-metal spacing violation on it. signoff/crivreg.toml ends SIGNOFF OPEN: the model row is not
+built. What is not met or not built stands in signoff/pending, which CI prints. `make crossings`
+records the same benches at five crossings of the corners (doc/crossings.rst, generated): every
+judged figure passes. doc/design_review.rst gives the run behind each review finding;
+doc/design_log.rst, each design failure met and its fix.
 
 ## Set-up
 
 `signoff` is a tool this project needs: it is the project's sign-off, installed with the CI image
 (read `signoff help`). Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
-that all that failed is on the pending list, which is not a sign-off.
+that all that failed is on the pending list, which is not a sign-off. Magic, netgen, ngspice and a
+Python with the klayout module are needed as well.
 
-    make spice CORNER=ss VIN=1.15 TEMP=-40   # every bench at one process, input and temperature (ngspice)
-    make test                                # signoff run on each configuration in signoff/, then signoff/pending
+    make spice CORNER=ss VIN=1.15 TEMP=-40   # every bench on the schematic at one process, input, temperature
+    make pex   CORNER=ff VIN=1.32 TEMP=125   # the core drawn and extracted, then loop, psrr, load_step on it
+    make layout                              # core drawn by Magic, DRC in Magic and KLayout, LVS in netgen
+    make crossings                           # benches at the corner crossings, into doc/crossings.rst
+    make test                                # layout, rule script and its tests, signoff run on each configuration, pending list
 
-`make spice` takes CORNER as tt, ss or ff (or a locked corner name), VIN from 1.15 to 1.32 V and TEMP
-from −40 to 125 °C (defaults tt, 1.20 V, 27 °C), and stops with a message on anything else.
-`make slow-ramp` and `make review-runs` are the recorded runs of the review table. `make layout`,
-`make pex`, `make model`, `make records` and `make datasheet` stop with "not built yet" until their
-parts exist. CI runs `.ci/run`, which installs what it needs and calls `make test`.
+`make spice` and `make pex` take CORNER as tt, ss or ff (or a locked corner name), VIN from 1.15 to
+1.32 V and TEMP from −40 to 125 °C (defaults tt, 1.20 V, 27 °C), and stop with a message on anything
+else. `make slow-ramp` and `make review-runs` are the recorded runs of the review table. `make model`,
+`make records` and `make datasheet` stop with "not built yet". CI runs `.ci/run`, which installs what
+it needs and calls `make test`.
