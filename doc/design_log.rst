@@ -116,6 +116,13 @@ The whole circuit at typical, then a first look at the four corners.
     known-answer layouts in tests/cases/rules; the item stands in the pending list with a reason
     that starts with "tool:".
 
+20. **Gain margin under the architecture's target on the extracted core.** With the core extracted,
+    GM at ff_hot, 0.5 mA fell from 13.1 dB (schematic) to 11.4 dB: over the locked 10 dB, under
+    the architecture's 12 dB target. Cause: the drawn wiring's capacitance, 1.37 pF over the core's
+    nets (about 0.11 pF each at V1, VG, VOUT and the stage-2 mirror node). Fix: Cm1 from 4.5 to 5.0 pF (a 57.8 um square), fu about
+    10 % lower: GM 12.4 dB and PM 64.1° at ff_hot, PSRR at 100 kHz 0.9 dB lower (42.3 dB at
+    ss_cold), all on the extracted core.
+
 5. Open observations
 --------------------
 
@@ -126,5 +133,5 @@ No locked limit is missed by these.
   than 5 % over 0.85 V. The project's stretch row powerup_peak prints it and misses; it stands in
   signoff/pending until a soft start comes with the power-down state.
 - **Pass device gm at ff_hot.** 8.8 mS at 0.5 mA (row: at least 6 mS), under the architecture's own
-  target of 9 mS at the hot corners; the loop's margins at ff_hot (PM 65.9°, GM 13.2 dB) meet the
-  architecture's targets all the same.
+  target of 9 mS at the hot corners; the loop's margins at ff_hot on the extracted core (PM 64.1°,
+  GM 12.4 dB) meet the architecture's targets all the same.

@@ -55,9 +55,9 @@ its fix, the run that covers it and what that run gave:
      - GM at light load sized at typical gmL without the pass gate's capacitance: 6 to 8.6 dB
      - high
      - loop sized at the hot corners with the gate capacitance: Cm1 4.5 pF, Cm2 0.6 pF (design log,
-       item 7)
+       item 7); Cm1 5.0 pF once the core was extracted (item 20)
      - loop bench, 0.5 to 5 mA, every corner (rows phase_margin, gain_margin); sign-off
-     - extracted core: PM 61.0 to 70.4°, GM 11.4 to 20.4 dB; the least of both at ff_hot, 0.5 mA
+     - extracted core: PM 64.1 to 72.4°, GM 12.4 to 21.3 dB; the least of both at ff_hot, 0.5 mA
    * - DR2
      - gmf = gm2 credited with cancelling an inner pole
      - medium
@@ -71,8 +71,9 @@ its fix, the run that covers it and what that run gave:
      - stage benches measure VIN→V1 and VIN→VG with three excitations (design log, item 9); the model
        that uses them is not built yet (signoff/pending)
      - ea1 and ea2 benches; rows psrr_100k_0p5ma and psrr_100k_5ma; sign-off
-     - PSRR at 100 kHz 43.2 to 48.2 dB (0.5 mA) and 42.7 to 48.1 dB (5 mA), extracted core, least at
-       ss_cold; stage 1 at tt, extracted: gain 79.9 dB at 10 Hz, VIN→V1 −29.6 dB at 100 kHz
+     - PSRR at 100 kHz 42.3 to 47.2 dB (0.5 mA) and 41.8 to 47.1 dB (5 mA), extracted core, least at
+       ss_cold; stage 1 at tt, extracted: gain 79.9 dB at 10 Hz, VIN→V1 −29.6 dB at 100 kHz (before
+       Cm1 went to 5.0 pF)
    * - DR4
      - DC PSRR bounded by stage 1's VIN-side conductance: 46 to 48 dB against the locked 50 dB
      - high
@@ -86,7 +87,7 @@ its fix, the run that covers it and what that run gave:
      - medium
      - Cff, a 10 × 10 um MIM across R1; the loop bench keeps the divider and Cff in the loop
      - loop bench PM, every corner; sign-off
-     - PM at least 61.0° at every corner and load, extracted core
+     - PM at least 64.1° at every corner and load, extracted core
    * - DR6
      - load_step bench could not fail, or could void itself
      - medium
@@ -94,9 +95,9 @@ its fix, the run that covers it and what that run gave:
        that voids the run
      - rows undershoot and recovery, every corner (sign-off); recorded runs ``make review-runs``:
        Cm1 × 4 (dr6_cm1_x4.patch) and a loop made slow on purpose (dr6_slow_loop.patch), tt
-     - undershoot 8.3 to 10.2 mV, recovery 0 us, extracted core. Cm1 × 4: undershoot 9.0 mV,
-       recovery 0 us (the edge is carried by the inner Miller loop); slow loop: recovery 3.28 us,
-       so the figure does move
+     - undershoot 8.4 to 10.4 mV, recovery 0 us, extracted core. Cm1 × 4: undershoot 9.1 mV,
+       recovery 0 us (the edge is carried by the inner Miller loop); slow loop: recovery 5.97 us
+       (over the 5 us limit), so the figure does move
    * - DR7
      - V1's headroom at ff_hot not budgeted
      - high
@@ -112,7 +113,7 @@ its fix, the run that covers it and what that run gave:
      - rows starts_seeded, starts_fast_ramp (sign-off, extracted core), startup_off (istart bench,
        schematic); design run with the core held off by 10 MΩ at ss_cold; recorded run
        ``make slow-ramp``
-     - 30 samples at ss_cold and ff_hot: 7.9 to 10.8 us; 100 ns ramp: 0.87 to 1.27 us; start-up
+     - 30 samples at ss_cold and ff_hot: 7.9 to 10.7 us; 100 ns ramp: 0.91 to 1.48 us; start-up
        branch at most 0.033 % of the core current (ff_hot), 0.058 % over the crossings. Held-off
        core: starts from 10 us and 100 ns ramps, stays off with the injector removed (795 mV
        error). ``make slow-ramp``, 1 ms ramp at ss_cold and ff_hot: VOUT within 1 % at 754 and
@@ -123,7 +124,7 @@ its fix, the run that covers it and what that run gave:
      - low
      - timeline: ramp 0 to 10 us, 0.5 mA window from 55 us, ripple, 5 mA window to 100 us
      - function bench, every corner; sign-off
-     - start-up 7.9 to 10.5 us; regulation error 0.89 to 2.82 mV in the windows, extracted core
+     - start-up 7.9 to 10.5 us; regulation error at most 2.83 mV in the windows, extracted core
 
 3. Review of the first circuit
 ------------------------------
@@ -164,7 +165,7 @@ severity as given there:
      - project stretch row powerup_peak (at most 892.5 mV) printed by the function bench; the soft
        start comes with the power-down state
      - function bench, every corner; sign-off
-     - missed: 969.5 mV at tt, 861.8 mV at ss_cold from a 10 us ramp, extracted core; listed in
+     - missed: 974.0 mV at tt, 852.7 mV at ss_cold from a 10 us ramp, extracted core; listed in
        signoff/pending
    * - DR13
      - stage 1's cascoded PMOS mirror load barely saturated at low VIN: 2.3 mV in the worst sample
@@ -192,28 +193,28 @@ With and without gmf, at 0.5 mA, schematic (``signoff sim ... loop psrr load_ste
      - release overshoot (mV)
    * - ss_hot
      - with
-     - 64.78
-     - 14.09
-     - 42.99
-     - 3.04
+     - 67.34
+     - 15.00
+     - 42.12
+     - 3.27
    * - ss_hot
      - without
-     - 64.85
-     - 13.99
-     - 43.04
-     - 3.05
+     - 67.40
+     - 14.90
+     - 42.17
+     - 3.29
    * - ff_hot
      - with
-     - 64.06
-     - 13.10
-     - 46.71
-     - 3.08
+     - 66.72
+     - 14.00
+     - 45.84
+     - 3.32
    * - ff_hot
      - without
-     - 64.12
-     - 12.98
-     - 46.76
-     - 3.10
+     - 66.78
+     - 13.89
+     - 45.89
+     - 3.34
 
 5. Second review of the plan
 ----------------------------

@@ -61,7 +61,7 @@ array set U {
 }
 # MIMs: side, top plate (high-impedance node), bottom plate
 array set U {
-  XCM1  {c 54.8 V1 VOUT}
+  XCM1  {c 57.8 V1 VOUT}
   XCM2  {c 20 VG VOUT}
 }
 

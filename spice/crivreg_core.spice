@@ -6,8 +6,8 @@
 Xbias VIN VSS PB NB PCB crivreg_bias
 Xea1  VIN VSS VREF VFB PB NB PCB V1 crivreg_ea1
 Xea2  VIN VSS V1 VG VOUT NB crivreg_ea2
-* Cm1 4.5 pF, top plate V1: fu = beta gm1 / (2 pi Cm1), about 1.1 MHz
-XCM1  V1  VOUT cap_cmim w=54.8u l=54.8u
+* Cm1 5.0 pF, top plate V1: fu = beta gm1 / (2 pi Cm1), about 1 MHz
+XCM1  V1  VOUT cap_cmim w=57.8u l=57.8u
 * Cm2 0.6 pF, top plate VG: gm2/Cm2 near 6 MHz, well above fu
 XCM2  VG  VOUT cap_cmim w=20u l=20u
 .ends crivreg_core
