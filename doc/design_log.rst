@@ -87,8 +87,11 @@ The whole circuit at typical, then a first look at the four corners.
     replica's NMOS sink (gate on the start-up sense level) gave 64.6 dB at tt and 57.7 dB at ss_hot;
     with an output cascode of 32u/2u as well, 58.2 dB at ss_hot. Both moved the least saturation
     margin in the mismatch samples under 25 mV (22.2 and 16.6 mV, output cascode at ss_hot) and
-    were not kept. The circuit as built meets the locked row by 7 dB and misses the architecture's
-    budget by about 1 dB at ss_hot.
+    were not kept. A third attempt, mirror loads of 24u/6u for less output conductance, gave
+    58.5 dB at ss_hot (schematic) but cost 4.4° of phase margin at ss_hot (62.9°) through the larger
+    mirror pole, which would take ff_hot under the architecture's 60° target on the extracted core;
+    not kept either. The circuit as built meets the locked row by 7 dB and misses the architecture's
+    budget by 0.6 dB at ss_hot.
 
 15. **Start-up bleed at the fast, cold crossing.** `make crossings` found the start-up branch at
     6.9 % of the core current at ff, −40 °C, 1.32 V (limit 1 %) and 1.25 % at ff, 125 °C with slow
