@@ -12,23 +12,29 @@ PEXBENCH  := loop psrr load_step
 CROSSINGS := ss_cold_hi,ff_hot_lo,ff_cold,ss_hot_slowpass,ff_hot_slowpass
 CROSSNETS := dc ea1 ea2 pass loop psrr boost
 JOBS      ?= 8
+# shared machine: at most two ngspice runs at once
+DSJOBS    ?= 2
+CLOADS    := 0.1p,20p,50p,100p,150p,160p,200p,500p,2n
 
 CORNER ?= tt
 VIN    ?= 1.20
 TEMP   ?= 27
 
-.PHONY: help spice pex crossings test slow-ramp review-runs layout layout-gds layout-png model records datasheet
+.PHONY: help spice pex model crossings test slow-ramp review-runs layout layout-gds layout-png records datasheet cload-sweep
 
 help:
 	@echo "make spice [CORNER=tt|ss|ff|ss_cold|ss_hot|ff_hot] [VIN=1.15..1.32] [TEMP=-40..125]"
 	@echo "make pex   [same arguments]  extract the core, rerun loop, psrr, load_step on it"
 	@echo "make layout       draw the core, DRC in Magic and KLayout, LVS, own rule script"
 	@echo "make layout-png   layout picture into doc/"
-	@echo "make test         layout, rule-script tests, signoff run on each configuration, pending list"
+	@echo "make test         layout, rule-script and model tests, signoff run on each configuration, pending list"
 	@echo "make crossings    shortest benches at the corner crossings, into doc/crossings.rst"
 	@echo "make slow-ramp    function bench from a 1 ms VIN ramp at ss_cold and ff_hot"
 	@echo "make review-runs  the design-review variant runs"
-	@echo "make model | records | datasheet   (not built yet)"
+	@echo "make cload-sweep  loop margins over output capacitance, into doc/cload_sweep.rst"
+	@echo "make datasheet [REQUIRE=1]  fresh runs, curves and plots, into doc/datasheet.rst"
+	@echo "make model [same arguments]  fit the model at one corner, Verilator against the transistor PSRR"
+	@echo "make records     gcd activity through a supply grid, on the model, into doc/records.rst"
 
 # CORNER to a locked corner (ss below 27 C: ss_cold, else ss_hot; ff: ff_hot);
 # VIN and TEMP inside the input and temperature ranges, else stop.
@@ -86,6 +92,12 @@ pex: layout-gds
 	$(SIGNOFF) sim $(CONFIG) $(PEXBENCH) --corner $$corner --at vdd=$(VIN) --at temp=$(TEMP) \
 	  -j $(JOBS) --out build/pex
 
+# model on the extracted core: block decks, fit, Verilator run, transistor psrr deck
+model: layout-gds
+	@$(ARGS); \
+	$(SIGNOFF) sim $(CONFIG) model --corner $$corner --at vdd=$(VIN) --at temp=$(TEMP) \
+	  -j $(JOBS) --out build/model
+
 # shortest bench of each block at the crossings; every figure into doc/
 # signoff sim exits 1 on a missed row as on a failed run: the misses go into the document, and
 # figures.py stops on a void run, a run with no figure, or one that disagrees with values.csv
@@ -98,11 +110,15 @@ crossings: layout-gds
 	$(PYTHON) benches/figures.py doc/crossings.rst "crivreg corner crossings" "make crossings" \
 	  benches/crossings.toml build/crossings/nets benches/crossings_devices.toml build/crossings/devices
 
-# CI: layout built, rule script and its tests, every configuration, pending list
+# CI: layout built, rule script and its tests, model and records tests, every configuration, pending list
 test: layout-gds
 	@status=0; \
 	echo "== rule script: known-answer tests"; \
 	bash tests/cases/rules/run.sh || status=1; \
+	echo "== model bench: known-answer tests"; \
+	bash tests/cases/model/run.sh || status=1; \
+	echo "== records generator: known-answer tests"; \
+	bash tests/cases/records/run.sh || status=1; \
 	echo "== rule script on the core"; \
 	$(PYTHON) layout/rules.py build/layout/crivreg_core.gds crivreg_core || status=1; \
 	for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
@@ -125,5 +141,19 @@ review-runs:
 	tests/cases/variant.sh tests/cases/dr6_slow_loop.patch load_step --corner tt
 	tests/cases/variant.sh tests/cases/loop_lost_load_point.patch loop --corner tt; test $$? -le 1
 
-model records datasheet:
-	@echo "make $@: not built yet" >&2; exit 1
+# supply-noise records: gcd flow, gate-level activity, grid, VIN record, model, doc/records.rst
+records:
+	bash records/run.sh
+
+# loop bench over output capacitance, every corner, extracted core
+cload-sweep: layout-gds
+	rm -rf build/cload
+	$(SIGNOFF) sim benches/cload.toml cload --corner tt,ss_cold,ss_hot,ff_hot --at cload=$(CLOADS) \
+	  --samples 0 -j $(DSJOBS) --out build/cload
+	$(PYTHON) benches/cload.py build/cload doc/cload_sweep.rst doc/cload_sweep.csv "make cload-sweep"
+
+# datasheet from its own runs; exits non-zero while a part (model, records) is missing,
+# and with REQUIRE=1 stops before any run in that case
+datasheet: layout-gds
+	rm -rf build/datasheet
+	$(PYTHON) doc/datasheet.py -j $(DSJOBS) $(if $(REQUIRE),--require)

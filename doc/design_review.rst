@@ -69,11 +69,12 @@ its fix, the run that covers it and what that run gave:
      - PSRR mechanism misstated: a model without the VIN paths into V1 and VG is 4 to 10 dB off
      - high
      - stage benches measure VIN→V1 and VIN→VG with three excitations (design log, item 9); the model
-       that uses them is not built yet (signoff/pending)
-     - ea1 and ea2 benches; rows psrr_100k_0p5ma and psrr_100k_5ma; sign-off
+       carries both VIN paths, fitted from a five-excitation block run at each corner
+     - ea1 and ea2 benches; rows psrr_100k_0p5ma, psrr_100k_5ma and model_psrr_100k; sign-off
      - PSRR at 100 kHz 42.3 to 47.2 dB (0.5 mA) and 41.8 to 47.1 dB (5 mA), extracted core, least at
        ss_cold; stage 1 at tt, extracted: gain 79.9 dB at 10 Hz, VIN→V1 −29.6 dB at 100 kHz (before
-       Cm1 went to 5.0 pF)
+       Cm1 went to 5.0 pF). Model against transistors at 100 kHz: at most 0.011 dB over the four
+       corners and both loads
    * - DR4
      - DC PSRR bounded by stage 1's VIN-side conductance: 46 to 48 dB against the locked 50 dB
      - high
@@ -235,7 +236,7 @@ The case of the second review of the plan, as the first tables:
      - a load point that prints no margin is skipped, and the row passes on the other loads
      - medium
      - the loop bench prints pm_deg, gm_db and fu_mhz for all four loads or for none; the model
-       bench, not built yet, carries the same rule in its pending row
+       bench prints psrr_100k_err_db for both loads or for neither
      - recorded run ``make review-runs`` with tests/cases/loop_lost_load_point.patch (drops the
        0.5 mA point), tt, schematic
      - no figure printed; rows phase_margin and gain_margin read "not measured", a failure

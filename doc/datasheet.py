@@ -1,0 +1,885 @@
+# ==========================================================================
+# datasheet.py - crivreg datasheet from fresh runs, with plots
+# ==========================================================================
+# usage: datasheet.py [--require] [--reuse] [-j CORES]
+# A part not available (model, records, capacitance sweep) is written as
+# such, and the exit is non-zero.
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import cload  # noqa: E402
+import figures  # noqa: E402
+
+import matplotlib  # noqa: E402
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+OUT = "doc/datasheet.rst"
+BUILD = "build/datasheet"
+CONFIG = "signoff/crivreg.toml"
+SCHCONFIG = "signoff/crivreg_schematic.toml"
+CORECONFIG = "signoff/crivreg_core.toml"
+CURVECONFIG = "benches/curves.toml"
+RECORDS = "doc/records.rst"
+CLOAD_CSV = "doc/cload_sweep.csv"
+CLOAD_RST = "doc/cload_sweep.rst"
+LAYOUT_PNG = "doc/crivreg_core_layout.png"
+PENDING = "signoff/pending"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+CURVES = ["curves_psrr", "curves_loop", "curves_step", "curves_powerup", "curves_noise"]
+PNG_MAX = 100_000
+UNITS = {"deg": "°", "um2": "um²"}
+
+# curve figures that must equal the row benches' at tt
+SAME = [("curves_psrr", "psrr_100k_0p5ma_db", "psrr", "psrr_100k_0p5ma_db"),
+        ("curves_psrr", "psrr_100k_5ma_db", "psrr", "psrr_100k_5ma_db"),
+        ("curves_loop", "pm_deg", "loop", "pm_deg"),
+        ("curves_step", "undershoot_mv", "load_step", "undershoot_mv"),
+        ("curves_powerup", "t_start_us", "function", "t_start_us"),
+        ("curves_powerup", "vout_peak_mv", "function", "vout_peak_mv"),
+        ("curves_noise", "vout_noise_uvrms", "noise", "vout_noise_uvrms")]
+
+# figures with no row, for the second table
+OTHER = [("nets", "loop", "fu_mhz", "loop unity-gain frequency, 0.5 to 5 mA", "MHz"),
+         ("nets", "psrr", "psrr_1m_0p5ma_db", "PSRR at 1 MHz, 0.5 mA", "dB"),
+         ("nets", "psrr", "psrr_1m_5ma_db", "PSRR at 1 MHz, 5 mA", "dB"),
+         ("nets", "load_step", "overshoot_mv", "overshoot on the 5 to 0.5 mA release, 2 us edge", "mV"),
+         ("nets", "boost", "fu_mhz", "unity-gain frequency of stage 1's boost loops, 0.5 and 5 mA", "MHz"),
+         ("core", "ea1", "gain_100k_db", "stage 1 gain at 100 kHz, in the closed loop", "dB"),
+         ("core", "ea1", "vin_inj_db", "stage 1 VIN-to-V1 injection at 100 kHz", "dB")]
+
+PINS = {"VIN": ("supply", "input supply, 1.15 to 1.32 V; feeds the bias, both stages and the pass device"),
+        "VREF": ("input", "0.35 V reference, through its source impedance; gate of stage 1's PMOS input pair"),
+        "VOUT": ("output", "0.85 V regulated output, 0.5 to 5 mA, with the domain's 100 pF"),
+        "VSS": ("ground", "ground; the divider's lower leg and every NMOS source")}
+
+
+def fail(msg):
+    sys.exit(f"datasheet: {msg}")
+
+
+def rel(path):
+    return os.path.relpath(path, ROOT)
+
+
+# configuration
+def config(path):
+    """corners, benches and rows of a configuration and its includes"""
+    with open(os.path.join(ROOT, path), "rb") as fh:
+        data = tomllib.load(fh)
+    cfg = {"corners": {}, "benches": {}, "rows": {}}
+    inc = data.get("include", [])
+    for sub in [inc] if isinstance(inc, str) else inc:
+        got = config(sub)
+        for key in cfg:
+            cfg[key].update(got[key])
+    for key, part in (("corners", "corner"), ("benches", "bench"), ("rows", "spec")):
+        for table in data.get(part, []):
+            cfg[key][table["name"]] = table
+    return cfg
+
+
+# runs
+def run(label, cmd, ok_codes, log):
+    """one signoff command, its output into log; seconds taken"""
+    os.makedirs(os.path.dirname(log), exist_ok=True)
+    print(f"datasheet: {label}: {' '.join(cmd)}", flush=True)
+    t0 = time.monotonic()
+    with open(log, "w") as fh:
+        rc = subprocess.run(cmd, cwd=ROOT, stdout=fh, stderr=subprocess.STDOUT).returncode
+    took = time.monotonic() - t0
+    if rc not in ok_codes:
+        with open(log, errors="replace") as fh:
+            tail = fh.read().strip().split("\n")[-5:]
+        fail(f"{label} ended with exit {rc} after {took:.0f} s; last lines of {rel(log)}:\n  " + "\n  ".join(tail))
+    print(f"datasheet: {label}: {took:.0f} s, exit {rc}", flush=True)
+    return took
+
+
+def folder_where(folder, corners):
+    """(corner, rest) of a run folder, rest '' or NAME_VALUE"""
+    for c in sorted(corners, key=len, reverse=True):
+        if folder == c:
+            return c, ""
+        if folder.startswith(c + "_"):
+            return c, folder[len(c) + 1:]
+    fail(f"run folder {folder}: no corner of the configuration")
+
+
+def read_runs(run_dir, cfg, tolerate=()):
+    """every run of a signoff sim folder: bench, corner, at, figures, netlist; void runs of
+    benches in tolerate are kept with their reason"""
+    spec = os.path.join(ROOT, run_dir, "spec")
+    if not os.path.isdir(spec):
+        fail(f"{run_dir}/spec is missing")
+    kinds = figures.netlist_kinds(os.path.join(ROOT, run_dir))
+    runs = []
+    for bench in sorted(os.listdir(spec)):
+        bdir = os.path.join(spec, bench)
+        if not os.path.isdir(bdir):
+            continue
+        logname = "run.log" if "deck" in cfg["benches"][bench] else "command.log"
+        for folder in sorted(os.listdir(bdir)):
+            corner, rest = folder_where(folder, cfg["corners"])
+            where = os.path.join(bdir, folder)
+            log = os.path.join(where, logname)
+            entry = {"bench": bench, "corner": corner, "at": rest, "folder": folder, "dir": where,
+                     "log": rel(log), "figs": [], "void": ""}
+            try:
+                entry["figs"] = figures.figures_in(log)
+                if not entry["figs"]:
+                    entry["void"] = "no figure printed"
+            except SystemExit as err:
+                entry["void"] = str(err)
+            if entry["void"] and bench not in tolerate:
+                fail(f"{rel(log)}: {entry['void']}")
+            try:
+                entry["netlist"] = figures.netlist_of(where, kinds)
+            except SystemExit as err:
+                if bench not in tolerate:
+                    raise
+                entry["netlist"] = f"unknown ({err})"
+            runs.append(entry)
+    if not runs:
+        fail(f"{run_dir}: no run")
+    return runs
+
+
+def values_csv(run_dir):
+    path = os.path.join(ROOT, run_dir, "spec", "values.csv")
+    if not os.path.exists(path):
+        fail(f"{rel(path)} is missing")
+    with open(path) as fh:
+        return list(csv.DictReader(fh))
+
+
+def printed(runs, bench, name, corner, at=""):
+    return [v for r in runs if r["bench"] == bench and r["corner"] == corner and r["at"] == at
+            for n, v in r["figs"] if n == name]
+
+
+def source_of(netlist):
+    return "extracted" if "extracted" in netlist else "schematic"
+
+
+# rows
+def gather_rows(label, cfg, recs, runs, report=None):
+    """{row: {values: [(corner, at, value)], source, netlist}} from signoff's values.csv,
+    each value found in its run's log"""
+    out = {}
+    for rec in recs:
+        name = rec["row"]
+        if name not in cfg["rows"]:
+            fail(f"{label}: row {name} of values.csv is in no configuration")
+        row = cfg["rows"][name]
+        bench, fig = row["figure"].split(".", 1)
+        v = float(rec["value"])
+        if bench in cfg["benches"]:
+            folder = rec["where"].replace(" ", "_").replace("=", "_")
+            match = [r for r in runs if r["bench"] == bench and r["folder"] == folder]
+            if len(match) != 1:
+                fail(f"{label}: {name} at {rec['where']}: no run folder {bench}/{folder}")
+            r = match[0]
+            if not any(math.isclose(v, p, rel_tol=1e-4, abs_tol=1e-9) for n, p in r["figs"] if n == fig.lower()):
+                fail(f"{label}: {name} = {v} at {rec['where']} is not printed in {r['log']}")
+            corner, at, netlist = r["corner"], r["at"], r["netlist"]
+        else:
+            # a layout figure: the report's own
+            if report is None or not math.isclose(report["figures"].get(row["figure"], math.nan), v, rel_tol=1e-9):
+                fail(f"{label}: {name} = {v} is not the report's {row['figure']}")
+            corner, at, netlist = "layout", "", "extracted by Magic: " + bench + " (drawn layout)"
+        if row.get("corners") and corner not in row["corners"] and corner != "layout":
+            continue
+        e = out.setdefault(name, {"values": [], "netlists": set(), "run": label})
+        e["values"].append((corner, at, v))
+        e["netlists"].add(netlist)
+    return out
+
+
+def fmt(v):
+    if not math.isfinite(v):
+        return "no value"
+    if v != 0 and (abs(v) >= 1e4 or abs(v) < 1e-2):
+        return f"{v:.3g}" if abs(v) < 1e-2 else f"{v:,.0f}"
+    return f"{v:.4g}"
+
+
+def limit_of(row):
+    u, t = row.get("unit", ""), figures.limit_text(row)
+    return t.replace(f" {u}", "°" if u == "deg" else " " + UNITS.get(u, u)) if u else t
+
+
+def unit_of(row):
+    return UNITS.get(row.get("unit", ""), row.get("unit", ""))
+
+
+def where_text(corner, at):
+    return corner + (f", {at.replace('_', '=', 1)}" if at else "")
+
+
+def summarise(row, entry):
+    """min, typ, max texts, the worst value and its verdict"""
+    vals = entry["values"]
+    lo = min(vals, key=lambda x: x[2])
+    hi = max(vals, key=lambda x: x[2])
+    tt = [x for x in vals if x[0] in ("tt", "layout")]
+    if row.get("max") is not None and row.get("min") is None:
+        typ = max(tt, key=lambda x: x[2]) if tt else None
+        worst = hi
+    else:
+        typ = min(tt, key=lambda x: x[2]) if tt else None
+        worst = lo if row.get("min") is not None else None
+    one = len({(c, a) for c, a, _ in vals}) == 1 and len(vals) == 1
+
+    def cell(x):
+        return fmt(x[2]) if one or x[0] == "layout" else f"{fmt(x[2])} ({where_text(x[0], x[1])})"
+    verdict = "pass"
+    if worst is not None:
+        ok = ((row.get("min") is None or worst[2] >= row["min"]) and
+              (row.get("max") is None or worst[2] <= row["max"]))
+        if not ok:
+            verdict = "missed (stretch)" if row.get("stretch") else "MISSED"
+    elif row.get("min") is None and row.get("max") is None:
+        verdict = "reported"
+    return cell(lo), fmt(typ[2]) if typ else "—", cell(hi), verdict, worst
+
+
+# reST
+def list_table(header, body, widths=None):
+    out = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        out.append("   :widths: " + " ".join(str(w) for w in widths))
+    out.append("")
+    for r in [header] + body:
+        for i, c in enumerate(r):
+            c = str(c) if str(c) else "—"
+            out.append(("   * - " if i == 0 else "     - ") + c)
+    return out + [""]
+
+
+def section(title, number):
+    t = f"{number}. {title}"
+    return [t, "-" * len(t), ""]
+
+
+def sub(title, number):
+    t = f"{number} {title}"
+    return [t, "~" * len(t), ""]
+
+
+# plots
+def style():
+    plt.rcParams.update({"font.size": 8, "axes.grid": True, "grid.alpha": 0.3, "lines.linewidth": 1.2,
+                         "figure.dpi": 100, "savefig.dpi": 100})
+
+
+def save(fig, name, issues):
+    path = os.path.join(ROOT, "doc", name)
+    fig.savefig(path, metadata={"Software": None})
+    plt.close(fig)
+    size = os.path.getsize(path)
+    if size >= PNG_MAX:
+        issues.append(f"doc/{name} is {size} bytes, over {PNG_MAX}")
+    return name
+
+
+def load_dat(run_entry, name):
+    path = os.path.join(run_entry["dir"], name)
+    if not os.path.exists(path):
+        fail(f"{rel(path)} is missing: the curve bench wrote no data")
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or len(data) < 10:
+        fail(f"{rel(path)}: too few points")
+    return data
+
+
+def plots(curves, issues):
+    """(file, caption body) for each curve plot"""
+    style()
+    by = {r["bench"]: r for r in curves if r["corner"] == "tt" and not r["at"]}
+    for b in CURVES:
+        if b not in by:
+            fail(f"curve bench {b} did not run at tt")
+    out = []
+
+    # PSRR
+    fig, ax = plt.subplots(figsize=(6, 3.2))
+    for f, lab, ls in (("psrr_5u.dat", "0.5 mA", "-"), ("psrr_50u.dat", "5 mA", "--")):
+        d = load_dat(by["curves_psrr"], f)
+        ax.semilogx(d[:, 0], d[:, 1], ls, label=lab)
+    ax.axhline(25, color="r", lw=0.8, ls=":", label="25 dB at 100 kHz (limit)")
+    ax.axvline(1e5, color="gray", lw=0.8)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("PSRR (dB)")
+    ax.legend(loc="lower left")
+    fig.tight_layout()
+    out.append((save(fig, "datasheet_psrr.png", issues), "PSRR against frequency at 0.5 and 5 mA",
+                by["curves_psrr"]))
+
+    # loop gain and phase
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    for f, lab, ls in (("loop_5u.dat", "0.5 mA", "-"), ("loop_50u.dat", "5 mA", "--")):
+        d = load_dat(by["curves_loop"], f)
+        a1.semilogx(d[:, 0], d[:, 1], ls, label=lab)
+        a2.semilogx(d[:, 0], d[:, 2], ls, label=lab)
+    a1.axhline(0, color="gray", lw=0.8)
+    a2.axhline(-180, color="gray", lw=0.8)
+    a1.set_ylabel("loop gain (dB)")
+    a2.set_ylabel("phase (°)")
+    a2.set_xlabel("frequency (Hz)")
+    a1.legend(loc="lower left")
+    fig.tight_layout()
+    out.append((save(fig, "datasheet_loop.png", issues),
+                "loop gain and phase (return ratio at VFB, Tian probe) at 0.5 mA, with 5 mA dashed",
+                by["curves_loop"]))
+
+    # load step
+    d = load_dat(by["curves_step"], "step.dat")
+    w = (d[:, 0] >= 35e-6) & (d[:, 0] <= 80e-6)
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.0), sharex=True, gridspec_kw={"height_ratios": [2, 1]})
+    a1.plot(1e6 * d[w, 0], d[w, 1])
+    a2.plot(1e6 * d[w, 0], d[w, 2], color="C1")
+    a1.set_ylabel("VOUT (mV)")
+    a2.set_ylabel("load (mA)")
+    a2.set_xlabel("time (us)")
+    fig.tight_layout()
+    out.append((save(fig, "datasheet_load_step.png", issues),
+                "load step 0.5 → 5 → 0.5 mA with 2 us edges: VOUT and the load current", by["curves_step"]))
+
+    # power-up
+    d = load_dat(by["curves_powerup"], "powerup.dat")
+    w = d[:, 0] <= 55e-6
+    fig, ax = plt.subplots(figsize=(6, 3.2))
+    ax.plot(1e6 * d[w, 0], d[w, 1], label="VIN")
+    ax.plot(1e6 * d[w, 0], d[w, 2], label="VOUT")
+    ax.set_xlabel("time (us)")
+    ax.set_ylabel("voltage (V)")
+    ax.legend(loc="lower right")
+    fig.tight_layout()
+    out.append((save(fig, "datasheet_powerup.png", issues),
+                "power-up from a 10 us VIN ramp to 1.20 V at 0.5 mA", by["curves_powerup"]))
+
+    # noise
+    d = load_dat(by["curves_noise"], "noise.dat")
+    fig, ax = plt.subplots(figsize=(6, 3.2))
+    ax.loglog(d[:, 0], d[:, 1])
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("output noise (nV/√Hz)")
+    fig.tight_layout()
+    out.append((save(fig, "datasheet_noise.png", issues),
+                "output noise density at 0.5 mA, from .noise", by["curves_noise"]))
+    return out
+
+
+def cload_plot(points, issues):
+    style()
+    values = sorted({p["pf"] for p in points})
+    pm = [min(p["pm"] for p in points if p["pf"] == v) for v in values]
+    gm = [min(p["gm"] for p in points if p["pf"] == v) for v in values]
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.0), sharex=True)
+    for a in (a1, a2):
+        a.axvline(cload.NOMINAL_PF, color="gray", lw=0.8)
+    a1.semilogx(values, pm, "o-")
+    a1.axhline(cload.PM_MIN, color="r", lw=0.8, ls=":")
+    a1.set_ylabel("least PM (°)")
+    a2.semilogx(values, gm, "o-", color="C1")
+    a2.axhline(cload.GM_MIN, color="r", lw=0.8, ls=":")
+    a2.set_ylabel("least GM (dB)")
+    a2.set_xlabel("output capacitance (pF)")
+    fig.tight_layout()
+    return save(fig, "datasheet_cload.png", issues)
+
+
+# documents of others
+def rst_sections(lines):
+    """[(title, lines)] of a reST document's "-"-underlined sections"""
+    secs, cur = [], None
+    for i, ln in enumerate(lines):
+        nxt = lines[i + 1].strip() if i + 1 < len(lines) else ""
+        if ln.strip() and re.fullmatch(r"-{3,}", nxt) and len(nxt) >= len(ln.strip()):
+            cur = (ln.strip(), [])
+            secs.append(cur)
+        elif cur is not None and not re.fullmatch(r"-{3,}", ln.strip()):
+            cur[1].append(ln)
+    return secs
+
+
+def rst_tables(lines):
+    """each simple table or list-table in lines, with the sentence before it"""
+    def intro(i):
+        k = i - 1
+        while k >= 0 and not lines[k].strip():
+            k -= 1
+        para = []
+        while k >= 0 and lines[k].strip() and not lines[k].startswith(".."):
+            para.insert(0, lines[k].strip())
+            k -= 1
+        return " ".join(para) if para and para[-1].endswith(":") else "A table of the records document:"
+
+    out, i = [], 0
+    while i < len(lines):
+        if re.fullmatch(r"=+( +=+)+", lines[i].strip()) and lines[i] == lines[i].lstrip():
+            j, rules = i, 0
+            while j < len(lines) and lines[j].strip():
+                rules += bool(re.fullmatch(r"=+( +=+)+", lines[j].strip()))
+                j += 1
+            if rules >= 3:
+                out.append([intro(i), ""] + lines[i:j] + [""])
+            i = j
+        elif lines[i].startswith(".. list-table::"):
+            j = i + 1
+            while j < len(lines) and (not lines[j].strip() or lines[j].startswith(" ")):
+                j += 1
+            out.append([intro(i), ""] + lines[i:j])
+            i = j
+        else:
+            i += 1
+    return out
+
+
+def records_part():
+    """lines for section 8, and the reason when not available"""
+    path = os.path.join(ROOT, RECORDS)
+    if not os.path.exists(path):
+        return None, (f"{RECORDS} does not exist: the records (make records) are not built yet, "
+                      "see signoff/pending")
+    with open(path, errors="replace") as fh:
+        lines = fh.read().split("\n")
+    paras = "\n".join(lines).split("\n\n")
+    gen = next((p for p in paras if "generated" in p.lower() and not p.startswith("..")), "")
+    if not gen:
+        return None, f"{RECORDS} does not say that it is generated, or by what"
+    title = next((lines[i] for i in range(len(lines) - 1)
+                  if lines[i].strip() and re.fullmatch(r"=+", lines[i + 1].strip() or "x")
+                  and not lines[i].startswith("..")), RECORDS)
+    secs = rst_sections(lines)
+    model = [(t, ls) for t, ls in secs if "model" in t.lower()]
+    if not model:
+        return None, f"{RECORDS} has no section on the model's response to the records"
+    model_tables = [tb for _, ls in model for tb in rst_tables(ls)]
+    if not model_tables:
+        first = " ".join(next((p for p in "\n".join(model[0][1]).split("\n\n") if p.strip()), "").split())
+        return None, (f"{RECORDS}, section {model[0][0]}, holds no figure: " + first).rstrip(".")
+    out = [f"From {RECORDS}, *{title.strip()}*: " + " ".join(gen.split()), "",
+           "Its figures of the regulator's response come from the model (section 7) driven by the record, "
+           "not from transistors.", ""]
+    for t, ls in secs:
+        if "vin" in t.lower() and (t, ls) not in model:
+            for tb in rst_tables(ls):
+                out += tb
+    for tb in model_tables:
+        out += tb
+    out += [f"Its sections, for the rest: {'; '.join(t for t, _ in secs)}.", ""]
+    return out, ""
+
+
+def pending_rows():
+    rows = []
+    with open(os.path.join(ROOT, PENDING)) as fh:
+        for ln in fh:
+            if ln.strip() and not ln.startswith("#"):
+                key, _, reason = ln.strip().partition(" ")
+                rows.append((key, " ".join(reason.split())))
+    return rows
+
+
+def readme_diagram():
+    with open(os.path.join(ROOT, "README.md")) as fh:
+        text = fh.read()
+    m = re.search(r"```\n(.*?)```", text, re.S)
+    if not m or "VOUT" not in m.group(1):
+        fail("README.md has no block diagram in a ``` block")
+    return m.group(1).rstrip("\n").split("\n")
+
+
+def top_ports():
+    with open(os.path.join(ROOT, "spice/crivreg.spice")) as fh:
+        for ln in fh:
+            if ln.lower().startswith(".subckt crivreg "):
+                return ln.split()[2:]
+    fail("spice/crivreg.spice has no .subckt crivreg")
+
+
+# main
+def main():
+    ap = argparse.ArgumentParser(prog="datasheet.py")
+    ap.add_argument("--require", action="store_true",
+                    help="stop before any run if the model bench or the records' model figures are missing")
+    ap.add_argument("--reuse", action="store_true", help="read the runs left in build/datasheet, run nothing")
+    ap.add_argument("-j", type=int, default=2, help="cores for each signoff run")
+    args = ap.parse_args()
+    os.chdir(ROOT)
+    t_start = time.monotonic()
+    issues = []
+
+    cfg = config(CONFIG)
+    sch = config(SCHCONFIG)
+    core = config(CORECONFIG)
+    curve_cfg = config(CURVECONFIG)
+    has_model = "model" in cfg["benches"]
+    if args.require:
+        part, why = records_part()
+        if not has_model or part is None:
+            fail("--require: " + "; ".join(
+                ([] if has_model else [f"{CONFIG} configures no bench named model"]) +
+                ([] if part is not None else [why])) + "; nothing run, nothing written")
+
+    # the benches that print a row's figure
+    row_benches = {r["figure"].split(".", 1)[0] for r in cfg["rows"].values()}
+    nets_benches = [b for b in cfg["benches"] if b in row_benches]
+    sch_benches = [b for b in sch["benches"] if b in {r["figure"].split(".", 1)[0] for r in sch["rows"].values()}]
+    corners = ",".join(CORNERS)
+    j = str(args.j)
+    cmds = {
+        "R1": ("nets", ["signoff", "sim", CONFIG] + nets_benches + ["--corner", corners, "--samples", "0",
+                                                                     "-j", j, "--out", f"{BUILD}/nets"], (0, 1)),
+        "R2": ("devices", ["signoff", "sim", SCHCONFIG] + sch_benches + ["--corner", corners, "--samples", "0",
+                                                                          "-j", j, "--out", f"{BUILD}/devices"], (0, 1)),
+        "R3": ("core", ["signoff", "run", CORECONFIG, "--only", "drc,lvs,pex,spec", "-j", j,
+                        "--out", f"{BUILD}/core"], (0, 1)),
+        "R4": ("curves", ["signoff", "sim", CURVECONFIG] + CURVES + ["--corner", "tt", "-j", j,
+                                                                     "--out", f"{BUILD}/curves"], (0,)),
+    }
+    took = {}
+    for label, (name, cmd, ok) in cmds.items():
+        if args.reuse:
+            took[label] = None
+            continue
+        took[label] = run(label, cmd, ok, os.path.join(ROOT, BUILD, f"{name}.log"))
+
+    # runs read back
+    nets = read_runs(f"{BUILD}/nets", cfg, tolerate=("model",))
+    devs = read_runs(f"{BUILD}/devices", sch)
+    core_runs = read_runs(f"{BUILD}/core", core)
+    curves = read_runs(f"{BUILD}/curves", curve_cfg)
+    with open(os.path.join(ROOT, BUILD, "core", "report.json")) as fh:
+        core_report = json.load(fh)
+    rows = {}
+    rows.update(gather_rows("R1", cfg, values_csv(f"{BUILD}/nets"), nets))
+    rows.update(gather_rows("R2", sch, values_csv(f"{BUILD}/devices"), devs))
+    rows.update(gather_rows("R3", core, values_csv(f"{BUILD}/core"), core_runs, core_report))
+    allrows = {**cfg["rows"], **sch["rows"], **core["rows"]}
+
+    # curves against the row benches
+    for cb, cf, rb, rf in SAME:
+        a = printed(curves, cb, cf, "tt")
+        b = printed(nets, rb, rf, "tt")
+        if not a or not b or not math.isclose(a[0], b[0], rel_tol=1e-3, abs_tol=1e-6):
+            fail(f"curve bench {cb} prints {cf} = {a[:1]} at tt, the row bench {rb} {rf} = {b[:1]}")
+
+    # netlists
+    net_of = {}
+    for label, rs in (("R1", nets), ("R2", devs), ("R3", core_runs), ("R4", curves)):
+        for r in rs:
+            net_of.setdefault((label, r["bench"]), set()).add(r["netlist"])
+    for key, kinds in net_of.items():
+        if len(kinds) > 1:
+            fail(f"{key[0]} bench {key[1]} simulated different netlists at different corners")
+    with open(os.path.join(ROOT, "benches/ea1.sp")) as fh:
+        ea1_pass = ".include spice/crivreg_pass.spice" in fh.read()
+
+    def netlist(label, bench):
+        n = next(iter(net_of[(label, bench)]))
+        if label == "R3" and bench == "ea1" and ea1_pass:
+            n += "; schematic: crivreg_pass, from the deck's own include"
+        return n
+
+    text = [".. " + "=" * 74, ".. datasheet.rst - crivreg datasheet, generated", ".. " + "=" * 74, "",
+            "crivreg datasheet", "=================", "",
+            "Capacitor-less 0.85 V low-dropout regulator, hard IP on IHP SG13G2.", "",
+            "Generated by doc/datasheet.py (``make datasheet``) from the runs that section 4 lists; do not edit "
+            "by hand. " + figures.provenance()
+            + (" The runs were reused from an earlier run (--reuse)." if args.reuse else ""), ""]
+
+    # 1
+    text += section("Design", 1)
+    text += ["crivreg regulates a core domain to 0.85 V from a 1.15 to 1.32 V supply, with only the "
+             "domain's 100 pF of on-chip decoupling at its output. Its loop has three stages, the PMOS "
+             "pass device being the third: a folded-cascode stage 1 (gm1) with a PMOS input pair, a "
+             "common-source stage 2 (gm2) with a feedforward transconductance gmf to the output, and the "
+             "pass device (gmL). Nested Miller compensation sets the dominant pole with gm1 and Cm1 from a "
+             "constant-gm bias, so the loop's bandwidth does not move with the load; Cm2 closes an inner "
+             "loop around the pass device that carries fast load steps. A self-biased beta-multiplier with "
+             "a level-sensing start-up biases both stages.", "",
+             "The block diagram (as in the project's README):", "", "::", ""]
+    text += ["   " + ln for ln in readme_diagram()] + [""]
+    text += ["The drawn core (crivreg_core) holds the bias, both stages, gmf, Cm1 and Cm2; the pass device, "
+             "the divider and Cff (crivreg_pass) are not drawn yet and stay schematic in every figure "
+             "below.", ""]
+
+    # 2
+    ports = top_ports()
+    missing = [p for p in ports if p not in PINS]
+    if missing or set(PINS) - set(ports):
+        fail(f"the top cell's ports {ports} do not match the pin table {list(PINS)}")
+    text += section("Pins", 2)
+    text += [f"The top cell is ``crivreg {' '.join(ports)}`` (spice/crivreg.spice); its pins:", ""]
+    text += figures.table(["pin", "kind", "function"], [[p, *PINS[p]] for p in ports])
+
+    # 3
+    cn = cfg["corners"]
+    vdds = [cn[c]["vdd"] for c in CORNERS]
+    temps = [cn[c]["temp"] for c in CORNERS]
+    text += section("Operating conditions", 3)
+    text += ["The conditions over which section 4's figures hold:", ""]
+    text += figures.table(["parameter", "min", "typ", "max", "unit", "note"], [
+        ["input supply VIN", f"{min(vdds):g}", f"{cn['tt']['vdd']:g}", f"{max(vdds):g}", "V",
+         "through 0.5 Ω of grid resistance in the benches"],
+        ["temperature", f"{min(temps):g}", f"{cn['tt']['temp']:g}", f"{max(temps):g}", "°C", ""],
+        ["load current", "0.5", "", "5", "mA", "switched MOS sink, 1:100 cascode mirror"],
+        ["reference VREF", "", "0.35", "", "V", "through an rppd source resistor (0.5u/19.4u)"],
+        ["output capacitance", "", "100", "", "pF", "MIM; the range that stays stable is in section 9"],
+        ["output voltage VOUT", "", "0.85", "", "V", "set by a 7/17 rppd divider, no trim"]])
+    text += ["The four corners every row is simulated at (res, cap and hbt are the kit's corners of "
+             "the resistors, MIM capacitors and bipolars):", ""]
+    keys = ["process", "vdd", "temp", "res", "cap", "hbt"]
+    text += figures.table(["corner", "process", "VIN (V)", "temp (°C)", "res", "cap", "hbt"],
+                          [[c] + [str(cn[c].get(k, "")) for k in keys] for c in CORNERS])
+
+    # 4
+    text += section("Electrical characteristics", 4)
+    text += ["The figures below come from these runs, each made by ``make datasheet`` (wall time with "
+             f"-j {args.j}); a netlist \"extracted\" is the drawn core extracted by Magic (capacitance only), "
+             "\"schematic\" a cell's SPICE netlist:", ""]
+    run_body = []
+    for label, (name, cmd, _) in cmds.items():
+        rs = {"R1": nets, "R2": devs, "R3": core_runs, "R4": curves}[label]
+        groups = {}
+        for b in dict.fromkeys(r["bench"] for r in rs):
+            groups.setdefault(netlist(label, b), []).append(b)
+        nl = "; ".join(f"{', '.join(bs)}: {n}" for n, bs in groups.items()) if len(groups) > 1 else next(iter(groups))
+        t = "reused" if took[label] is None else f"{took[label]:.0f} s"
+        run_body.append([label, f"``{' '.join(cmd)}``", nl, t])
+    text += list_table(["run", "command", "netlists", "time"], run_body, [6, 54, 30, 10])
+    text += ["Each row of the sign-off configurations, with its least value (min), its value at tt (typ) "
+             "and its greatest value (max) over the four corners, and where each extreme occurs; where a "
+             "bench prints one value for each load, typ is the least at tt for a lower limit and the "
+             "greatest for an upper limit. Source: extracted, schematic or model, and the run:", ""]
+    body, missed = [], []
+    order = list(cfg["rows"]) + list(sch["rows"]) + list(core["rows"])
+    mismatch_rows = []
+    for name in order:
+        row = allrows[name]
+        if row.get("samples"):
+            mismatch_rows.append(name)
+            continue
+        e = rows.get(name)
+        if e is None:
+            continue
+        want = set(row.get("corners") or CORNERS)
+        have = {c for c, _, _ in e["values"]}
+        if "layout" not in have and have != want:
+            issues.append(f"row {name}: values at {', '.join(sorted(have))}, not at every one of "
+                          f"{', '.join(sorted(want))}")
+        lo, typ, hi, verdict, worst = summarise(row, e)
+        label = e["run"]
+        bench = row["figure"].split(".", 1)[0]
+        if label == "R3" and bench not in core["benches"]:
+            src = "extracted (drawn layout)"
+        else:
+            nl = netlist(label, bench)
+            src = "model" if bench == "model" else source_of(nl)
+            if src == "extracted" and "schematic" in nl:
+                src = "extracted core; " + nl.split("schematic: ", 1)[1].replace(", from the deck's own include", "") \
+                    + " schematic"
+        body.append([f"**{name}**: " + row.get("about", "").replace("|", "\\|"), lo, typ, hi, unit_of(row),
+                     limit_of(row), verdict, src, label])
+        if verdict != "pass" and verdict != "reported":
+            missed.append((name, fmt(worst[2]) + " " + unit_of(row) + f" at {where_text(worst[0], worst[1])}",
+                           limit_of(row), verdict, label))
+    text += list_table(["row", "min", "typ", "max", "unit", "limit", "verdict", "source", "run"], body,
+                       [34, 9, 7, 9, 5, 10, 8, 12, 4])
+    absent = [n for n in order if n not in rows and n not in mismatch_rows]
+    if mismatch_rows or absent:
+        text += ["Rows of the configurations with no figure in these runs, and why:", ""]
+        why = []
+        for n in mismatch_rows:
+            why.append([n, f"{allrows[n]['samples']} fixed-seed mismatch samples a corner; these runs use "
+                           "--samples 0, and the sign-off (make test) judges them"])
+        for n in absent:
+            b = allrows[n]["figure"].split(".", 1)[0]
+            issues.append(f"row {n}: no figure of {allrows[n]['figure']} in these runs")
+            why.append([n, f"no bench {b} is configured in {CONFIG} yet (section 7)" if b == "model"
+                        else f"no figure of {allrows[n]['figure']} in these runs"])
+        text += list_table(["row", "reason"], why, [25, 75])
+    text += ["Figures with no row, from the same runs:", ""]
+    body = []
+    runs_of = {"nets": ("R1", nets), "core": ("R3", core_runs)}
+    for where, bench, fig, about, unit in OTHER:
+        label, rs = runs_of[where]
+        vals = [(c, "", v) for c in CORNERS for v in printed(rs, bench, fig, c)]
+        if len(vals) < len(CORNERS):
+            fail(f"{label}: {bench}.{fig} is not printed at every corner")
+        tt = [v for c, _, v in vals if c == "tt"]
+        lo = min(vals, key=lambda x: x[2])
+        hi = max(vals, key=lambda x: x[2])
+        body.append([f"{bench}.{fig}: {about}", f"{fmt(lo[2])} ({lo[0]})", fmt(min(tt)) if len(tt) == 1 else
+                     f"{fmt(min(tt))} to {fmt(max(tt))}", f"{fmt(hi[2])} ({hi[0]})", unit,
+                     source_of(netlist(label, bench)) + (" core" if "extracted" in netlist(label, bench) else ""),
+                     label])
+    text += list_table(["figure", "min", "typ", "max", "unit", "source", "run"], body, [40, 12, 12, 12, 6, 12, 6])
+
+    # 5
+    text += section("Typical curves", 5)
+    text += ["Each curve is from run R4 at tt (1.20 V, 27 °C), on the extracted core with the pass device "
+             "and divider from their schematic, with the bench's 100 pF; each curve bench prints the same "
+             "figures as its row bench at tt, and the generator checks that they agree.", ""]
+    for k, (png, what, r) in enumerate(plots(curves, issues), 1):
+        text += [f".. figure:: {png}", "   :width: 600px", "",
+                 f"   Figure 5.{k}: {what}; tt, extracted core ({netlist('R4', r['bench'])}); run R4, "
+                 f"bench {r['bench']}, {rel(os.path.dirname(r['dir']))}/{r['folder']}.", ""]
+
+    # 6
+    text += section("Layout", 6)
+    area = core_report["figures"].get(core["rows"]["core_area"]["figure"]) if "core_area" in core["rows"] else None
+    if area is None:
+        fail(f"{CORECONFIG}'s run gave no core area")
+    checks = core_report["checks"]
+    if not os.path.exists(os.path.join(ROOT, LAYOUT_PNG)):
+        issues.append(f"{LAYOUT_PNG} is missing (make layout-png)")
+    text += [f"The drawn core crivreg_core, {area:,.0f} um² by its bounding box (run R3, extracted from "
+             f"the drawn layout; limit {limit_of(core['rows']['core_area'])}). The picture is "
+             f"{LAYOUT_PNG}, made by ``make layout-png``:", "",
+             f".. figure:: {os.path.basename(LAYOUT_PNG)}", "   :width: 480px", "",
+             "   Figure 6.1: crivreg_core as drawn by layout/crivreg_core.tcl (drawn layout), pictured by "
+             "layout/png.py in ``make layout-png``.", ""]
+    text += ["The checks of run R3 on the drawn core:", ""]
+    body = []
+    for c in ("drc", "lvs", "pex", "spec"):
+        if c not in checks:
+            fail(f"R3 has no {c} check")
+        st = checks[c]["status"]
+        if st != "pass":
+            issues.append(f"R3 check {c}: {st}")
+        body.append([c, st, "; ".join(i["text"] for i in checks[c]["items"])])
+    text += list_table(["check", "status", "items"], body, [10, 10, 80])
+
+    # 7
+    text += section("Model and its agreement", 7)
+    if has_model:
+        mruns = [r for r in nets if r["bench"] == "model"]
+        void = [r for r in mruns if r["void"]]
+        if not mruns:
+            issues.append("the model bench is configured but did not run in R1")
+            text += ["Not available: the model bench is configured in signoff/crivreg.toml but did not run "
+                     "in R1.", ""]
+        elif void:
+            issues.append(f"the model bench's run is void at {', '.join(r['folder'] for r in void)}")
+            text += ["Not available: the model bench's run in R1 is void at "
+                     + ", ".join(f"{r['folder']} ({r['void']}; {r['log']})" for r in void) + ".", ""]
+        else:
+            text += ["The model bench of signoff/crivreg.toml ran at the four corners in R1. Every figure it "
+                     "printed, with the transistors' PSRR at 100 kHz at the same load from the psrr bench of the "
+                     "same run (extracted core; pass device and divider schematic) and the difference:", ""]
+            body = []
+            for r in sorted(mruns, key=lambda r: (CORNERS.index(r["corner"]), r["at"])):
+                count = {}
+                for n, _ in r["figs"]:
+                    count[n] = count.get(n, 0) + 1
+                seen = {}
+                for n, v in r["figs"]:
+                    seen[n] = seen.get(n, 0) + 1
+                    label = f"model.{n}" + (f" ({seen[n]} of {count[n]})" if count[n] > 1 else "")
+                    load = "0p5ma" if "0p5ma" in n else "5ma" if "_5ma" in n else ""
+                    tr = printed(nets, "psrr", f"psrr_100k_{load}_db", r["corner"]) if load and "psrr" in n else []
+                    body.append([where_text(r["corner"], r["at"]), label, fmt(v),
+                                 f"{fmt(tr[0])} (extracted)" if tr else "",
+                                 f"{fmt(v - tr[0])}" if tr else ""])
+            text += list_table(["corner", "figure (model)", "value", "transistors, same load", "model − transistors"],
+                               body, [12, 40, 12, 20, 16])
+            text += ["How it is fitted: model/fit.py takes each node's admittances from the block runs that "
+                     "leave VIN alone and each VIN path as the rest of its node's current in the VIN run, so "
+                     "the agreement at 100 kHz mostly checks the fitted forms and the fixed-step integration "
+                     "against an independent psrr run. In design runs on the extracted core the model followed "
+                     "the transistors within 0.1 dB up to 316 kHz and 0.4 dB at 1 MHz, and read 1 to 1.5 dB "
+                     "high from 3 to 10 MHz (README, Model).", ""]
+            if "model_psrr_100k" in rows:
+                lo, typ, hi, verdict, _ = summarise(allrows["model_psrr_100k"], rows["model_psrr_100k"])
+                text += [f"Row model_psrr_100k ({limit_of(allrows['model_psrr_100k'])}): greatest "
+                         f"{hi}, {verdict} (section 4).", ""]
+            else:
+                issues.append("the model bench ran but signoff judged no value of row model_psrr_100k")
+                text += ["Signoff judged no value of row model_psrr_100k in R1.", ""]
+    else:
+        issues.append(f"model: {CONFIG} configures no bench named model")
+        reasons = [r for k, r in pending_rows() if k in ("model", "crivreg:spec:model_psrr_100k")]
+        text += [f"Not available: {CONFIG} configures no bench named model, so no run prints "
+                 "model.psrr_100k_err_db or the model's own PSRR. "
+                 + (f"{PENDING} gives the reason: " + " ".join(reasons) if reasons
+                    else f"{PENDING} has no row for it either."), ""]
+
+    # 8
+    text += section("Supply-noise records", 8)
+    part, why = records_part()
+    if part is None:
+        issues.append(f"records: {why}")
+        text += [f"Not available: {why}.", ""]
+    else:
+        text += part
+
+    # 9
+    text += section("Output capacitance range", 9)
+    if not os.path.exists(os.path.join(ROOT, CLOAD_CSV)):
+        issues.append(f"{CLOAD_CSV} is missing (make cload-sweep)")
+        text += [f"Not available: {CLOAD_CSV} is missing; ``make cload-sweep`` makes it.", ""]
+    else:
+        points, notes = cload.read_csv(os.path.join(ROOT, CLOAD_CSV))
+        values, at, good, (lo, hi), edges = cload.find_range(points)
+        net = next((n[len("netlist: "):] for n in notes if n.startswith("netlist: ")), "unknown")
+        made = next((n for n in notes if n.startswith("Source tree")), "")
+        text += [f"From ``make cload-sweep`` ({CLOAD_RST}, its data in {CLOAD_CSV}): the loop bench with the "
+                 "output capacitance swept, at the four corners and loads of 0.5, 1, 2 and 5 mA, on the "
+                 f"extracted core ({net}). Phase margin of at least {cload.PM_MIN:g}° and gain margin of at "
+                 f"least {cload.GM_MIN:g} dB hold everywhere from {cload.pf_text(lo)} to {cload.pf_text(hi)} "
+                 f"of the values swept. The sweep's own record: {made}", "",
+                 " ".join(cload.edge_text(e) for e in edges), ""]
+        text += ["The least margins over the corners and loads at each value swept:", ""]
+        body = []
+        for v in values:
+            pw, gw = cload.worst(at[v], "pm"), cload.worst(at[v], "gm")
+            body.append([cload.pf_text(v), f"{pw['pm']:.1f} ({pw['corner']}, {pw['load_ma']:g} mA)",
+                         f"{gw['gm']:.2f} ({gw['corner']}, {gw['load_ma']:g} mA)", "holds" if good[v] else "misses"])
+        text += figures.table(["output capacitance", "least PM (°)", "least GM (dB)", "verdict"], body)
+        png = cload_plot(points, issues)
+        text += [f".. figure:: {png}", "   :width: 600px", "",
+                 "   Figure 9.1: least phase and gain margin over the four corners and loads against output "
+                 f"capacitance, limits dotted, the nominal 100 pF grey; extracted core ({net}); ``make cload-sweep``.", ""]
+
+    # 10
+    text += section("Unmet and not built", 10)
+    text += [f"What is not met or not built stands in {PENDING}, with its reason:", ""]
+    text += list_table(["item", "reason"], [[k, r] for k, r in pending_rows()], [22, 78])
+    if missed:
+        text += ["Rows that these runs miss (stretch rows gate nothing):", ""]
+        text += list_table(["row", "worst", "limit", "verdict", "run"], [list(m) for m in missed],
+                           [22, 30, 20, 18, 10])
+    if issues:
+        text += ["Parts of this datasheet not available when it was generated:", ""]
+        text += [f"- {i}" for i in issues] + [""]
+
+    while text[-1] == "":
+        text.pop()
+    with open(os.path.join(ROOT, OUT), "w") as fh:
+        fh.write("\n".join(text) + "\n")
+    total = time.monotonic() - t_start
+    print(f"datasheet: {OUT} written in {total:.0f} s; {len(rows)} rows with figures, {len(missed)} missed")
+    if issues:
+        for i in issues:
+            print(f"datasheet: not available: {i}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,416 @@
+# ==========================================================================
+# test_model.py - known-answer tests of the model bench
+# ==========================================================================
+# usage (from the project root): python3 tests/cases/model/test_model.py OUTDIR [--no-verilator]
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+ROOT = os.getcwd()
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import fit          # noqa: E402
+import measure      # noqa: E402
+
+OUT = os.path.abspath(sys.argv[1] if len(sys.argv) > 1 else "build/model_tests")
+results = []
+
+
+def case(name):
+    def wrap(fn):
+        try:
+            why = fn()
+        except Exception as err:          # a crash is a failure with its message
+            why = f"{type(err).__name__}: {err}"
+        results.append((name, why))
+        print(f"PASS {name}" if not why else f"FAIL {name}: {why}")
+        sys.stdout.flush()
+        return fn
+    return wrap
+
+
+def refuses(fn, error):
+    """'' if fn raises error, else why not"""
+    try:
+        fn()
+    except error:
+        return ""
+    return f"accepted, {error.__name__} expected"
+
+
+def close(got, want, rel, name):
+    if not math.isfinite(got) or abs(got - want) > rel * abs(want):
+        return f"{name} {got:.6g}, want {want:.6g} within {100 * rel:g} %"
+    return ""
+
+
+# ---- synthetic loop: known parameters, each node's equation solved ----
+
+KNOWN = {
+    "lo": dict(VIN_OP=1.1997, V1_OP=0.477, VG_OP=0.793, VOUT_OP=0.852, ILOAD_OP=0.5e-3,
+               GM1=78e-6, TAU1=15e-9, G1=8e-9, C_V1=5.3e-12, CM1=5.0e-12,
+               GIN1=32e-9, CIN1=0.15e-12, GB1A=0.3e-6, TAUB1A=0.2e-6, GB1B=-0.1e-6, TAUB1B=2e-6,
+               GM2=25e-6, G2=1.3e-6, C_VG=1.6e-12, CM2=0.58e-12,
+               GIN2=10e-9, CIN2=0.3e-12, GB2A=0.5e-6, TAUB2A=30e-9, GB2B=-3e-6, TAUB2B=0.25e-6,
+               GML=11e-3, GDS=0.55e-3, CGS=0.47e-12, CGD=0.35e-12, CDB=0.14e-12,
+               GMF=26e-6, GO=30e-6, C_VO=128e-12),
+    "hi": dict(VIN_OP=1.1975, V1_OP=0.470, VG_OP=0.652, VOUT_OP=0.852, ILOAD_OP=5e-3,
+               GM1=78e-6, TAU1=15e-9, G1=8e-9, C_V1=5.3e-12, CM1=5.0e-12,
+               GIN1=32e-9, CIN1=0.1e-12, GB1A=0.32e-6, TAUB1A=0.16e-6, GB1B=0.05e-6, TAUB1B=1e-6,
+               GM2=25e-6, G2=1.26e-6, C_VG=1.7e-12, CM2=0.52e-12,
+               GIN2=-0.14e-6, CIN2=0.35e-12, GB2A=0.4e-6, TAUB2A=40e-9, GB2B=-2.8e-6, TAUB2B=0.24e-6,
+               GML=58e-3, GDS=4.3e-3, CGS=0.53e-12, CGD=0.42e-12, CDB=0.14e-12,
+               GMF=25e-6, GO=90e-6, C_VO=140e-12),
+}
+FREQS = [10 * 10 ** (k / 10) for k in range(61)]      # as the block deck: dec 10, 10 Hz to 10 MHz
+
+
+def node_solution(p, f, kick):
+    """(e, vin, v1, vg, vo) of the node equations under one excitation"""
+    s = 2j * math.pi * f
+    vin = 1.0 if kick == "vin" else 0.0
+    vref = 1.0 if kick == "ref" else 0.0
+    i1 = 1.0 if kick == "v1" else 0.0
+    i2 = 1.0 if kick == "vg" else 0.0
+    io = 1.0 if kick == "out" else 0.0
+    gm1 = p["GM1"] / (1 + s * p["TAU1"])
+    yin1 = fit.vin_path(p, 1, s)
+    yin2 = fit.vin_path(p, 2, s) + s * p["CGS"]
+    cmg = p["CM2"] + p["CGD"]
+    a = [[p["G1"] + s * p["C_V1"], 0, -(gm1 * fit.BETA + s * p["CM1"])],
+         [-p["GM2"], p["G2"] + s * p["C_VG"], -s * cmg],
+         [p["GMF"] - s * p["CM1"], p["GML"] - s * cmg, p["GO"] + p["GDS"] + s * p["C_VO"]]]
+    b = [yin1 * vin - gm1 * vref + i1,
+         yin2 * vin + i2,
+         (p["GML"] + p["GDS"] + s * p["CDB"]) * vin + io]
+    v1, vg, vo = fit.csolve(a, b)
+    return fit.BETA * vo - vref, vin, v1, vg, vo
+
+
+def write_synthetic(folder):
+    os.makedirs(folder, exist_ok=True)
+    ops, passes = [], []
+    for load, p in KNOWN.items():
+        for run in fit.RUNS:
+            with open(os.path.join(folder, f"blk_{load}_{run}.dat"), "w") as fh:
+                fh.write(" ".join(fit.COLUMNS) + "\n")
+                for f in FREQS:
+                    vals = node_solution(p, f, run)
+                    fh.write(f"{f:.12e} " + " ".join(f"{z.real:.12e} {z.imag:.12e}" for z in vals) + "\n")
+        ops.append(f"op {load} sane 1 iload {p['ILOAD_OP']} v1 {p['V1_OP']} vg {p['VG_OP']} "
+                   f"vout {p['VOUT_OP']} vfb {fit.BETA * p['VOUT_OP']} vref 0.35 vin {p['VIN_OP']}")
+        passes.append(f"pass {load} vg {p['VG_OP']} id {p['ILOAD_OP']} gml {p['GML']} cgs {p['CGS']} "
+                      f"cgd {p['CGD']} gds {p['GDS']} cdb {p['CDB']}")
+    with open(os.path.join(folder, "blocks.log"), "w") as fh:
+        fh.write("\n".join(ops) + "\n")
+    with open(os.path.join(folder, "pass.log"), "w") as fh:
+        fh.write("\n".join(passes) + "\n")
+
+
+SYN = os.path.join(OUT, "synthetic")
+
+
+# ---- measurement: sine amplitude and phase ----
+
+def sine_rows(amp_in, amp_out, phase_out_deg, freq=100e3, n=4000, t_end=200e-6, drift=0.0):
+    rows = []
+    for k in range(n):
+        t = t_end * (k + 1) / n
+        vin = 1.2 + amp_in * math.sin(2 * math.pi * freq * t)
+        vout = 0.85 + drift * t + amp_out * math.sin(2 * math.pi * freq * t + math.radians(phase_out_deg))
+        rows.append((t, vin, vout))
+    return rows
+
+
+@case("sine: amplitude and phase of a known sine")
+def _():
+    ts = [k * 1e-8 for k in range(2000)]
+    for amp, ph in ((1e-3, 30.0), (2.5e-6, -120.0), (0.4, 90.0)):
+        got = measure.sine_fit(ts, [0.3 + amp * math.sin(2 * math.pi * 1e5 * t + math.radians(ph)) for t in ts], 1e5)
+        why = close(got[0], amp, 1e-9, "amplitude") or close(got[2], 0.3, 1e-9, "dc")
+        if why or abs(got[1] - ph) > 1e-6:
+            return why or f"phase {got[1]:.6f} deg, want {ph}"
+    return ""
+
+
+@case("sine: a cosine reads +90 deg, a negated sine 180 deg")
+def _():
+    ts = [k * 1e-8 for k in range(2000)]
+    c = measure.sine_fit(ts, [math.cos(2 * math.pi * 1e5 * t) for t in ts], 1e5)
+    n = measure.sine_fit(ts, [-math.sin(2 * math.pi * 1e5 * t) for t in ts], 1e5)
+    if abs(c[1] - 90) > 1e-6 or abs(abs(n[1]) - 180) > 1e-6:
+        return f"cosine {c[1]:.4f} deg, negated sine {n[1]:.4f} deg"
+    return ""
+
+
+@case("psrr: 10 mV in, 56.234 uV out is 45.00 dB, not its inverse or half")
+def _():
+    rows = sine_rows(10e-3, 10e-3 / 10 ** (45 / 20), 140.0, drift=1e-3)
+    psrr, fin, fout = measure.psrr_from_samples(rows, 100e3)
+    if abs(psrr - 45.0) > 1e-6:
+        return f"psrr {psrr:.6f} dB, want 45"
+    if abs((fout[1] - fin[1]) - 140.0) > 1e-6:
+        return f"phase {fout[1] - fin[1]:.4f} deg, want 140"
+    return ""
+
+
+@case("psrr: a distorted or unsettled VOUT is refused")
+def _():
+    rows = [(t, vi, vo + 5e-5 * math.sin(2 * math.pi * 37e3 * t)) for t, vi, vo in sine_rows(10e-3, 56e-6, 0.0)]
+    return refuses(lambda: measure.psrr_from_samples(rows, 100e3), measure.MeasureError)
+
+
+@case("psrr: a run shorter than the window is refused")
+def _():
+    rows = sine_rows(10e-3, 56e-6, 0.0, t_end=50e-6)
+    return refuses(lambda: measure.psrr_from_samples(rows, 100e3), measure.MeasureError)
+
+
+# ---- worst-of ----
+
+@case("worst: largest error picked in both orders")
+def _():
+    a, b = ("0.5 mA", 0.31), ("5 mA", 2.9)
+    for pairs in ([a, b], [b, a]):
+        if measure.worst(pairs) != b:
+            return f"picked {measure.worst(pairs)} from {pairs}"
+    for pairs in ([a, b], [b, a]):
+        if measure.worst(pairs, larger=False) != a:
+            return f"least picked {measure.worst(pairs, larger=False)} from {pairs}"
+    return ""
+
+
+@case("worst: an empty list or a nan is refused")
+def _():
+    return (refuses(lambda: measure.worst([]), measure.MeasureError)
+            or refuses(lambda: measure.worst([("a", 1.0), ("b", float("nan"))]), measure.MeasureError))
+
+
+# ---- missing and garbled inputs ----
+
+def write(path, text):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as fh:
+        fh.write(text)
+    return path
+
+
+GOOD = "".join(f"{k * 1e-8:.6e} 1.2 0.85\n" for k in range(200))
+
+
+@case("samples: missing file refused")
+def _():
+    return refuses(lambda: measure.read_samples(os.path.join(OUT, "no_such.txt")), measure.MeasureError)
+
+
+@case("samples: garbled, short, nan and falling lines refused")
+def _():
+    for i, bad in enumerate(("1e-9 abc 0.85\n", "1e-9 1.2\n", "1e-9 1.2 nan\n", "0 1.2 0.85 7\n")):
+        path = write(os.path.join(OUT, f"garbled_{i}.txt"), GOOD + bad)
+        why = refuses(lambda: measure.read_samples(path), measure.MeasureError)
+        if why:
+            return f"'{bad.strip()}' {why}"
+    path = write(os.path.join(OUT, "falling.txt"), GOOD + "1e-9 1.2 0.85\n")
+    return refuses(lambda: measure.read_samples(path), measure.MeasureError)
+
+
+@case("figures: read once each; a twice-printed or garbled value refused")
+def _():
+    got = measure.figures("a = 1.5\nnoise\nb = 2e-3\n", {"a", "b", "c"})
+    if got != {"a": 1.5, "b": 2e-3}:
+        return f"read {got}"
+    return (refuses(lambda: measure.figures("a = 1\na = 2\n", {"a"}), measure.MeasureError)
+            or refuses(lambda: measure.figures("a = nan\n", {"a"}), measure.MeasureError)
+            or refuses(lambda: measure.figures("a = 1.2.3\n", {"a"}), measure.MeasureError))
+
+
+# ---- fit ----
+
+@case("fit: synthetic loop's parameters recovered")
+def _():
+    write_synthetic(SYN)
+    sets = fit.fit_folder(SYN, "synthetic")
+    for (load, p), got in zip(KNOWN.items(), sets):
+        for name, want in p.items():
+            why = close(got[name], want, 2e-3, f"{load} {name}")
+            if why:
+                return why
+        why = close(fit.psrr_db(got), fit.psrr_db(p), 1e-4, f"{load} psrr")
+        if why:
+            return why
+    return ""
+
+
+@case("fit: gm1 twice as large moves the model's psrr by about 6 dB")
+def _():
+    p = dict(KNOWN["lo"])
+    base = fit.psrr_db(p)
+    p["GM1"] *= 2
+    step = fit.psrr_db(p) - base
+    return "" if 4.5 < step < 7.0 else f"psrr moved {step:.2f} dB"
+
+
+@case("fit: missing run, garbled header, garbled line, lost operating point refused")
+def _():
+    bad = os.path.join(OUT, "bad_fit")
+    for i, spoil in enumerate(("missing", "header", "line", "op", "pass")):
+        shutil.rmtree(bad, ignore_errors=True)
+        write_synthetic(bad)
+        path = os.path.join(bad, "blk_hi_vg.dat")
+        text = open(path).read()
+        if spoil == "missing":
+            os.remove(path)
+        elif spoil == "header":
+            write(path, text.replace("vg_re", "vg_rx", 1))
+        elif spoil == "line":
+            lines = text.splitlines()
+            lines[30] = lines[30].replace("e", "x", 3)
+            write(path, "\n".join(lines) + "\n")
+        elif spoil == "op":
+            log = os.path.join(bad, "blocks.log")
+            write(log, "\n".join(open(log).read().splitlines()[:1]) + "\n")
+        else:
+            log = os.path.join(bad, "pass.log")
+            write(log, open(log).read().replace("gml", "gm", 1))
+        why = refuses(lambda: fit.fit_folder(bad, "bad"), fit.FitError)
+        if why:
+            return f"{spoil}: {why}"
+    return ""
+
+
+# ---- the model against its own equations, in Icarus and Verilator ----
+
+def tb_run(exe_cmd, args, label):
+    run = subprocess.run(exe_cmd + args, cwd=OUT, capture_output=True, text=True)
+    with open(os.path.join(OUT, f"{label}.log"), "w") as fh:
+        fh.write(run.stdout + run.stderr)
+    return run.returncode
+
+
+def sim_psrr(exe_cmd, label, freq, stop_us, ma):
+    out = os.path.join(OUT, f"{label}.txt")
+    if os.path.exists(out):
+        os.remove(out)
+    rc = tb_run(exe_cmd, [f"+iload_ma={ma}", f"+freq_hz={freq}", f"+stop_us={stop_us}",
+                          "+sample_ns=5", f"+vout_file={out}"], label)
+    if rc != 0:
+        raise RuntimeError(f"exit {rc}, see {label}.log")
+    return measure.psrr_from_samples(measure.read_samples(out), freq)[0]
+
+
+def build_icarus():
+    exe = os.path.join(OUT, "tb_icarus.vvp")
+    run = subprocess.run(["iverilog", "-g2012", f"-I{SYN}", "-s", "tb_crivreg", "-o", exe,
+                          os.path.join(ROOT, "model", "tb_crivreg.sv"), os.path.join(ROOT, "model", "crivreg.sv")],
+                         capture_output=True, text=True)
+    if run.returncode != 0 or run.stderr.strip():
+        raise RuntimeError(f"iverilog: {(run.stdout + run.stderr).strip()[:300]}")
+    return ["vvp", "-n", exe]
+
+
+def build_verilator():
+    obj = os.path.join(OUT, "obj")
+    run = subprocess.run(["verilator", "--binary", "--timing", "-j", "1", "--build-jobs", "1", f"-I{SYN}",
+                          "--Mdir", obj, "--top-module", "tb_crivreg", "-o", "tb_crivreg",
+                          os.path.join(ROOT, "model", "tb_crivreg.sv"), os.path.join(ROOT, "model", "crivreg.sv")],
+                         capture_output=True, text=True)
+    if run.returncode != 0:
+        raise RuntimeError(f"verilator: {(run.stdout + run.stderr).strip()[-300:]}")
+    return [os.path.join(obj, "tb_crivreg")]
+
+
+SIMS = {}
+
+
+@case("icarus: model psrr at 1 MHz equals its equations, 0.5 and 5 mA")
+def _():
+    SIMS["icarus"] = build_icarus()
+    for ma, load in ((0.5, "lo"), (5.0, "hi")):
+        got = sim_psrr(SIMS["icarus"], f"icarus_{load}", 1e6, 30, ma)
+        want = fit.psrr_db(KNOWN[load], 1e6)
+        if abs(got - want) > 0.05:
+            return f"{ma} mA: {got:.3f} dB, equations {want:.3f} dB"
+    return ""
+
+
+if "--no-verilator" not in sys.argv:
+    @case("verilator: model psrr at 100 kHz and 1 MHz equals its equations, 0.5 and 5 mA")
+    def _():
+        SIMS["verilator"] = build_verilator()
+        for freq, stop in ((100e3, 200), (1e6, 30)):
+            for ma, load in ((0.5, "lo"), (5.0, "hi")):
+                got = sim_psrr(SIMS["verilator"], f"verilator_{load}_{freq:g}", freq, stop, ma)
+                want = fit.psrr_db(KNOWN[load], freq)
+                if abs(got - want) > 0.05:
+                    return f"{ma} mA, {freq:g} Hz: {got:.3f} dB, equations {want:.3f} dB"
+        return ""
+
+
+def record(path, lines):
+    write(path, "# VIN record\n\n" + "".join(lines))
+
+
+@case("vin file: a 1 MHz record gives the equations' psrr, one line out per line in")
+def _():
+    sim = SIMS.get("verilator") or SIMS.get("icarus")
+    if not sim:
+        return "no simulator was built"
+    vin_op = KNOWN["lo"]["VIN_OP"]
+    lines = [f"{k * 1e-8:.8e} {vin_op + 5e-3 * math.sin(2 * math.pi * 1e6 * k * 1e-8):.10f}\n" for k in range(3001)]
+    rec = os.path.join(OUT, "record.txt")
+    record(rec, lines)
+    out = os.path.join(OUT, "record_out.txt")
+    rc = tb_run(sim, [f"+vin_file={rec}", f"+vout_file={out}", "+iload_ma=0.5"], "record")
+    if rc != 0:
+        return f"exit {rc}"
+    rows = measure.read_samples(out)
+    if len(rows) != len(lines):
+        return f"{len(rows)} lines out for {len(lines)} in"
+    if any(abs(r[0] - k * 1e-8) > 1e-15 for k, r in enumerate(rows)):
+        return "output times differ from the record's"
+    got = measure.psrr_from_samples(rows, 1e6)[0]
+    want = fit.psrr_db(KNOWN["lo"], 1e6)
+    return "" if abs(got - want) < 0.05 else f"{got:.3f} dB, equations {want:.3f} dB"
+
+
+@case("vin file: a steady record at the operating point holds VOUT there")
+def _():
+    sim = SIMS.get("verilator") or SIMS.get("icarus")
+    if not sim:
+        return "no simulator was built"
+    p = KNOWN["hi"]
+    rec = os.path.join(OUT, "steady.txt")
+    record(rec, [f"{k * 1e-7:.8e} {p['VIN_OP']}\n" for k in range(101)])
+    out = os.path.join(OUT, "steady_out.txt")
+    if tb_run(sim, [f"+vin_file={rec}", f"+vout_file={out}", "+iload_ma=5"], "steady") != 0:
+        return "non-zero exit"
+    rows = measure.read_samples(out, min_lines=100)
+    drift = max(abs(r[2] - p["VOUT_OP"]) for r in rows)
+    return "" if drift < 1e-9 else f"VOUT moved {drift:.3g} V"
+
+
+@case("vin file: missing, garbled, falling and empty records stop the run")
+def _():
+    sim = SIMS.get("verilator") or SIMS.get("icarus")
+    if not sim:
+        return "no simulator was built"
+    out = os.path.join(OUT, "bad_out.txt")
+    good = [f"{k * 1e-8:.8e} 1.2\n" for k in range(10)]
+    bad = {"missing": None, "garbled": good + ["1e-7 1.2x\n"], "three_fields": good + ["1e-7 1.2 3\n"],
+           "falling": good + ["1e-9 1.2\n"], "empty": ["# nothing\n"]}
+    for name, lines in bad.items():
+        rec = os.path.join(OUT, f"bad_{name}.txt")
+        if lines is None:
+            if os.path.exists(rec):
+                os.remove(rec)
+        else:
+            record(rec, lines)
+        if tb_run(sim, [f"+vin_file={rec}", f"+vout_file={out}"], f"bad_{name}") == 0:
+            return f"{name} record ran to the end"
+    return ""
+
+
+failed = [n for n, why in results if why]
+print(f"{len(results) - len(failed)} passed, {len(failed)} failed")
+sys.exit(1 if failed else 0)
