@@ -126,7 +126,22 @@ The whole circuit at typical, then a first look at the four corners.
     10 % lower: GM 12.4 dB and PM 64.1° at ff_hot, PSRR at 100 kHz 0.9 dB lower (42.3 dB at
     ss_cold), all on the extracted core.
 
-5. Open observations
+5. Model and records
+--------------------
+
+21. **Model 1.06 dB off at 100 kHz with every term fitted by regression.** Cause: VIN also reaches
+    stage 1's input pair, so in the VIN run VFB − VREF is not 7/17 of VOUT (about 1.2e-4 of VIN at
+    100 kHz on the extracted core), and a fit that assumed it was put that part nowhere. Fix: each VIN
+    path is taken as the rest of its node's current in the VIN run, once the loop's own terms are
+    fitted from the runs that leave VIN alone; the model's error is now at most 0.011 dB at 100 kHz
+    (model bench, four corners).
+22. **Gate-level names that did not match the extraction.** Cause: the flow's stock gcd
+    configuration builds a hierarchical netlist whose net names differ between the routed Verilog and
+    the extracted parasitics. Fix: records/flow.sh runs a copy of the configuration without the
+    hierarchical options; all 501 nets match, and the record generator stops on any net without a
+    capacitance.
+
+6. Open observations
 --------------------
 
 No locked limit is missed by these.
