@@ -10,6 +10,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
 LOADS = ("lo", "hi")                     # file labels: 0.5 and 5 mA
 RUNS = ("ref", "vin", "out", "v1", "vg")  # excitations of the block deck
 COLUMNS = ("frequency", "e_re", "e_im", "in_re", "in_im", "v1_re", "v1_im",
@@ -73,22 +76,11 @@ def clstsq(rows, rhs):
 
 
 def csolve(a, b):
-    """complex Gaussian elimination with partial pivoting"""
-    n = len(a)
-    m = [list(r) + [v] for r, v in zip(a, b)]
-    for k in range(n):
-        p = max(range(k, n), key=lambda i: abs(m[i][k]))
-        if m[p][k] == 0:
-            raise FitError("singular node equations")
-        m[k], m[p] = m[p], m[k]
-        for i in range(k + 1, n):
-            f = m[i][k] / m[k][k]
-            for j in range(k, n + 1):
-                m[i][j] -= f * m[k][j]
-    x = [0j] * n
-    for k in reversed(range(n)):
-        x[k] = (m[k][n] - sum(m[k][j] * x[j] for j in range(k + 1, n))) / m[k][k]
-    return x
+    """complex node equations, by measure.solve"""
+    try:
+        return measure.solve(a, b)
+    except measure.MeasureError:
+        raise FitError("singular node equations") from None
 
 
 # ---- inputs ----

@@ -36,13 +36,13 @@ def read_samples(path, min_lines=100):
 
 
 def solve(a, b):
-    """small dense system, Gaussian elimination with partial pivoting"""
+    """small dense system, real or complex, Gaussian elimination with partial pivoting"""
     n = len(a)
     m = [list(r) + [v] for r, v in zip(a, b)]
     for k in range(n):
         p = max(range(k, n), key=lambda i: abs(m[i][k]))
         if m[p][k] == 0:
-            raise MeasureError("singular sine fit: too few distinct samples")
+            raise MeasureError("singular system: too few distinct samples")
         m[k], m[p] = m[p], m[k]
         for i in range(k + 1, n):
             f = m[i][k] / m[k][k]
