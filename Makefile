@@ -145,11 +145,12 @@ review-runs:
 records:
 	bash records/run.sh
 
-# loop bench over output capacitance, every corner, extracted core
+# loop bench over output capacitance, every corner, extracted core; the margin rows
+# miss at large capacitance, which is what the sweep looks for: cload.py reads every run
 cload-sweep: layout-gds
 	rm -rf build/cload
-	$(SIGNOFF) sim benches/cload.toml cload --corner tt,ss_cold,ss_hot,ff_hot --at cload=$(CLOADS) \
-	  --samples 0 -j $(DSJOBS) --out build/cload
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt,ss_cold,ss_hot,ff_hot --at cload=$(CLOADS) \
+	  --samples 0 -j $(DSJOBS) --out build/cload; test $$? -le 1
 	$(PYTHON) benches/cload.py build/cload doc/cload_sweep.rst doc/cload_sweep.csv "make cload-sweep"
 
 # datasheet from its own runs; exits non-zero while a part (model, records) is missing,

@@ -15,8 +15,13 @@ XMSO2 OUT  ISET nx  0 sg13_lv_nmos w=400u l=1u ng=100
 
 * domain decoupling: 100 pF, four 129u squares at 1.5 fF/um^2
 .subckt cload_100p OUT
-XCL1 OUT 0 cap_cmim w=129u l=129u
-XCL2 OUT 0 cap_cmim w=129u l=129u
-XCL3 OUT 0 cap_cmim w=129u l=129u
-XCL4 OUT 0 cap_cmim w=129u l=129u
+Xc OUT cload_mim c=100p
 .ends cload_100p
+
+* four MIM squares, sides scaled to the total c
+.subckt cload_mim OUT c=100p
+XCL1 OUT 0 cap_cmim w={129u * sqrt(c / 100p)} l={129u * sqrt(c / 100p)}
+XCL2 OUT 0 cap_cmim w={129u * sqrt(c / 100p)} l={129u * sqrt(c / 100p)}
+XCL3 OUT 0 cap_cmim w={129u * sqrt(c / 100p)} l={129u * sqrt(c / 100p)}
+XCL4 OUT 0 cap_cmim w={129u * sqrt(c / 100p)} l={129u * sqrt(c / 100p)}
+.ends cload_mim

@@ -34,7 +34,7 @@ Vload vout nsnk 0
 .control
 set num_threads=1
 option sparse
-save v(vout)
+save v(vout) v(vin)
 let toff = @vtoff[dc]
 let tstop = 100u + toff
 tran 10n $&tstop 0 50n
@@ -42,6 +42,12 @@ tran 10n $&tstop 0 50n
 linearize
 let t = time - const.toff
 let vo = v(vout)
+* curve for the datasheet, into the run folder
+set wr_singlescale
+set wr_vecnames
+let vin_v = v(vin)
+let vout_v = vo
+wrdata powerup.dat vin_v vout_v
 let w1 = (t ge 55u) * (t le 60u)
 let w2 = (t ge 90u) * (t le 100u)
 let wup = t lt 55u

@@ -34,6 +34,12 @@ tran 10n 80u 0 20n
 linearize
 let t = time
 let vo = v(vout)
+* curve for the datasheet, into the run folder
+set wr_singlescale
+set wr_vecnames
+let vout_mv = 1e3 * vo
+let iload_ma = 1e3 * i(vload)
+wrdata step.dat vout_mv iload_ma
 let wpre = (t ge 35u) * (t lt 40u)
 let wup = (t ge 40u) * (t le 60u)
 let wfin1 = (t ge 59u) * (t le 60u)

@@ -8,6 +8,9 @@
 
 .option method=gear reltol=1e-4
 
+* total output capacitance; make cload-sweep sets it by --at cload=...
+.param cload=100p
+
 * supply through grid resistance
 Vsup vsup 0 {vdd}
 Rgrid vsup vin 0.5
@@ -23,8 +26,8 @@ Xpass vin vg vout fb_div 0 crivreg_pass
 Vprb fb_core fb_div DC 0 AC 1
 Iprb 0 fb_div DC 0 AC 0
 
-* domain decoupling, 100 pF
-Xcl vout cload_100p
+* domain decoupling
+Xcl vout cload_mim c={cload}
 
 * switched sink, 1:100, DC reference
 Iref 0 nsc DC 5u
@@ -35,6 +38,9 @@ Vload vout nsnk 0
 set num_threads=1
 option sparse
 save v(vin) v(vout) v(fb_core) v(fb_div) v(xcore.nb) v(xcore.pb) i(vprb) i(vload)
+* curves for the datasheet, into the run folder
+set wr_singlescale
+set wr_vecnames
 let pmv = vector(4) * 0
 let gmv = vector(4) * 0
 let fuv = vector(4) * 0
@@ -66,6 +72,9 @@ foreach iref 5u 10u 20u 50u
   let f = frequency
   let gdb = db(tt)
   let ph = 180 / pi * cph(tt)
+  let gain_db = real(gdb)
+  let phase_deg = real(ph)
+  wrdata loop_{$iref}.dat gain_db phase_deg
   let n = length(f)
   let pm = 1e9
   let fu = -1

@@ -50,6 +50,11 @@ if $opok = 1
   let nr = length(iref2) - 1
   let ref_uv = 1e6 * sqrt(iref2[nr])
   echo "share of the reference resistor: $&ref_uv uVrms"
+  * curve for the datasheet, into the run folder
+  set wr_singlescale
+  set wr_vecnames
+  let onoise_nv = 1e9 * onoise_spectrum
+  wrdata noise.dat onoise_nv
 end
 .endc
 .end

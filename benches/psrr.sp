@@ -30,6 +30,9 @@ Vload vout nsnk 0
 set num_threads=1
 option sparse
 save v(vin) v(vout) v(xdut.xcore.nb) v(xdut.xcore.pb) i(vload)
+* curves for the datasheet, into the run folder
+set wr_singlescale
+set wr_vecnames
 foreach iref 5u 50u
   alter iref dc = $iref
   op
@@ -41,9 +44,11 @@ foreach iref 5u 50u
   if sane gt 0
     set opok = 1
   end
-  ac dec 20 10 10meg
+  ac dec 20 10 100meg
   let f = real(frequency)
   let psrr = db(v(vin) / v(vout))
+  let psrr_db = psrr
+  wrdata psrr_{$iref}.dat psrr_db
   * one grid point within 1 % of each frequency
   let m10 = (f gt 9.9) * (f lt 10.1)
   let m100k = (f gt 99e3) * (f lt 101e3)

@@ -31,25 +31,16 @@ BUILD = "build/datasheet"
 CONFIG = "signoff/crivreg.toml"
 SCHCONFIG = "signoff/crivreg_schematic.toml"
 CORECONFIG = "signoff/crivreg_core.toml"
-CURVECONFIG = "benches/curves.toml"
 RECORDS = "doc/records.rst"
 CLOAD_CSV = "doc/cload_sweep.csv"
 CLOAD_RST = "doc/cload_sweep.rst"
 LAYOUT_PNG = "doc/crivreg_core_layout.png"
 PENDING = "signoff/pending"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
-CURVES = ["curves_psrr", "curves_loop", "curves_step", "curves_powerup", "curves_noise"]
+# row benches that also write the curves, at tt
+CURVES = ["psrr", "loop", "load_step", "function", "noise"]
 PNG_MAX = 100_000
 UNITS = {"deg": "°", "um2": "um²"}
-
-# curve figures that must equal the row benches' at tt
-SAME = [("curves_psrr", "psrr_100k_0p5ma_db", "psrr", "psrr_100k_0p5ma_db"),
-        ("curves_psrr", "psrr_100k_5ma_db", "psrr", "psrr_100k_5ma_db"),
-        ("curves_loop", "pm_deg", "loop", "pm_deg"),
-        ("curves_step", "undershoot_mv", "load_step", "undershoot_mv"),
-        ("curves_powerup", "t_start_us", "function", "t_start_us"),
-        ("curves_powerup", "vout_peak_mv", "function", "vout_peak_mv"),
-        ("curves_noise", "vout_noise_uvrms", "noise", "vout_noise_uvrms")]
 
 # figures with no row, for the second table
 OTHER = [("nets", "loop", "fu_mhz", "loop unity-gain frequency, 0.5 to 5 mA", "MHz"),
@@ -311,13 +302,13 @@ def plots(curves, issues):
     by = {r["bench"]: r for r in curves if r["corner"] == "tt" and not r["at"]}
     for b in CURVES:
         if b not in by:
-            fail(f"curve bench {b} did not run at tt")
+            fail(f"bench {b} did not run at tt, so its curve is missing")
     out = []
 
     # PSRR
     fig, ax = plt.subplots(figsize=(6, 3.2))
     for f, lab, ls in (("psrr_5u.dat", "0.5 mA", "-"), ("psrr_50u.dat", "5 mA", "--")):
-        d = load_dat(by["curves_psrr"], f)
+        d = load_dat(by["psrr"], f)
         ax.semilogx(d[:, 0], d[:, 1], ls, label=lab)
     ax.axhline(25, color="r", lw=0.8, ls=":", label="25 dB at 100 kHz (limit)")
     ax.axvline(1e5, color="gray", lw=0.8)
@@ -326,12 +317,12 @@ def plots(curves, issues):
     ax.legend(loc="lower left")
     fig.tight_layout()
     out.append((save(fig, "datasheet_psrr.png", issues), "PSRR against frequency at 0.5 and 5 mA",
-                by["curves_psrr"]))
+                by["psrr"]))
 
     # loop gain and phase
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
     for f, lab, ls in (("loop_5u.dat", "0.5 mA", "-"), ("loop_50u.dat", "5 mA", "--")):
-        d = load_dat(by["curves_loop"], f)
+        d = load_dat(by["loop"], f)
         a1.semilogx(d[:, 0], d[:, 1], ls, label=lab)
         a2.semilogx(d[:, 0], d[:, 2], ls, label=lab)
     a1.axhline(0, color="gray", lw=0.8)
@@ -343,10 +334,10 @@ def plots(curves, issues):
     fig.tight_layout()
     out.append((save(fig, "datasheet_loop.png", issues),
                 "loop gain and phase (return ratio at VFB, Tian probe) at 0.5 mA, with 5 mA dashed",
-                by["curves_loop"]))
+                by["loop"]))
 
     # load step
-    d = load_dat(by["curves_step"], "step.dat")
+    d = load_dat(by["load_step"], "step.dat")
     w = (d[:, 0] >= 35e-6) & (d[:, 0] <= 80e-6)
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.0), sharex=True, gridspec_kw={"height_ratios": [2, 1]})
     a1.plot(1e6 * d[w, 0], d[w, 1])
@@ -356,10 +347,10 @@ def plots(curves, issues):
     a2.set_xlabel("time (us)")
     fig.tight_layout()
     out.append((save(fig, "datasheet_load_step.png", issues),
-                "load step 0.5 → 5 → 0.5 mA with 2 us edges: VOUT and the load current", by["curves_step"]))
+                "load step 0.5 → 5 → 0.5 mA with 2 us edges: VOUT and the load current", by["load_step"]))
 
     # power-up
-    d = load_dat(by["curves_powerup"], "powerup.dat")
+    d = load_dat(by["function"], "powerup.dat")
     w = d[:, 0] <= 55e-6
     fig, ax = plt.subplots(figsize=(6, 3.2))
     ax.plot(1e6 * d[w, 0], d[w, 1], label="VIN")
@@ -369,17 +360,17 @@ def plots(curves, issues):
     ax.legend(loc="lower right")
     fig.tight_layout()
     out.append((save(fig, "datasheet_powerup.png", issues),
-                "power-up from a 10 us VIN ramp to 1.20 V at 0.5 mA", by["curves_powerup"]))
+                "power-up from a 10 us VIN ramp to 1.20 V at 0.5 mA", by["function"]))
 
     # noise
-    d = load_dat(by["curves_noise"], "noise.dat")
+    d = load_dat(by["noise"], "noise.dat")
     fig, ax = plt.subplots(figsize=(6, 3.2))
     ax.loglog(d[:, 0], d[:, 1])
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("output noise (nV/√Hz)")
     fig.tight_layout()
     out.append((save(fig, "datasheet_noise.png", issues),
-                "output noise density at 0.5 mA, from .noise", by["curves_noise"]))
+                "output noise density at 0.5 mA, from .noise", by["noise"]))
     return out
 
 
@@ -527,7 +518,6 @@ def main():
     cfg = config(CONFIG)
     sch = config(SCHCONFIG)
     core = config(CORECONFIG)
-    curve_cfg = config(CURVECONFIG)
     has_model = "model" in cfg["benches"]
     if args.require:
         part, why = records_part()
@@ -549,8 +539,6 @@ def main():
                                                                           "-j", j, "--out", f"{BUILD}/devices"], (0, 1)),
         "R3": ("core", ["signoff", "run", CORECONFIG, "--only", "drc,lvs,pex,spec", "-j", j,
                         "--out", f"{BUILD}/core"], (0, 1)),
-        "R4": ("curves", ["signoff", "sim", CURVECONFIG] + CURVES + ["--corner", "tt", "-j", j,
-                                                                     "--out", f"{BUILD}/curves"], (0,)),
     }
     took = {}
     for label, (name, cmd, ok) in cmds.items():
@@ -563,7 +551,6 @@ def main():
     nets = read_runs(f"{BUILD}/nets", cfg, tolerate=("model",))
     devs = read_runs(f"{BUILD}/devices", sch)
     core_runs = read_runs(f"{BUILD}/core", core)
-    curves = read_runs(f"{BUILD}/curves", curve_cfg)
     with open(os.path.join(ROOT, BUILD, "core", "report.json")) as fh:
         core_report = json.load(fh)
     rows = {}
@@ -572,16 +559,9 @@ def main():
     rows.update(gather_rows("R3", core, values_csv(f"{BUILD}/core"), core_runs, core_report))
     allrows = {**cfg["rows"], **sch["rows"], **core["rows"]}
 
-    # curves against the row benches
-    for cb, cf, rb, rf in SAME:
-        a = printed(curves, cb, cf, "tt")
-        b = printed(nets, rb, rf, "tt")
-        if not a or not b or not math.isclose(a[0], b[0], rel_tol=1e-3, abs_tol=1e-6):
-            fail(f"curve bench {cb} prints {cf} = {a[:1]} at tt, the row bench {rb} {rf} = {b[:1]}")
-
     # netlists
     net_of = {}
-    for label, rs in (("R1", nets), ("R2", devs), ("R3", core_runs), ("R4", curves)):
+    for label, rs in (("R1", nets), ("R2", devs), ("R3", core_runs)):
         for r in rs:
             net_of.setdefault((label, r["bench"]), set()).add(r["netlist"])
     for key, kinds in net_of.items():
@@ -655,7 +635,7 @@ def main():
              "\"schematic\" a cell's SPICE netlist:", ""]
     run_body = []
     for label, (name, cmd, _) in cmds.items():
-        rs = {"R1": nets, "R2": devs, "R3": core_runs, "R4": curves}[label]
+        rs = {"R1": nets, "R2": devs, "R3": core_runs}[label]
         groups = {}
         for b in dict.fromkeys(r["bench"] for r in rs):
             groups.setdefault(netlist(label, b), []).append(b)
@@ -733,12 +713,11 @@ def main():
 
     # 5
     text += section("Typical curves", 5)
-    text += ["Each curve is from run R4 at tt (1.20 V, 27 °C), on the extracted core with the pass device "
-             "and divider from their schematic, with the bench's 100 pF; each curve bench prints the same "
-             "figures as its row bench at tt, and the generator checks that they agree.", ""]
-    for k, (png, what, r) in enumerate(plots(curves, issues), 1):
+    text += ["Each curve is written by its row bench in run R1 at tt (1.20 V, 27 °C), on the extracted core "
+             "with the pass device and divider from their schematic, with the bench's 100 pF:", ""]
+    for k, (png, what, r) in enumerate(plots(nets, issues), 1):
         text += [f".. figure:: {png}", "   :width: 600px", "",
-                 f"   Figure 5.{k}: {what}; tt, extracted core ({netlist('R4', r['bench'])}); run R4, "
+                 f"   Figure 5.{k}: {what}; tt, extracted core ({netlist('R1', r['bench'])}); run R1, "
                  f"bench {r['bench']}, {rel(os.path.dirname(r['dir']))}/{r['folder']}.", ""]
 
     # 6

@@ -127,57 +127,42 @@ def read_runs(folder, load):
     return freqs, data
 
 
-OP_LINE = re.compile(r"^op (\S+) sane (\S+) iload (\S+) v1 (\S+) vg (\S+) vout (\S+) vfb (\S+) vref (\S+) vin (\S+)\s*$")
+def read_keyed(path, tag, keys, what):
+    """{load: {key: value}} from log lines "TAG LOAD key value key value ...", every load present"""
+    if not os.path.isfile(path):
+        raise FitError(f"missing {path}")
+    pat = re.compile(rf"^{tag} (\S+) " + " ".join(rf"{k} (\S+)" for k in keys) + r"\s*$")
+    found = {}
+    with open(path) as fh:
+        for line in fh:
+            m = pat.match(line.strip())
+            if not m:
+                continue
+            try:
+                vals = [float(v) for v in m.groups()[1:]]
+            except ValueError:
+                raise FitError(f"{path}: unparsed {what} '{line.strip()}'") from None
+            if not all(map(math.isfinite, vals)):
+                raise FitError(f"{path}: not finite: '{line.strip()}'")
+            found[m.group(1)] = dict(zip(keys, vals))
+    for load in LOADS:
+        if load not in found:
+            raise FitError(f"{path}: no {what} at {load}")
+    return found
 
 
 def read_ops(path):
     """{load: {iload, v1, vg, vout, vfb, vref, vin}} from the block deck's log"""
-    if not os.path.isfile(path):
-        raise FitError(f"missing {path}")
-    ops = {}
-    with open(path) as fh:
-        for line in fh:
-            m = OP_LINE.match(line.strip())
-            if not m:
-                continue
-            label = m.group(1)
-            try:
-                vals = [float(v) for v in m.groups()[1:]]
-            except ValueError:
-                raise FitError(f"{path}: unparsed operating point '{line.strip()}'") from None
-            if vals[0] < 1:
-                raise FitError(f"{path}: operating point at {label} not sane")
-            ops[label] = dict(zip(("iload", "v1", "vg", "vout", "vfb", "vref", "vin"), vals[1:]))
-    for load in LOADS:
-        if load not in ops:
-            raise FitError(f"{path}: no operating point at {load}")
+    ops = read_keyed(path, "op", ("sane", "iload", "v1", "vg", "vout", "vfb", "vref", "vin"), "operating point")
+    for label, op in ops.items():
+        if op.pop("sane") < 1:
+            raise FitError(f"{path}: operating point at {label} not sane")
     return ops
-
-
-PASS_LINE = re.compile(r"^pass (\S+) vg (\S+) id (\S+) gml (\S+) cgs (\S+) cgd (\S+) gds (\S+) cdb (\S+)\s*$")
 
 
 def read_pass(path):
     """{load: {vg, id, gml, cgs, cgd, gds, cdb}} from the pass deck's log"""
-    if not os.path.isfile(path):
-        raise FitError(f"missing {path}")
-    found = {}
-    with open(path) as fh:
-        for line in fh:
-            m = PASS_LINE.match(line.strip())
-            if not m:
-                continue
-            try:
-                vals = [float(v) for v in m.groups()[1:]]
-            except ValueError:
-                raise FitError(f"{path}: unparsed line '{line.strip()}'") from None
-            if not all(map(math.isfinite, vals)):
-                raise FitError(f"{path}: not finite: '{line.strip()}'")
-            found[m.group(1)] = dict(zip(("vg", "id", "gml", "cgs", "cgd", "gds", "cdb"), vals))
-    for load in LOADS:
-        if load not in found:
-            raise FitError(f"{path}: no pass-device line at {load}")
-    return found
+    return read_keyed(path, "pass", ("vg", "id", "gml", "cgs", "cgd", "gds", "cdb"), "pass-device line")
 
 
 # ---- node admittances, frequency by frequency ----

@@ -1,60 +1,0 @@
-* ==========================================================================
-* curves_psrr.sp - PSRR against frequency, 0.5 and 5 mA
-* ==========================================================================
-
-.include spice/crivreg_core.spice
-.include spice/crivreg.spice
-.include benches/fixture.spice
-
-.option method=gear reltol=1e-4
-
-* supply through grid resistance
-Vsup vsup 0 DC {vdd} AC 1
-Rgrid vsup vin 0.5
-
-* reference through its source impedance
-Vref vrefs 0 0.35
-XRref vrefs vref 0 rppd w=0.5u l=19.4u
-
-Xdut vin vref vout 0 crivreg
-
-* domain decoupling, 100 pF
-Xcl vout cload_100p
-
-* switched sink, 1:100, DC reference
-Iref 0 nsc DC 5u
-Xsink nsnk nsc load_sink
-Vload vout nsnk 0
-
-.control
-set num_threads=1
-option sparse
-set wr_singlescale
-set wr_vecnames
-save v(vin) v(vout) v(xdut.xcore.nb) v(xdut.xcore.pb) i(vload)
-foreach iref 5u 50u
-  alter iref dc = $iref
-  op
-  * bias started, output regulating
-  let sane = (v(xdut.xcore.nb) gt 0.1) * ((v(vin) - v(xdut.xcore.pb)) gt 0.1) * (abs(v(vout) - 0.85) lt 0.085)
-  let iload_ma = 1e3 * i(vload)
-  echo "load $iref: op sane $&sane, load current $&iload_ma mA"
-  if sane gt 0
-    ac dec 20 10 100meg
-    let f = real(frequency)
-    let psrr_db = db(v(vin) / v(vout))
-    wrdata psrr_{$iref}.dat psrr_db
-    * the psrr bench's 100 kHz point
-    let m100k = (f gt 99e3) * (f lt 101e3)
-    if mean(m100k) gt 0
-      let p100k = mean(psrr_db * m100k) / mean(m100k)
-      if $iref = 50u
-        echo "psrr_100k_5ma_db = $&p100k"
-      else
-        echo "psrr_100k_0p5ma_db = $&p100k"
-      end
-    end
-  end
-end
-.endc
-.end
