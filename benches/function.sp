@@ -21,7 +21,15 @@ Vtoff ntoff 0 {max(0, tramp - 10u)}
 Vref vrefs 0 0.35
 XRref vrefs vref 0 rppd w=0.5u l=19.4u
 
-Xdut vin vref vout 0 crivreg
+Xdut vin vref vout 0 en_b en_r ok crivreg
+* enables from the SoC: low until VIN passes 1.1 V (power-on reset),
+* EN_BIAS 3 cycles later, EN_REG 16 cycles after that (10 MHz)
+.param tcyc=100n
+.param tbias={tramp * 1.1 / vdd + 3 * tcyc}
+.param treg={tbias + 16 * tcyc}
+Xen en_b en_r ok enables_seq tb={tbias} tr={treg}
+* BIAS_OK deadline: two synchroniser cycles before EN_REG
+Vtok ntok 0 {treg - 2 * tcyc}
 
 * domain decoupling, 100 pF
 Xcl vout cload_100p
@@ -34,7 +42,7 @@ Vload vout nsnk 0
 .control
 set num_threads=1
 option sparse
-save v(vout) v(vin)
+save v(vout) v(vin) v(ok)
 let toff = @vtoff[dc]
 let tstop = 100u + toff
 tran 10n $&tstop 0 50n
@@ -51,6 +59,14 @@ wrdata powerup.dat vin_v vout_v
 let w1 = (t ge 55u) * (t le 60u)
 let w2 = (t ge 90u) * (t le 100u)
 let wup = t lt 55u
+* BIAS_OK in time for the sequence as driven, else no figure
+let okt = vecmin(time + (v(ok) lt 0.5 * v(vin)))
+let tok_us = 1e6 * okt
+echo "BIAS_OK at $&tok_us us"
+if okt gt @vtok[dc]
+  echo "BIAS_OK later than the sequence allows: no figure"
+  let wup = 0 * wup
+end
 if (mean(w1) gt 0) & (mean(w2) gt 0) & (mean(wup) gt 0)
   let err_mv = 1e3 * vecmax(abs(vo - 0.85) * (w1 + w2))
   echo "vout_err_mv = $&err_mv"

@@ -9,14 +9,23 @@
 .option method=gear reltol=1e-4
 
 * supply: 10 us ramp, grid resistance
-Vsup vsup 0 PWL(0 0 10u {vdd})
+.param tramp=10u
+Vsup vsup 0 PWL(0 0 {tramp} {vdd})
 Rgrid vsup vin 0.5
 
 * reference through its source impedance
 Vref vrefs 0 0.35
 XRref vrefs vref 0 rppd w=0.5u l=19.4u
 
-Xdut vin vref vout 0 crivreg
+Xdut vin vref vout 0 en_b en_r ok crivreg
+* enables from the SoC: low until VIN passes 1.1 V (power-on reset),
+* EN_BIAS 3 cycles later, EN_REG 16 cycles after that (10 MHz)
+.param tcyc=100n
+.param tbias={tramp * 1.1 / vdd + 3 * tcyc}
+.param treg={tbias + 16 * tcyc}
+Xen en_b en_r ok enables_seq tb={tbias} tr={treg}
+* BIAS_OK deadline: two synchroniser cycles before EN_REG
+Vtok ntok 0 {treg - 2 * tcyc}
 
 * domain decoupling, 100 pF
 Xcl vout cload_100p
@@ -29,12 +38,14 @@ Vload vout nsnk 0
 .control
 set num_threads=1
 option sparse
-save v(vout) i(vsup) i(vload)
+save v(vout) v(vin) v(ok) i(vsup) i(vload)
 tran 10n 50u 0 50n
 linearize
 let t = time
 let w = (t ge 40u) * (t le 50u)
-if mean(w) gt 0
+* BIAS_OK in time for the sequence as driven, else no figure
+let okt = vecmin(time + (v(ok) lt 0.5 * v(vin)))
+if (mean(w) gt 0) & (okt le @vtok[dc])
   let vav = mean(v(vout) * w) / mean(w)
   if abs(vav - 0.85) lt 0.085
     * input current is -i(vsup)

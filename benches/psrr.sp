@@ -16,7 +16,9 @@ Rgrid vsup vin 0.5
 Vref vrefs 0 0.35
 XRref vrefs vref 0 rppd w=0.5u l=19.4u
 
-Xdut vin vref vout 0 crivreg
+Xdut vin vref vout 0 en_b en_r ok crivreg
+* enables held high
+Xen vin en_b en_r ok enables_on
 
 * domain decoupling, 100 pF
 Xcl vout cload_100p
@@ -53,10 +55,14 @@ foreach iref 5u 50u
   let m10 = (f gt 9.9) * (f lt 10.1)
   let m100k = (f gt 99e3) * (f lt 101e3)
   let m1m = (f gt 0.99e6) * (f lt 1.01e6)
-  if ($opok = 1) & (mean(m10) gt 0) & (mean(m100k) gt 0) & (mean(m1m) gt 0)
+  * 1 to 20 MHz, where ripple may be amplified
+  let mhf = (f gt 0.99e6) * (f lt 20.2e6)
+  if ($opok = 1) & (mean(m10) gt 0) & (mean(m100k) gt 0) & (mean(m1m) gt 0) & (mean(mhf) gt 0)
     let p10 = mean(psrr * m10) / mean(m10)
     let p100k = mean(psrr * m100k) / mean(m100k)
     let p1m = mean(psrr * m1m) / mean(m1m)
+    let phf = vecmin(real(psrr) * mhf + 1e3 * (1 - mhf))
+    echo "psrr_min_1_20mhz_db = $&phf"
     if $iref = 50u
       echo "psrr_dc_5ma_db = $&p10"
       echo "psrr_100k_5ma_db = $&p100k"

@@ -1,8 +1,8 @@
 * ==========================================================================
-* sat.sp - least saturation margin of stages 1 and 2
+* sat.sp - least saturation margin of both stages and the pass device
 * ==========================================================================
 * VIN 1.15 to 1.32 V, load 0.5, 2 and 5 mA; margin is the PSP model's
-* vds - vdss. Devices are named as in the stage cells: a renamed or retyped
+* vds - vdss. Devices are named as in the cells: a renamed or retyped
 * device there must be renamed here.
 
 .include spice/crivreg_core.spice
@@ -19,7 +19,9 @@ Rgrid vsup vin 0.5
 Vref vrefs 0 0.35
 XRref vrefs vref 0 rppd w=0.5u l=19.4u
 
-Xdut vin vref vout 0 crivreg
+Xdut vin vref vout 0 en_b en_r ok crivreg
+* enables held high
+Xen vin en_b en_r ok enables_on
 
 * domain decoupling, 100 pF
 Xcl vout cload_100p
@@ -73,6 +75,11 @@ foreach vs 1.15 1.20 1.26 1.32
         let sat = m
         set worst = "ea2.$d at VIN $vs load $iref"
       end
+    end
+    let m = @n.xdut.xpass.xmpass.nsg13_lv_pmos[vds] - @n.xdut.xpass.xmpass.nsg13_lv_pmos[vdss]
+    if m lt sat
+      let sat = m
+      set worst = "pass.xmpass at VIN $vs load $iref"
     end
   end
 end

@@ -12,7 +12,9 @@ Rgrid vsup vin 0.5
 Vref vrefs 0 DC 0.35 AC 1
 XRref vrefs vref 0 rppd w=0.5u l=19.4u
 
-Xdut vin vref vout 0 crivreg
+Xdut vin vref vout 0 en_b en_r ok crivreg
+* enables held high
+Xen vin en_b en_r ok enables_on
 
 * domain decoupling, 100 pF
 Xcl vout cload_100p
@@ -27,7 +29,7 @@ Iexc 0 vout DC 0 AC 0
 .control
 set num_threads=1
 option sparse
-save v(vin) v(vref) v(vout) v(xdut.vfb) v(xdut.xcore.v1) v(xdut.vg) v(xdut.xcore.nb) v(xdut.xcore.pb)
+save v(vin) v(vref) v(xdut.vref_ss) v(vout) v(xdut.vfb) v(xdut.xcore.v1) v(xdut.vg) v(xdut.xcore.nb) v(xdut.xcore.pb)
 op
 let sane = (v(xdut.xcore.nb) gt 0.1) * ((v(vin) - v(xdut.xcore.pb)) gt 0.1) * (abs(v(vout) - 0.85) lt 0.085)
 set opok = 0
@@ -48,9 +50,9 @@ alter iexc acmag = 1e-3
 ac dec 20 10 10meg
 set pc = $curplot
 * inputs and outputs of the three runs
-let ea = {$pa}.v(xdut.vfb) - {$pa}.v(vref)
-let eb = {$pb}.v(xdut.vfb) - {$pb}.v(vref)
-let ec = v(xdut.vfb) - v(vref)
+let ea = {$pa}.v(xdut.vfb) - {$pa}.v(xdut.vref_ss)
+let eb = {$pb}.v(xdut.vfb) - {$pb}.v(xdut.vref_ss)
+let ec = v(xdut.vfb) - v(xdut.vref_ss)
 let ua = {$pa}.v(vin)
 let ub = {$pb}.v(vin)
 let uc = v(vin)

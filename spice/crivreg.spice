@@ -1,7 +1,8 @@
 * ==========================================================================
 * crivreg.spice - top cell: drawn core and pass device
 * ==========================================================================
-.subckt crivreg VIN VREF VOUT VSS
-Xcore VIN VSS VREF VFB VOUT VG crivreg_core
-Xpass VIN VG VOUT VFB VSS crivreg_pass
+* EN_BIAS, EN_REG and BIAS_OK are CMOS levels referred to VIN.
+.subckt crivreg VIN VREF VOUT VSS EN_BIAS EN_REG BIAS_OK
+Xcore VIN VSS VREF_SS VFB VOUT VG EN_BIAS BIAS_OK crivreg_core
+Xpass VIN VG VOUT VFB VSS VREF VREF_SS EN_REG crivreg_pass
 .ends crivreg

@@ -2,12 +2,13 @@
 * crivreg_core.spice - drawn core: bias, two stages, Miller caps
 * ==========================================================================
 * Leaf cells are included by the level that uses this file.
-.subckt crivreg_core VIN VSS VREF VFB VOUT VG
-Xbias VIN VSS PB NB PCB crivreg_bias
-Xea1  VIN VSS VREF VFB PB NB PCB V1 crivreg_ea1
+.subckt crivreg_core VIN VSS VREF VFB VOUT VG EN_BIAS BIAS_OK
+Xbias VIN VSS PB NB PCB EN_BIAS ENB ENA BIAS_OK crivreg_bias
+Xea1  VIN VSS VREF VFB PB NB PCB V1 ENB ENA crivreg_ea1
 Xea2  VIN VSS V1 VG VOUT NB crivreg_ea2
 * Cm1 5.0 pF, top plate V1: fu = beta gm1 / (2 pi Cm1), about 1 MHz
 XCM1  V1  VOUT cap_cmim w=57.8u l=57.8u
-* Cm2 0.6 pF, top plate VG: gm2/Cm2 near 6 MHz, well above fu
+* Cm2 0.6 pF, top plate VG; with the pass device's Cgd the inner
+* Miller capacitance is about 0.95 pF
 XCM2  VG  VOUT cap_cmim w=20u l=20u
 .ends crivreg_core
