@@ -268,14 +268,17 @@ def section(text, number, char="-"):
 
 
 def provenance():
+    """the clean commit that a generated document names; stops on anything else"""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
         dirty = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True, check=True)
     except (OSError, subprocess.CalledProcessError):
-        return "Source tree: not a git checkout."
-    return (f"Source tree: commit {head.stdout.strip()}"
-            + (", with uncommitted changes." if dirty.stdout.strip() else ".")
-            + f" Written {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC.")
+        fail("not a git checkout: a generated document names the commit it was run on")
+    if dirty.stdout.strip():
+        fail("the source tree has uncommitted changes: a generated document names a clean commit; "
+             "commit, then run again")
+    return (f"Source tree: commit {head.stdout.strip()}, clean."
+            f" Written {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC.")
 
 
 def main():

@@ -1,9 +1,10 @@
 # ==========================================================================
 # datasheet.py - crivreg datasheet from fresh runs, with plots
 # ==========================================================================
-# usage: datasheet.py [--require] [--reuse] [-j CORES]
-# A part not available (model, records, capacitance sweep) is written as
-# such, and the exit is non-zero.
+# usage: datasheet.py [--require] [-j CORES]
+# Runs only from a clean tree, whose commit it names. A part not available
+# (model, records, capacitance sweep) is written as such, and the exit is
+# non-zero.
 import argparse
 import csv
 import json
@@ -17,8 +18,10 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "layout"))
 import cload  # noqa: E402
 import figures  # noqa: E402
+import pairs  # noqa: E402
 
 import matplotlib  # noqa: E402
 
@@ -39,6 +42,10 @@ PENDING = "signoff/pending"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 # row benches that also write the curves, at tt
 CURVES = ["psrr", "loop", "load_step", "function", "noise"]
+WAKE_CORNERS = ["tt", "ss_cold"]
+# power-down current over temperature, at each corner
+PD_TEMPS = [-40, 27, 85, 125]
+PSRR_FMAX = 20e6
 PNG_MAX = 100_000
 UNITS = {"deg": "°", "um2": "um²"}
 
@@ -47,14 +54,24 @@ OTHER = [("nets", "loop", "fu_mhz", "loop unity-gain frequency, 0.5 to 5 mA", "M
          ("nets", "psrr", "psrr_1m_0p5ma_db", "PSRR at 1 MHz, 0.5 mA", "dB"),
          ("nets", "psrr", "psrr_1m_5ma_db", "PSRR at 1 MHz, 5 mA", "dB"),
          ("nets", "load_step", "overshoot_mv", "overshoot on the 5 to 0.5 mA release, 2 us edge", "mV"),
+         ("nets", "pd", "pd_discharge_us", "power-down to VOUT below 50 mV, load removed", "us"),
          ("nets", "boost", "fu_mhz", "unity-gain frequency of stage 1's boost loops, 0.5 and 5 mA", "MHz"),
          ("core", "ea1", "gain_100k_db", "stage 1 gain at 100 kHz, in the closed loop", "dB"),
          ("core", "ea1", "vin_inj_db", "stage 1 VIN-to-V1 injection at 100 kHz", "dB")]
 
-PINS = {"VIN": ("supply", "input supply, 1.15 to 1.32 V; feeds the bias, both stages and the pass device"),
-        "VREF": ("input", "0.35 V reference, through its source impedance; gate of stage 1's PMOS input pair"),
-        "VOUT": ("output", "0.85 V regulated output, 0.5 to 5 mA, with the domain's 100 pF"),
-        "VSS": ("ground", "ground; the divider's lower leg and every NMOS source")}
+PINS = {"VIN": ("supply", "input supply, 1.15 to 1.32 V; feeds the bias, both stages, the pass device and the "
+                          "control inverters"),
+        "VREF": ("input", "0.35 V reference, through its source impedance; reaches stage 1's PMOS input pair "
+                          "through the soft start's 500 kΩ and 4 pF, and draws at most 0.7 uA"),
+        "VOUT": ("output", "0.85 V regulated output, 0.5 to 5 mA, with the domain's 100 pF; pulled to VSS through "
+                           "about 1.3 kΩ while EN_REG is low"),
+        "VSS": ("ground", "ground; the divider's lower leg and every NMOS source"),
+        "EN_BIAS": ("input, CMOS from VIN", "high: bias and both stages on, start-up armed; low: every branch of "
+                                            "the bias and both stages cut"),
+        "EN_REG": ("input, CMOS from VIN", "high (only with EN_BIAS high): loop released, soft start runs; low: "
+                                           "VG at VIN, VOUT discharged, soft-start capacitor held low"),
+        "BIAS_OK": ("output, CMOS from VIN", "high once the bias runs: the start-up's sense level through two "
+                                             "inverters")}
 
 
 def fail(msg):
@@ -307,16 +324,25 @@ def plots(curves, issues):
 
     # PSRR
     fig, ax = plt.subplots(figsize=(6, 3.2))
+    amplified = []
     for f, lab, ls in (("psrr_5u.dat", "0.5 mA", "-"), ("psrr_50u.dat", "5 mA", "--")):
         d = load_dat(by["psrr"], f)
-        ax.semilogx(d[:, 0], d[:, 1], ls, label=lab)
+        w = d[:, 0] <= PSRR_FMAX * 1.001
+        ax.semilogx(d[w, 0], d[w, 1], ls, label=lab)
+        neg = d[w][d[w, 1] < 0]
+        if len(neg):
+            amplified.append(f"at {lab} from {neg[0, 0] / 1e6:.1f} to {neg[-1, 0] / 1e6:.1f} MHz, at worst "
+                             f"{neg[:, 1].min():.2f} dB")
     ax.axhline(25, color="r", lw=0.8, ls=":", label="25 dB at 100 kHz (limit)")
+    ax.axhline(0, color="k", lw=0.8)
     ax.axvline(1e5, color="gray", lw=0.8)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("PSRR (dB)")
     ax.legend(loc="lower left")
     fig.tight_layout()
-    out.append((save(fig, "datasheet_psrr.png", issues), "PSRR against frequency at 0.5 and 5 mA",
+    out.append((save(fig, "datasheet_psrr.png", issues), "PSRR against frequency at 0.5 and 5 mA, to 20 MHz; "
+                + ("supply ripple is amplified (PSRR below 0 dB) " + " and ".join(amplified)
+                   if amplified else "PSRR stays above 0 dB, so no ripple is amplified"),
                 by["psrr"]))
 
     # loop gain and phase
@@ -393,6 +419,95 @@ def cload_plot(points, issues):
     return save(fig, "datasheet_cload.png", issues)
 
 
+# power-down and wake-up
+def power_part(nets, pd_runs, netlist, issues):
+    """lines of section 6"""
+    out = ["The benches drive the sequence that the sequencer will: both enables low while VIN ramps, until "
+           "VIN has passed 1.1 V (the SoC's power-on reset); EN_BIAS high; EN_REG high at least 16 clock "
+           "cycles later and not before BIAS_OK has passed two synchronising flops; VOUT then follows the soft "
+           "start. Power-down takes both enables low. EN_REG must not be high while EN_BIAS is low. The "
+           "sequencer is not built yet (section 11): the benches drive the enables from sources with 2 ns "
+           "edges through 1 kΩ, at 8 MHz timing for the wake bench and 10 MHz for the VIN-ramp benches, and "
+           "a bench prints no figure where BIAS_OK came later than that timing assumes.", ""]
+    body = []
+    for c in CORNERS:
+        row = [c]
+        for t in PD_TEMPS:
+            v = [x for r in pd_runs if r["corner"] == c and r["at"] == f"temp_{t}"
+                 for n, x in r["figs"] if n == "pd_current_ua"]
+            if len(v) != 1:
+                fail(f"R4: pd.pd_current_ua at {c}, {t} °C: {len(v)} values")
+            row.append(fmt(v[0]))
+        body.append(row)
+    out += ["VIN current in power-down, in uA (bench pd: both enables taken low from regulation, load removed, "
+            "mean from 22 to 32 us later), at each corner's process, VIN and passives, over temperature; run "
+            f"R4, {netlist('R4', 'pd')}:", ""]
+    out += figures.table(["corner"] + [f"{t} °C" for t in PD_TEMPS], body)
+    out += ["Most of it at 125 °C is the pass device's leakage with its gate at VIN, which the discharge "
+            "path holds at VOUT. The discharge at each corner's own temperature (run R1, bench pd): the time "
+            "from the enables falling until VOUT stays below 50 mV, and VOUT from 20 us on:", ""]
+    body = []
+    for c in CORNERS:
+        t50 = printed(nets, "pd", "pd_discharge_us", c)
+        vpd = printed(nets, "pd", "pd_vout_mv", c)
+        if len(t50) != 1 or len(vpd) != 1:
+            fail(f"R1: bench pd at {c} printed no discharge figure")
+        body.append([c, fmt(t50[0]), fmt(vpd[0])])
+    out += figures.table(["corner", "to below 50 mV (us)", "VOUT after 20 us (mV)"], body)
+    # wake-up curves
+    style()
+    fig, axes = plt.subplots(len(WAKE_CORNERS), 1, figsize=(6, 2.6 * len(WAKE_CORNERS)), sharex=True)
+    used = []
+    for ax, c in zip(axes, WAKE_CORNERS):
+        r = [x for x in nets if x["bench"] == "wake" and x["corner"] == c and not x["at"]]
+        if len(r) != 1:
+            fail(f"R1: bench wake did not run once at {c}")
+        used.append(r[0])
+        d = load_dat(r[0], "wake.dat")
+        t = 1e6 * d[:, 0]
+        ax.plot(t, d[:, 1], label="EN_BIAS")
+        ax.plot(t, d[:, 2], "--", label="EN_REG")
+        ax.plot(t, d[:, 4], label="VOUT")
+        ax.set_ylabel(f"{c}: voltage (V)")
+        a2 = ax.twinx()
+        a2.plot(t, 1e3 * d[:, 5], color="C3", lw=0.9, label="VREF pin")
+        a2.set_ylabel("VREF pin (mV)")
+        a2.grid(False)
+        lines = ax.get_lines() + a2.get_lines()
+        ax.legend(lines, [ln.get_label() for ln in lines], loc="center right", fontsize=7)
+    axes[-1].set_xlabel("time (us)")
+    fig.tight_layout()
+    png = save(fig, "datasheet_wake.png", issues)
+    where = "; ".join(f"{r['corner']}: {rel(os.path.dirname(r['dir']))}/{r['folder']}" for r in used)
+    out += ["Wake-up from power-down with a 0.5 mA load (bench wake): EN_BIAS at 2 us, EN_REG 16 cycles of "
+            "8 MHz later. The rows bias_start, wake_time, wake_peak and wake_vref_dip (section 4) hold its "
+            "figures at every corner, and ramp_drop_peak, reg_drop_peak and reg_off_vout those of EN_REG taken "
+            "low during the ramp and in regulation (bench modes):", "",
+            f".. figure:: {png}", "   :width: 600px", "",
+            f"   Figure 6.1: EN_BIAS, EN_REG, VOUT and the VREF pin (right axis) during wake-up at "
+            f"{' and '.join(WAKE_CORNERS)}, extracted core ({netlist('R1', 'wake')}); run R1, bench wake, "
+            f"{where}.", ""]
+    return out
+
+
+def pairs_part():
+    """the paired-net table of section 7, from run R3's extraction"""
+    path = os.path.join(ROOT, BUILD, "core", "netlists", "crivreg_core.spice")
+    if not os.path.exists(path):
+        fail(f"{rel(path)} is missing: run R3 extracted no core")
+    body = []
+    for a, b, ca, cb, va, vb, matched, reason in pairs.table(path):
+        verdict = ("holds" if pairs.holds(ca, cb, va, vb) else "misses") if matched else reason
+        body.append([f"{a} / {b}", f"{ca:.2f}", f"{cb:.2f}", f"{100 * pairs.rel(ca, cb):.1f} %",
+                     f"{va:.2f}", f"{vb:.2f}", verdict])
+    return ["Wiring capacitance of the core's paired nets, from run R3's extraction (Magic, capacitance only; "
+            "the devices' own capacitances are in their models, not here), by layout/pairs.py. A matched "
+            "pair holds when its totals, and their parts to VIN, lie within 10 % of each other (or 0.5 fF "
+            "for the parts to VIN); the mirrors' two sides are different nodes by design:", ""] + \
+        list_table(["pair", "C a (fF)", "C b (fF)", "a − b", "to VIN a (fF)", "to VIN b (fF)", "verdict"],
+                   body, [22, 9, 9, 8, 9, 9, 34])
+
+
 # documents of others
 def rst_sections(lines):
     """[(title, lines)] of a reST document's "-"-underlined sections"""
@@ -441,7 +556,7 @@ def rst_tables(lines):
 
 
 def records_part():
-    """lines for section 8, and the reason when not available"""
+    """lines for section 9, and the reason when not available"""
     path = os.path.join(ROOT, RECORDS)
     if not os.path.exists(path):
         return None, (f"{RECORDS} does not exist: the records (make records) are not built yet, "
@@ -464,7 +579,7 @@ def records_part():
         first = " ".join(next((p for p in "\n".join(model[0][1]).split("\n\n") if p.strip()), "").split())
         return None, (f"{RECORDS}, section {model[0][0]}, holds no figure: " + first).rstrip(".")
     out = [f"From {RECORDS}, *{title.strip()}*: " + " ".join(gen.split()), "",
-           "Its figures of the regulator's response come from the model (section 7) driven by the record, "
+           "Its figures of the regulator's response come from the model (section 8) driven by the record, "
            "not from transistors.", ""]
     for t, ls in secs:
         if "vin" in t.lower() and (t, ls) not in model:
@@ -508,12 +623,13 @@ def main():
     ap = argparse.ArgumentParser(prog="datasheet.py")
     ap.add_argument("--require", action="store_true",
                     help="stop before any run if the model bench or the records' model figures are missing")
-    ap.add_argument("--reuse", action="store_true", help="read the runs left in build/datasheet, run nothing")
     ap.add_argument("-j", type=int, default=2, help="cores for each signoff run")
     args = ap.parse_args()
     os.chdir(ROOT)
     t_start = time.monotonic()
     issues = []
+    # stops unless the tree is clean
+    source = figures.provenance()
 
     cfg = config(CONFIG)
     sch = config(SCHCONFIG)
@@ -539,18 +655,19 @@ def main():
                                                                           "-j", j, "--out", f"{BUILD}/devices"], (0, 1)),
         "R3": ("core", ["signoff", "run", CORECONFIG, "--only", "drc,lvs,pex,spec", "-j", j,
                         "--out", f"{BUILD}/core"], (0, 1)),
+        "R4": ("pdtemp", ["signoff", "sim", CONFIG, "pd", "--corner", corners, "--at",
+                          "temp=" + ",".join(str(t) for t in PD_TEMPS), "--samples", "0", "-j", j,
+                          "--out", f"{BUILD}/pdtemp"], (0, 1)),
     }
     took = {}
     for label, (name, cmd, ok) in cmds.items():
-        if args.reuse:
-            took[label] = None
-            continue
         took[label] = run(label, cmd, ok, os.path.join(ROOT, BUILD, f"{name}.log"))
 
     # runs read back
     nets = read_runs(f"{BUILD}/nets", cfg, tolerate=("model",))
     devs = read_runs(f"{BUILD}/devices", sch)
     core_runs = read_runs(f"{BUILD}/core", core)
+    pd_runs = read_runs(f"{BUILD}/pdtemp", cfg)
     with open(os.path.join(ROOT, BUILD, "core", "report.json")) as fh:
         core_report = json.load(fh)
     rows = {}
@@ -561,7 +678,7 @@ def main():
 
     # netlists
     net_of = {}
-    for label, rs in (("R1", nets), ("R2", devs), ("R3", core_runs)):
+    for label, rs in (("R1", nets), ("R2", devs), ("R3", core_runs), ("R4", pd_runs)):
         for r in rs:
             net_of.setdefault((label, r["bench"]), set()).add(r["netlist"])
     for key, kinds in net_of.items():
@@ -579,9 +696,8 @@ def main():
     text = [".. " + "=" * 74, ".. datasheet.rst - crivreg datasheet, generated", ".. " + "=" * 74, "",
             "crivreg datasheet", "=================", "",
             "Capacitor-less 0.85 V low-dropout regulator, hard IP on IHP SG13G2.", "",
-            "Generated by doc/datasheet.py (``make datasheet``) from the runs that section 4 lists; do not edit "
-            "by hand. " + figures.provenance()
-            + (" The runs were reused from an earlier run (--reuse)." if args.reuse else ""), ""]
+            "Generated by doc/datasheet.py (``make datasheet``) from the runs that section 4 lists, made by it "
+            "on a clean tree; do not edit by hand. " + source, ""]
 
     # 1
     text += section("Design", 1)
@@ -593,11 +709,17 @@ def main():
              "constant-gm bias, so the loop's bandwidth does not move with the load; Cm2 closes an inner "
              "loop around the pass device that carries fast load steps. A self-biased beta-multiplier with "
              "a level-sensing start-up biases both stages.", "",
+             "Two enables, CMOS levels from VIN, give a power-down state with a defined wake-up. EN_BIAS "
+             "low cuts every branch of the bias and both stages and disarms the start-up; BIAS_OK reports "
+             "the bias running. EN_REG low clamps the pass device's gate to VIN, discharges VOUT and holds "
+             "the soft-start capacitor low; EN_REG high releases the loop, and stage 1's reference rises "
+             "from VREF through the soft start's RC (about 2 us), so that VOUT rises without overshoot. "
+             "Section 6 gives the sequence and its figures.", "",
              "The block diagram (as in the project's README):", "", "::", ""]
     text += ["   " + ln for ln in readme_diagram()] + [""]
-    text += ["The drawn core (crivreg_core) holds the bias, both stages, gmf, Cm1 and Cm2; the pass device, "
-             "the divider and Cff (crivreg_pass) are not drawn yet and stay schematic in every figure "
-             "below.", ""]
+    text += ["The drawn core (crivreg_core) holds the bias with its enable and BIAS_OK, both stages, gmf, "
+             "Cm1 and Cm2; the pass device, the divider, Cff, the soft start, the VG clamp and the VOUT "
+             "discharge (crivreg_pass) are not drawn yet and stay schematic in every figure below.", ""]
 
     # 2
     ports = top_ports()
@@ -620,7 +742,7 @@ def main():
         ["temperature", f"{min(temps):g}", f"{cn['tt']['temp']:g}", f"{max(temps):g}", "°C", ""],
         ["load current", "0.5", "", "5", "mA", "switched MOS sink, 1:100 cascode mirror"],
         ["reference VREF", "", "0.35", "", "V", "through an rppd source resistor (0.5u/19.4u)"],
-        ["output capacitance", "", "100", "", "pF", "MIM; the range that stays stable is in section 9"],
+        ["output capacitance", "", "100", "", "pF", "MIM; the range that stays stable is in section 10"],
         ["output voltage VOUT", "", "0.85", "", "V", "set by a 7/17 rppd divider, no trim"]])
     text += ["The four corners every row is simulated at (res, cap and hbt are the kit's corners of "
              "the resistors, MIM capacitors and bipolars):", ""]
@@ -635,12 +757,12 @@ def main():
              "\"schematic\" a cell's SPICE netlist:", ""]
     run_body = []
     for label, (name, cmd, _) in cmds.items():
-        rs = {"R1": nets, "R2": devs, "R3": core_runs}[label]
+        rs = {"R1": nets, "R2": devs, "R3": core_runs, "R4": pd_runs}[label]
         groups = {}
         for b in dict.fromkeys(r["bench"] for r in rs):
             groups.setdefault(netlist(label, b), []).append(b)
         nl = "; ".join(f"{', '.join(bs)}: {n}" for n, bs in groups.items()) if len(groups) > 1 else next(iter(groups))
-        t = "reused" if took[label] is None else f"{took[label]:.0f} s"
+        t = f"{took[label]:.0f} s"
         run_body.append([label, f"``{' '.join(cmd)}``", nl, t])
     text += list_table(["run", "command", "netlists", "time"], run_body, [6, 54, 30, 10])
     text += ["Each row of the sign-off configurations, with its least value (min), its value at tt (typ) "
@@ -691,7 +813,7 @@ def main():
         for n in absent:
             b = allrows[n]["figure"].split(".", 1)[0]
             issues.append(f"row {n}: no figure of {allrows[n]['figure']} in these runs")
-            why.append([n, f"no bench {b} is configured in {CONFIG} yet (section 7)" if b == "model"
+            why.append([n, f"no bench {b} is configured in {CONFIG} yet (section 8)" if b == "model"
                         else f"no figure of {allrows[n]['figure']} in these runs"])
         text += list_table(["row", "reason"], why, [25, 75])
     text += ["Figures with no row, from the same runs:", ""]
@@ -721,7 +843,11 @@ def main():
                  f"bench {r['bench']}, {rel(os.path.dirname(r['dir']))}/{r['folder']}.", ""]
 
     # 6
-    text += section("Layout", 6)
+    text += section("Power-down and wake-up", 6)
+    text += power_part(nets, pd_runs, netlist, issues)
+
+    # 7
+    text += section("Layout", 7)
     area = core_report["figures"].get(core["rows"]["core_area"]["figure"]) if "core_area" in core["rows"] else None
     if area is None:
         fail(f"{CORECONFIG}'s run gave no core area")
@@ -732,7 +858,7 @@ def main():
              f"the drawn layout; limit {limit_of(core['rows']['core_area'])}). The picture is "
              f"{LAYOUT_PNG}, made by ``make layout-png``:", "",
              f".. figure:: {os.path.basename(LAYOUT_PNG)}", "   :width: 480px", "",
-             "   Figure 6.1: crivreg_core as drawn by layout/crivreg_core.tcl (drawn layout), pictured by "
+             "   Figure 7.1: crivreg_core as drawn by layout/crivreg_core.tcl (drawn layout), pictured by "
              "layout/png.py in ``make layout-png``.", ""]
     text += ["The checks of run R3 on the drawn core:", ""]
     body = []
@@ -744,9 +870,10 @@ def main():
             issues.append(f"R3 check {c}: {st}")
         body.append([c, st, "; ".join(i["text"] for i in checks[c]["items"])])
     text += list_table(["check", "status", "items"], body, [10, 10, 80])
+    text += pairs_part()
 
-    # 7
-    text += section("Model and its agreement", 7)
+    # 8
+    text += section("Model and its agreement", 8)
     if has_model:
         mruns = [r for r in nets if r["bench"] == "model"]
         void = [r for r in mruns if r["void"]]
@@ -799,8 +926,8 @@ def main():
                  + (f"{PENDING} gives the reason: " + " ".join(reasons) if reasons
                     else f"{PENDING} has no row for it either."), ""]
 
-    # 8
-    text += section("Supply-noise records", 8)
+    # 9
+    text += section("Supply-noise records", 9)
     part, why = records_part()
     if part is None:
         issues.append(f"records: {why}")
@@ -808,8 +935,8 @@ def main():
     else:
         text += part
 
-    # 9
-    text += section("Output capacitance range", 9)
+    # 10
+    text += section("Output capacitance range", 10)
     if not os.path.exists(os.path.join(ROOT, CLOAD_CSV)):
         issues.append(f"{CLOAD_CSV} is missing (make cload-sweep)")
         text += [f"Not available: {CLOAD_CSV} is missing; ``make cload-sweep`` makes it.", ""]
@@ -833,11 +960,11 @@ def main():
         text += figures.table(["output capacitance", "least PM (°)", "least GM (dB)", "verdict"], body)
         png = cload_plot(points, issues)
         text += [f".. figure:: {png}", "   :width: 600px", "",
-                 "   Figure 9.1: least phase and gain margin over the four corners and loads against output "
+                 "   Figure 10.1: least phase and gain margin over the four corners and loads against output "
                  f"capacitance, limits dotted, the nominal 100 pF grey; extracted core ({net}); ``make cload-sweep``.", ""]
 
-    # 10
-    text += section("Unmet and not built", 10)
+    # 11
+    text += section("Unmet and not built", 11)
     text += [f"What is not met or not built stands in {PENDING}, with its reason:", ""]
     text += list_table(["item", "reason"], [[k, r] for k, r in pending_rows()], [22, 78])
     if missed:

@@ -622,14 +622,17 @@ def table(rows, header):
 
 
 def source_tree():
+    """the clean commit that the document names; stops on anything else"""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                                 text=True, check=True).stdout.strip()
         dirty = subprocess.run(["git", "status", "--porcelain"], capture_output=True,
                                text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
-        return "Source tree: not a git checkout."
-    return f"Source tree: commit {commit}" + (", with uncommitted changes." if dirty else ".")
+        fail("not a git checkout: the document names the commit it was run on")
+    if dirty:
+        fail("the source tree has uncommitted changes: the document names a clean commit; commit, then run again")
+    return f"Source tree: commit {commit}, clean."
 
 
 def cmd_doc(settings, summary, out):

@@ -22,6 +22,9 @@ for t in iverilog vvp; do
     command -v $t >/dev/null || fail "$t is not on PATH"
 done
 tbargs=$("$py" records/records.py tbargs "$settings") || fail "settings not read"
+# the document names a clean commit
+[ -z "$(git status --porcelain 2>/dev/null)" ] && git rev-parse HEAD >/dev/null 2>&1 \
+    || fail "the source tree is not a clean git checkout: commit, then run again"
 
 # flow
 rm -rf "$out"
