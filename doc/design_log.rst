@@ -141,15 +141,33 @@ The whole circuit at typical, then a first look at the four corners.
     hierarchical options; all 501 nets match, and the record generator stops on any net without a
     capacitance.
 
-6. Open observations
+6. Power-down and soft start
+---------------------------
+
+23. **VOUT 15 mV low at ff_hot with the soft start in place.** Cause: the NMOS that holds the
+    soft-start capacitor low while EN_REG is low sat at VGS = 0 in regulation and leaked 14.7 nA at
+    ff_hot (a 0.5u/1u device; 0.15u wide leaked as much, 4u long half), 6.6 mV across the soft
+    start's 500 kΩ and 16 mV at VOUT (dc bench, schematic). Fix: the switch returns to EN_REG
+    buffered by a second inverter instead of to VSS, so in regulation it sees VGS = −VREF_SS; the
+    same for the switches on V1, NB and PB, which return to the buffered EN_BIAS or its inverse.
+    VOUT error at ff_hot back to 1.07 mV.
+24. **Start-up fired in power-down.** Cause, found by reading before the first run: with PB held
+    at VIN and SNS at 0 V, the start-up's pull-up XS1 turns on and its injector XS3 conducts from
+    the held PB into ng, a path from VIN to VSS. Fix: XS1's source cut by a PMOS and st held low,
+    both while EN_BIAS is low; power-down current 55 nA at tt.
+25. **PSRR below 0 dB from about 3 to 15 MHz (stretch row psrr_min_1_20mhz).** Above the loop's
+    crossover the pass device's VSG carries about half of the ripple (VG divides between Cgs to VIN
+    and Cm2 + Cgd to VOUT), and gmL of 9 to 11 mS at 0.5 mA meets the 100 pF's admittance near
+    5 MHz. Least PSRR −1.36 dB at ff_hot, 0.5 mA (schematic). Attempts, each at tt, ss_hot and
+    ff_hot on the schematic: a 0.3 pF MIM from VIN to VG, so that VG follows VIN, gave −1.54 dB
+    and cost 1 dB of gain margin; Cm2 at 0.4 pF gave −1.47 dB; Cm2 at 0.8 pF gave −1.33 dB and cost
+    3° of phase margin. None kept; the row stays in signoff/pending with its best figure.
+
+7. Open observations
 --------------------
 
 No locked limit is missed by these.
 
-- **Power-up overshoot.** From a 10 us VIN ramp VOUT peaks at 0.97 V at tt and ss_hot before it
-  settles (0.86 V at ss_cold; 0.86 to 0.93 V from a 100 ns ramp; 0.86 V from a 1 ms ramp), more
-  than 5 % over 0.85 V. The project's stretch row powerup_peak prints it and misses; it stands in
-  signoff/pending until a soft start comes with the power-down state.
 - **Pass device gm at ff_hot.** 8.8 mS at 0.5 mA (row: at least 6 mS), under the architecture's own
   target of 9 mS at the hot corners; the loop's margins at ff_hot on the extracted core (PM 64.1°,
   GM 12.4 dB) meet the architecture's targets all the same.
