@@ -3,7 +3,10 @@
 # ==========================================================================
 
 SIGNOFF   ?= signoff
-PYTHON    ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+PYTHON    := $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+# the scripts that make calls read PYTHON_EXE
+export PYTHON_EXE := $(PYTHON)
+LIMITS    := signoff/crivreg.limits.toml
 CONFIG    := signoff/crivreg.toml
 SCHCONFIG := signoff/crivreg_schematic.toml
 BENCHES   := function psrr loop load_step dc iq pass noise ea1 ea2 boost
@@ -11,20 +14,22 @@ SCHBENCH  := istart sat
 PEXBENCH  := loop psrr load_step
 CROSSINGS := ss_cold_hi,ff_hot_lo,ff_cold,ss_hot_slowpass,ff_hot_slowpass
 CROSSNETS := dc ea1 ea2 pass loop psrr boost
-JOBS      ?= 8
-# shared machine: at most two ngspice runs at once
-DSJOBS    ?= 2
 CLOADS    := 0.1p,20p,50p,100p,150p,160p,200p,500p,2n
+# Cores for every signoff command: the machine is shared, so at most two
+# simulations run at once; JOBS=N where the machine is one's own.
+JOBS      ?= 2
+CORNER    ?= tt
+comma     := ,
 
-CORNER ?= tt
-VIN    ?= 1.20
-TEMP   ?= 27
-
-.PHONY: help spice pex model crossings test slow-ramp review-runs layout layout-gds layout-png records datasheet cload-sweep
+.PHONY: help setup needs spice pex model crossings test slow-ramp review-runs layout layout-gds layout-png \
+	records datasheet cload-sweep
 
 help:
-	@echo "make spice [CORNER=tt|ss|ff|ss_cold|ss_hot|ff_hot] [VIN=1.15..1.32] [TEMP=-40..125]"
+	@echo "make setup        install what the targets need (Debian packages, Python modules), check the rest"
+	@echo "make spice [CORNER=tt|ss_cold|ss_hot|ff_hot]  every bench on the schematic at a locked corner"
+	@echo "make spice CORNER=tt|ss|ff [VIN=1.15..1.32] [TEMP=-40..125]  the same at a process, input and temperature"
 	@echo "make pex   [same arguments]  extract the core, rerun loop, psrr, load_step on it"
+	@echo "make model [same arguments]  fit the model at one corner, Verilator against the transistor PSRR"
 	@echo "make layout       draw the core, DRC in Magic and KLayout, LVS, own rule script"
 	@echo "make layout-png   layout picture into doc/"
 	@echo "make test         layout, rule-script and model tests, signoff run on each configuration, pending list"
@@ -33,43 +38,192 @@ help:
 	@echo "make review-runs  the design-review variant runs"
 	@echo "make cload-sweep  loop margins over output capacitance, into doc/cload_sweep.rst"
 	@echo "make datasheet [REQUIRE=1]  fresh runs, curves and plots, into doc/datasheet.rst"
-	@echo "make model [same arguments]  fit the model at one corner, Verilator against the transistor PSRR"
-	@echo "make records     gcd activity through a supply grid, on the model, into doc/records.rst"
+	@echo "make records      gcd activity through a supply grid, on the model, into doc/records.rst"
+	@echo "JOBS=N            cores for each signoff command (default 2)"
 
-# CORNER to a locked corner (ss below 27 C: ss_cold, else ss_hot; ff: ff_hot);
-# VIN and TEMP inside the input and temperature ranges, else stop.
-ARGS = corner=$$(case "$(CORNER)" in \
-	  tt) echo tt;; \
-	  ss) awk 'BEGIN{ if ($(TEMP) + 0 < 27) print "ss_cold"; else print "ss_hot" }';; \
-	  ff|ff_hot) echo ff_hot;; \
-	  ss_cold|ss_hot) echo $(CORNER);; \
-	  *) echo "";; esac); \
-	if [ -z "$$corner" ]; then \
-	  echo "make $@: unknown corner '$(CORNER)' (tt, ss, ff, ss_cold, ss_hot, ff_hot)" >&2; exit 2; fi; \
-	if ! awk 'BEGIN{ v = "$(VIN)"; if (v !~ /^[0-9]*\.?[0-9]+$$/ || v + 0 < 1.15 || v + 0 > 1.32) exit 1 }'; then \
-	  echo "make $@: VIN=$(VIN) is outside the input range, 1.15 to 1.32 V" >&2; exit 2; fi; \
-	if ! awk 'BEGIN{ t = "$(TEMP)"; if (t !~ /^-?[0-9]*\.?[0-9]+$$/ || t + 0 < -40 || t + 0 > 125) exit 1 }'; then \
-	  echo "make $@: TEMP=$(TEMP) is outside the temperature range, -40 to 125 C" >&2; exit 2; fi; \
-	echo "make $@: corner $$corner, VIN = $(VIN) V, $(TEMP) C"
+# --------------------------------------------------------------------------
+# prerequisites
+# --------------------------------------------------------------------------
+# kit: $PDK_ROOT/ihp-sg13g2; flow: $FLOW_HOME with the kit's gcd;
+# py:MODULE: a module of $(PYTHON); any other word: a command on PATH.
+# python3 itself runs the command benches (boost, model).
+NEED_layout-gds  := kit magic py:klayout.db
+NEED_spice       := kit signoff ngspice python3 py:tomllib
+NEED_pex         := $(NEED_layout-gds) $(NEED_spice)
+NEED_model       := $(NEED_layout-gds) $(NEED_spice) verilator c++ make
+NEED_layout      := $(NEED_layout-gds) signoff klayout netgen
+NEED_layout-png  := $(NEED_layout-gds) py:klayout.lay py:matplotlib py:PIL
+NEED_crossings   := $(NEED_layout-gds) $(NEED_spice)
+NEED_slow-ramp   := $(NEED_spice)
+NEED_review-runs := $(NEED_spice) patch
+NEED_cload-sweep := $(NEED_layout-gds) $(NEED_spice)
+NEED_test        := $(NEED_model) $(NEED_layout) iverilog vvp patch awk py:numpy
+NEED_datasheet   := $(NEED_model) $(NEED_layout) py:numpy py:matplotlib
+NEED_records     := $(NEED_model) flow yosys openroad iverilog vvp awk py:numpy
 
-# every bench on the schematic
-spice:
+# commands and modules that make setup installs: NAME:PACKAGE
+APT := make:make awk:gawk patch:patch ngspice:ngspice verilator:verilator c++:g++ iverilog:iverilog vvp:iverilog
+PIP := klayout.db:klayout klayout.lay:klayout numpy:numpy matplotlib:matplotlib PIL:pillow
+APTCMDS := $(foreach p,$(APT),$(firstword $(subst :, ,$(p))))
+
+# the modules of argv that do not import, one a line
+define IMPORTS_PY
+import importlib, sys
+for name in sys.argv[1:]:
+    try:
+        importlib.import_module(name)
+    except Exception:
+        print(name)
+endef
+export IMPORTS_PY
+
+# $(call check,NEEDS,HEADING): stop with the list of what is missing
+check = miss=""; mods=""; \
+	for n in $(1); do case $$n in \
+	  kit) if [ -z "$$PDK_ROOT" ]; then miss="$$miss\n  PDK_ROOT is not set (the folder that holds ihp-sg13g2)"; \
+	       elif [ ! -d "$$PDK_ROOT/ihp-sg13g2/libs.tech" ]; then \
+	         miss="$$miss\n  the kit: PDK_ROOT=$$PDK_ROOT holds no ihp-sg13g2"; fi;; \
+	  flow) if [ -z "$$FLOW_HOME" ]; then miss="$$miss\n  FLOW_HOME is not set (OpenROAD-flow-scripts' flow folder)"; \
+	       elif [ ! -f "$$FLOW_HOME/designs/ihp-sg13g2/gcd/config.mk" ]; then \
+	         miss="$$miss\n  the flow: FLOW_HOME=$$FLOW_HOME holds no ihp-sg13g2 gcd design"; fi;; \
+	  py:*) mods="$$mods $${n\#py:}";; \
+	  *) case " $(APTCMDS) " in *" $$n "*) hint=" (make setup installs it)";; *) hint="";; esac; \
+	     command -v $$n >/dev/null 2>&1 || miss="$$miss\n  $$n: not on PATH$$hint";; \
+	esac; done; \
+	if [ -n "$$mods" ]; then \
+	  if ! command -v "$(PYTHON)" >/dev/null 2>&1; then miss="$$miss\n  $(PYTHON): no such Python (PYTHON_EXE)"; \
+	  else for m in $$("$(PYTHON)" -c "$$IMPORTS_PY" $$mods); do case $$m in \
+	    tomllib) miss="$$miss\n  tomllib: $(PYTHON) is older than Python 3.11";; \
+	    *) pkg=$$(for p in $(PIP); do [ "$${p%%:*}" = "$$m" ] && echo $${p\#*:}; done); \
+	       miss="$$miss\n  $$m: $(PYTHON) cannot import it (pip package $$pkg; make setup installs it)";; \
+	  esac; done; fi; fi; \
+	if [ -n "$$miss" ]; then printf '%s%b\n' "$(2)" "$$miss" >&2; exit 1; fi
+
+# the goals' prerequisites, before any of them runs or deletes anything
+needs:
+	@$(call check,$(sort $(foreach g,$(MAKECMDGOALS),$(NEED_$(g)))),make $(MAKECMDGOALS) stops$(comma) nothing run; missing:)
+	@$(foreach g,$(firstword $(filter spice pex model,$(MAKECMDGOALS))), \
+	  why=$$($(call corner,$(g)) 2>&1 >/dev/null) || { printf '%s\n' "$$why" >&2; exit 2; })
+
+# Debian packages and Python modules, then a check of everything else
+setup:
+	@pkgs=$$(for p in $(APT); do command -v $${p%%:*} >/dev/null 2>&1 || echo $${p#*:}; done | sort -u | xargs); \
+	if [ -n "$$pkgs" ]; then \
+	  if [ "$$(id -u)" = 0 ]; then sudo=""; elif command -v sudo >/dev/null 2>&1; then sudo=sudo; \
+	  else echo "make setup: root is needed for: apt-get install $$pkgs" >&2; exit 1; fi; \
+	  echo "make setup: apt-get install $$pkgs"; \
+	  $$sudo env DEBIAN_FRONTEND=noninteractive apt-get update -q \
+	    && $$sudo env DEBIAN_FRONTEND=noninteractive apt-get install -y -q --no-install-recommends $$pkgs \
+	    || { echo "make setup: apt-get could not install $$pkgs" >&2; exit 1; }; \
+	fi; \
+	command -v "$(PYTHON)" >/dev/null 2>&1 || { echo "make setup: no Python $(PYTHON) (PYTHON_EXE)" >&2; exit 1; }; \
+	mods=$$("$(PYTHON)" -c "$$IMPORTS_PY" $(foreach p,$(PIP),$(firstword $(subst :, ,$(p)))) | xargs); \
+	pips=$$(for m in $$mods; do for p in $(PIP); do [ "$${p%%:*}" = "$$m" ] && echo $${p#*:}; done; done | sort -u | xargs); \
+	if [ -n "$$pips" ]; then \
+	  echo "make setup: $(PYTHON) -m pip install $$pips"; \
+	  "$(PYTHON)" -m pip install --quiet $$pips \
+	    || { echo "make setup: pip could not install $$pips into $(PYTHON); set PYTHON_EXE to a venv's python" >&2; exit 1; }; \
+	fi; \
+	$(call check,$(sort $(NEED_test) $(NEED_datasheet) $(NEED_layout-png)),make setup: still missing after the installs:); \
+	echo "make setup: everything that make test$(comma) layout-png and datasheet need is here"; \
+	( $(call check,$(sort $(filter-out $(NEED_test),$(NEED_records))),make setup: make records will stop; it needs as well:) ) \
+	  || true
+
+# --------------------------------------------------------------------------
+# corners
+# --------------------------------------------------------------------------
+# CORNER: a locked corner (its own VIN and TEMP), or a process with VIN and
+# TEMP, which gets a corner of its own in build/corners/NAME.toml and
+# NAME_devices.toml. Its passives are those of the process's locked corner:
+# the coldest below tt's temperature, else the hottest.
+define CORNER_PY
+import re, sys, tomllib
+goal, limits, config, schconfig, corner, vin, temp, vin_from, temp_from = sys.argv[1:]
+
+def stop(why):
+    print(f"make {goal}: {why}", file=sys.stderr)
+    sys.exit(2)
+
+with open(limits, "rb") as fh:
+    locked = {c["name"]: c for c in tomllib.load(fh)["corner"]}
+procs = sorted({c["process"] for c in locked.values()})
+tt = locked["tt"]
+
+def value(var, text, origin, key, unit):
+    if origin in ("undefined", "default"):
+        return None
+    lo, hi = min(c[key] for c in locked.values()), max(c[key] for c in locked.values())
+    where = " (from the environment)" if origin.startswith("environment") else ""
+    if not re.fullmatch(r"-?(0|[1-9][0-9]*)([.][0-9]+)?", text):
+        stop(f"{var}={text}{where} is not a number")
+    if not lo <= float(text) <= hi:
+        stop(f"{var}={text}{where} is outside the range of the locked corners, {lo:g} to {hi:g} {unit}")
+    return text
+
+def run(name, c, cfg, sch):
+    passives = ", ".join(f"{k} {c[k]}" for k in ("res", "cap", "hbt") if k in c) or "typical passives"
+    volts = c["vdd"] if isinstance(c["vdd"], str) else f"{c['vdd']:.2f}"
+    print(f"make {goal}: corner {name}: {c['process']}, VIN = {volts} V, {c['temp']} C, {passives}",
+          file=sys.stderr)
+    print(f"corner={name} config={cfg} schconfig={sch}")
+    sys.exit(0)
+
+vin = value("VIN", vin, vin_from, "vdd", "V")
+temp = value("TEMP", temp, temp_from, "temp", "C")
+if corner in locked and corner not in procs:
+    c = locked[corner]
+    for var, text, key in (("VIN", vin, "vdd"), ("TEMP", temp, "temp")):
+        if text is not None and float(text) != c[key]:
+            stop(f"corner {corner} is locked at VIN = {c['vdd']:.2f} V and {c['temp']} C: {var}={text} "
+                 f"conflicts with it (CORNER={c['process']} with VIN and TEMP runs at other values)")
+    run(corner, c, config, schconfig)
+if corner not in procs:
+    stop(f"CORNER={corner} is neither a locked corner ({', '.join(n for n in locked if n not in procs)}) "
+         f"nor a process ({', '.join(procs)})")
+vin = vin or f"{tt['vdd']:.2f}"
+temp = temp or str(tt["temp"])
+if corner in locked and float(vin) == locked[corner]["vdd"] and float(temp) == locked[corner]["temp"]:
+    run(corner, locked[corner], config, schconfig)
+same = sorted((c for c in locked.values() if c["process"] == corner), key=lambda c: c["temp"])
+c = {"process": corner, "vdd": vin, "temp": temp}
+c.update((k, x) for k, x in (same[0] if float(temp) < tt["temp"] else same[-1]).items() if k in ("res", "cap", "hbt"))
+v = f"{float(vin):.2f}" if round(float(vin), 2) == float(vin) else vin
+name = f"{corner}_{v.replace('.', 'v')}_{temp.replace('-', 'm').replace('.', 'p')}c"
+for suffix, include in (("", config), ("_devices", schconfig)):
+    with open(f"build/corners/{name}{suffix}.toml", "w") as fh:
+        fh.write(f"# {name}: written by make {goal}\ninclude = \"{include}\"\n\n[[corner]]\nname = \"{name}\"\n"
+                 + "".join(f"{k} = {x}\n" if k in ("vdd", "temp") else f"{k} = \"{x}\"\n" for k, x in c.items()))
+run(name, c, f"build/corners/{name}.toml", f"build/corners/{name}_devices.toml")
+endef
+export CORNER_PY
+
+# $(call corner,GOAL): the shell assignments of corner, config and schconfig, or exit 2
+corner = mkdir -p build/corners && "$(PYTHON)" -c "$$CORNER_PY" $(1) $(LIMITS) $(CONFIG) $(SCHCONFIG) \
+	'$(CORNER)' '$(VIN)' '$(TEMP)' '$(origin VIN)' '$(origin TEMP)'
+ARGS = vars=$$($(call corner,$@)) || exit $$?; eval "$$vars"
+
+# --------------------------------------------------------------------------
+# targets
+# --------------------------------------------------------------------------
+# every bench on the schematic; signoff sim exits 1 on a missed row or a failed run, and 2 on a
+# configuration it cannot read: the device benches run after the first two
+spice: needs
 	@$(ARGS); \
-	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --schematic --corner $$corner --at vdd=$(VIN) --at temp=$(TEMP) \
-	  -j $(JOBS) --out build/spice/nets && \
-	$(SIGNOFF) sim $(SCHCONFIG) $(SCHBENCH) --corner $$corner --at vdd=$(VIN) --at temp=$(TEMP) \
-	  -j $(JOBS) --out build/spice/devices
+	$(SIGNOFF) sim $$config $(BENCHES) --schematic --corner $$corner -j $(JOBS) --out build/spice/nets; \
+	nets=$$?; [ $$nets -le 1 ] || exit $$nets; \
+	$(SIGNOFF) sim $$schconfig $(SCHBENCH) --corner $$corner -j $(JOBS) --out build/spice/devices; \
+	devices=$$?; exit $$(( nets > devices ? nets : devices ))
 
 # core drawn by Magic, its DRC count, then rppd's EXTBlock and body pSD, which Magic leaves out of
 # the GDS (pSD fills the guard ring, so that EXTBlock keeps its distance to no pSD edge)
-layout-gds:
+layout-gds: needs
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 	  layout/crivreg_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep "^crivreg_core box\|^magic drc\|^magic_drc_errors" build/layout/magic.log || true
 	@grep -q "^magic_drc_errors = 0$$" build/layout/magic.log \
 	  || { echo "make $@: Magic's DRC count is not zero, or Magic did not finish" >&2; exit 1; }
-	$${PYTHON_EXE:-python3} -c 'import klayout.db as db; g = "build/layout/crivreg_core.gds"; \
+	$(PYTHON) -c 'import klayout.db as db; g = "build/layout/crivreg_core.gds"; \
 	  ly = db.Layout(); ly.read(g); d = lambda um: int(round(um / ly.dbu)); L = lambda n: ly.layer(n, 0); \
 	  [(c.shapes(L(111)).insert((lambda b: b + db.Region(c.shapes(L(5))).interacting(b))( \
 	    db.Region(c.shapes(L(128)))).sized(d(0.18)).sized(d(0.155)).sized(-d(0.155))), \
@@ -77,31 +231,29 @@ layout-gds:
 	    for c in ly.each_cell() if c.name.startswith("rppd")]; ly.write(g)'
 
 # core layout: Magic's DRC count, then the kit's KLayout deck and netgen through signoff
-layout: layout-gds
-	$(SIGNOFF) run signoff/crivreg_core.toml --only drc,lvs
+layout: needs layout-gds
+	$(SIGNOFF) run signoff/crivreg_core.toml --only drc,lvs -j $(JOBS)
 	$(PYTHON) layout/rules.py build/layout/crivreg_core.gds crivreg_core
 
 # layout picture for the documents (committed, generated)
-layout-png: layout-gds
+layout-png: needs layout-gds
 	$(PYTHON) layout/png.py build/layout/crivreg_core.gds doc/crivreg_core_layout.png 480
 
 # core extracted (C only), then the stability, PSRR and transient benches on it
-pex: layout-gds
+pex: needs layout-gds
 	@$(ARGS); \
-	$(SIGNOFF) extract signoff/crivreg_core.toml crivreg_core && \
-	$(SIGNOFF) sim $(CONFIG) $(PEXBENCH) --corner $$corner --at vdd=$(VIN) --at temp=$(TEMP) \
-	  -j $(JOBS) --out build/pex
+	$(SIGNOFF) extract signoff/crivreg_core.toml crivreg_core -j $(JOBS) && \
+	$(SIGNOFF) sim $$config $(PEXBENCH) --corner $$corner -j $(JOBS) --out build/pex
 
 # model on the extracted core: block decks, fit, Verilator run, transistor psrr deck
-model: layout-gds
+model: needs layout-gds
 	@$(ARGS); \
-	$(SIGNOFF) sim $(CONFIG) model --corner $$corner --at vdd=$(VIN) --at temp=$(TEMP) \
-	  -j $(JOBS) --out build/model
+	$(SIGNOFF) sim $$config model --corner $$corner -j $(JOBS) --out build/model
 
 # shortest bench of each block at the crossings; every figure into doc/
 # signoff sim exits 1 on a missed row as on a failed run: the misses go into the document, and
 # figures.py stops on a void run, a run with no figure, or one that disagrees with values.csv
-crossings: layout-gds
+crossings: needs layout-gds
 	rm -rf build/crossings
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSNETS) --corner $(CROSSINGS) \
 	  --samples 0 -j $(JOBS) --out build/crossings/nets; test $$? -le 1
@@ -111,7 +263,7 @@ crossings: layout-gds
 	  benches/crossings.toml build/crossings/nets benches/crossings_devices.toml build/crossings/devices
 
 # CI: layout built, rule script and its tests, model and records tests, every configuration, pending list
-test: layout-gds
+test: needs layout-gds
 	@status=0; \
 	echo "== rule script: known-answer tests"; \
 	bash tests/cases/rules/run.sh || status=1; \
@@ -123,38 +275,38 @@ test: layout-gds
 	$(PYTHON) layout/rules.py build/layout/crivreg_core.gds crivreg_core || status=1; \
 	for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$c"; \
-	  $(SIGNOFF) run $$c || status=1; \
+	  $(SIGNOFF) run $$c -j $(JOBS) || status=1; \
 	done; \
 	echo "== signoff/pending: what is not met or not built yet"; \
 	cat signoff/pending; \
 	exit $$status
 
 # start-up from a 1 ms ramp; the start-up rows' misses are expected here
-slow-ramp:
-	$(SIGNOFF) sim $(CONFIG) function --schematic --corner ss_cold,ff_hot --at tramp=1m --samples 0 -j 2 \
+slow-ramp: needs
+	$(SIGNOFF) sim $(CONFIG) function --schematic --corner ss_cold,ff_hot --at tramp=1m --samples 0 -j $(JOBS) \
 	  --out build/slow-ramp; test $$? -le 1
 
 # design variants: a patch from tests/cases on a copy, one bench
-review-runs:
-	tests/cases/variant.sh tests/cases/dr2_no_gmf.patch loop psrr load_step --corner ss_hot,ff_hot
-	tests/cases/variant.sh tests/cases/dr6_cm1_x4.patch load_step --corner tt
-	tests/cases/variant.sh tests/cases/dr6_slow_loop.patch load_step --corner tt
-	tests/cases/variant.sh tests/cases/loop_lost_load_point.patch loop --corner tt; test $$? -le 1
+review-runs: needs
+	tests/cases/variant.sh tests/cases/dr2_no_gmf.patch loop psrr load_step --corner ss_hot,ff_hot -j $(JOBS)
+	tests/cases/variant.sh tests/cases/dr6_cm1_x4.patch load_step --corner tt -j $(JOBS)
+	tests/cases/variant.sh tests/cases/dr6_slow_loop.patch load_step --corner tt -j $(JOBS)
+	tests/cases/variant.sh tests/cases/loop_lost_load_point.patch loop --corner tt -j $(JOBS); test $$? -le 1
 
 # supply-noise records: gcd flow, gate-level activity, grid, VIN record, model, doc/records.rst
-records:
+records: needs
 	bash records/run.sh
 
 # loop bench over output capacitance, every corner, extracted core; the margin rows
 # miss at large capacitance, which is what the sweep looks for: cload.py reads every run
-cload-sweep: layout-gds
+cload-sweep: needs layout-gds
 	rm -rf build/cload
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt,ss_cold,ss_hot,ff_hot --at cload=$(CLOADS) \
-	  --samples 0 -j $(DSJOBS) --out build/cload; test $$? -le 1
+	  --samples 0 -j $(JOBS) --out build/cload; test $$? -le 1
 	$(PYTHON) benches/cload.py build/cload doc/cload_sweep.rst doc/cload_sweep.csv "make cload-sweep"
 
 # datasheet from its own runs; exits non-zero while a part (model, records) is missing,
 # and with REQUIRE=1 stops before any run in that case
-datasheet: layout-gds
+datasheet: needs layout-gds
 	rm -rf build/datasheet
-	$(PYTHON) doc/datasheet.py -j $(DSJOBS) $(if $(REQUIRE),--require)
+	$(PYTHON) doc/datasheet.py -j $(JOBS) $(if $(REQUIRE),--require)

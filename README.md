@@ -133,12 +133,31 @@ test`). The planted fault tests/cases/fault_model_boost_open.patch opens one sta
 
 ## Set-up
 
-`signoff` is a tool this project needs: it is the project's sign-off, installed with the CI image
-(read `signoff help`). Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
-that all that failed is on the pending list, which is not a sign-off. Magic, netgen, ngspice,
-Verilator with a C++ compiler, Icarus and a Python with the klayout module are needed as well.
+    make setup                               # installs what can be installed, checks the rest
 
-    make spice CORNER=ss VIN=1.15 TEMP=-40   # every bench on the schematic at one process, input, temperature
+`make setup` installs, as root or through sudo, the Debian packages of the commands that are missing
+(make, gawk, patch, ngspice, verilator, g++ as Verilator's C++ compiler, iverilog), and with pip, into
+the Python that PYTHON_EXE names (python3 when it is unset), the modules that are missing (klayout,
+numpy, matplotlib, pillow). It then stops, naming each one, on what it cannot install:
+
+| need | for | where it comes from |
+|---|---|---|
+| PDK_ROOT, holding ihp-sg13g2 | every target | the IHP SG13G2 kit, with the tool image |
+| `signoff` | every target but layout-gds and layout-png | the project's sign-off, with the tool image (`signoff help`) |
+| Magic | layout and every target on the extracted core | the tool image |
+| netgen, the `klayout` command | layout, test, datasheet (LVS, the kit's DRC deck) | the tool image |
+| Python 3.11 or newer (tomllib) as PYTHON_EXE, `python3` on PATH | every target; python3 runs the command benches | the system |
+| FLOW_HOME, with ihp-sg13g2 and its gcd design; yosys, openroad | records only | OpenROAD-flow-scripts, with the tool image |
+
+The last row does not stop `make setup`, which lists it when it is missing. Each target checks what it
+needs before it deletes or runs anything, and stops with the list of what is missing.
+
+`signoff` judges the runs: only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
+means that all that failed is on the pending list, which is not a sign-off.
+
+    make spice                               # every bench on the schematic at tt
+    make spice CORNER=ss_cold                # the same at a locked corner, with its own VIN and TEMP
+    make spice CORNER=ff VIN=1.32 TEMP=-40   # the same at a process, input and temperature: corner ff_1v32_m40c
     make pex   CORNER=ff VIN=1.32 TEMP=125   # the core drawn and extracted, then loop, psrr, load_step on it
     make model CORNER=ss VIN=1.15 TEMP=125   # block decks, fit and Verilator model against the transistor PSRR
     make layout                              # core drawn by Magic, DRC in Magic and KLayout, LVS in netgen, rule script
@@ -151,9 +170,15 @@ Verilator with a C++ compiler, Icarus and a Python with the klayout module are n
     make review-runs                         # the design-review variants (patches in tests/cases on a copy)
     make test                                # layout, rule script, model tests, signoff run on each configuration, pending list
 
-`make spice`, `make pex` and `make model` take CORNER as tt, ss or ff (or a locked corner name), VIN
-from 1.15 to 1.32 V and TEMP from −40 to 125 °C (defaults tt, 1.20 V, 27 °C), and stop with a
-message on anything else. `make slow-ramp`, `make review-runs`, `make crossings`, `make
-cload-sweep`, `make records` and `make datasheet` are recorded runs: CI does not run them, and
-their results are written into doc/. CI runs `.ci/run`,
-which installs what it needs and calls `make test`.
+`make spice`, `make pex` and `make model` take CORNER as a locked corner of
+signoff/crivreg.limits.toml (tt, ss_cold, ss_hot, ff_hot; default tt), which brings its own VIN and
+TEMP, or as a process (tt, ss, ff) with VIN from 1.15 to 1.32 V and TEMP from −40 to 125 °C (each
+1.20 V and 27 °C, tt's, when not given). A process run gets a corner of its own, named after process,
+input and temperature, in build/corners/, with the passives of that process's locked corner: for ss,
+ss_cold's (wcs) below 27 °C and ss_hot's (bcs) from 27 °C; for ff, ff_hot's (bcs); for tt, typical.
+A VIN or TEMP that conflicts with a locked corner, a value out of range or an unknown CORNER stops the
+target with a message (exit 2). JOBS sets the cores of each signoff command (default 2).
+
+`make slow-ramp`, `make review-runs`, `make crossings`, `make cload-sweep`, `make records` and `make
+datasheet` are recorded runs: CI does not run them, and their results are written into doc/. CI runs
+`.ci/run`, which calls `make setup`, then `make test`.
