@@ -92,7 +92,8 @@ check = miss=""; mods=""; \
 	esac; done; \
 	if [ -n "$$mods" ]; then \
 	  if ! command -v "$(PYTHON)" >/dev/null 2>&1; then miss="$$miss\n  $(PYTHON): no such Python (PYTHON_EXE)"; \
-	  else for m in $$("$(PYTHON)" -c "$$IMPORTS_PY" $$mods); do case $$m in \
+	  elif ! bad=$$("$(PYTHON)" -c "$$IMPORTS_PY" $$mods); then miss="$$miss\n  $(PYTHON): the import check did not run"; \
+	  else for m in $$bad; do case $$m in \
 	    tomllib) miss="$$miss\n  tomllib: $(PYTHON) is older than Python 3.11";; \
 	    *) pkg=$$(for p in $(PIP); do [ "$${p%%:*}" = "$$m" ] && echo $${p\#*:}; done); \
 	       miss="$$miss\n  $$m: $(PYTHON) cannot import it (pip package $$pkg; make setup installs it)";; \
@@ -117,7 +118,8 @@ setup:
 	    || { echo "make setup: apt-get could not install $$pkgs" >&2; exit 1; }; \
 	fi; \
 	command -v "$(PYTHON)" >/dev/null 2>&1 || { echo "make setup: no Python $(PYTHON) (PYTHON_EXE)" >&2; exit 1; }; \
-	mods=$$("$(PYTHON)" -c "$$IMPORTS_PY" $(foreach p,$(PIP),$(firstword $(subst :, ,$(p)))) | xargs); \
+	mods=$$("$(PYTHON)" -c "$$IMPORTS_PY" $(foreach p,$(PIP),$(firstword $(subst :, ,$(p))))) \
+	  || { echo "make setup: $(PYTHON) did not run the import check" >&2; exit 1; }; \
 	pips=$$(for m in $$mods; do for p in $(PIP); do [ "$${p%%:*}" = "$$m" ] && echo $${p#*:}; done; done | sort -u | xargs); \
 	if [ -n "$$pips" ]; then \
 	  echo "make setup: $(PYTHON) -m pip install $$pips"; \
