@@ -41,9 +41,7 @@ help:
 	@echo "make records      gcd activity through a supply grid, on the model, into doc/records.rst"
 	@echo "JOBS=N            cores for each signoff command (default 2)"
 
-# --------------------------------------------------------------------------
 # prerequisites
-# --------------------------------------------------------------------------
 # kit: $PDK_ROOT/ihp-sg13g2; flow: $FLOW_HOME with the kit's gcd;
 # py:MODULE: a module of $(PYTHON); any other word: a command on PATH.
 # python3 itself runs the command benches (boost, model).
@@ -131,9 +129,6 @@ setup:
 	( $(call check,$(sort $(filter-out $(NEED_test),$(NEED_records))),make setup: make records will stop; it needs as well:) ) \
 	  || true
 
-# --------------------------------------------------------------------------
-# corners
-# --------------------------------------------------------------------------
 # CORNER: a locked corner (its own VIN and TEMP), or a process with VIN and
 # TEMP, which gets a corner of its own in build/corners/NAME.toml and
 # NAME_devices.toml. Its passives are those of the process's locked corner:
@@ -204,9 +199,6 @@ corner = mkdir -p build/corners && "$(PYTHON)" -c "$$CORNER_PY" $(1) $(LIMITS) $
 	'$(CORNER)' '$(VIN)' '$(TEMP)' '$(origin VIN)' '$(origin TEMP)'
 ARGS = vars=$$($(call corner,$@)) || exit $$?; eval "$$vars"
 
-# --------------------------------------------------------------------------
-# targets
-# --------------------------------------------------------------------------
 # every bench on the schematic; signoff sim exits 1 on a missed row or a failed run, and 2 on a
 # configuration it cannot read: the device benches run after the first two
 spice: needs
