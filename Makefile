@@ -159,7 +159,7 @@ def value(var, text, origin, key, unit):
 
 def run(name, c, cfg, sch):
     passives = ", ".join(f"{k} {c[k]}" for k in ("res", "cap", "hbt") if k in c) or "typical passives"
-    volts = c["vdd"] if isinstance(c["vdd"], str) else f"{c['vdd']:.2f}"
+    volts = f"{float(c['vdd']):.2f}" if round(float(c["vdd"]), 2) == float(c["vdd"]) else c["vdd"]
     print(f"make {goal}: corner {name}: {c['process']}, VIN = {volts} V, {c['temp']} C, {passives}",
           file=sys.stderr)
     print(f"corner={name} config={cfg} schconfig={sch}")
