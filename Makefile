@@ -9,7 +9,7 @@ export PYTHON_EXE := $(PYTHON)
 LIMITS    := signoff/crivreg.limits.toml
 CONFIG    := signoff/crivreg.toml
 SCHCONFIG := signoff/crivreg_schematic.toml
-BENCHES   := function psrr loop load_step dc iq pass noise ea1 ea2 boost
+BENCHES   := function psrr loop load_step dc iq pass noise ea1 ea2 boost wake pd modes
 SCHBENCH  := istart sat
 PEXBENCH  := loop psrr load_step
 CROSSINGS := ss_cold_hi,ff_hot_lo,ff_cold,ss_hot_slowpass,ff_hot_slowpass
@@ -43,7 +43,8 @@ help:
 
 # prerequisites
 # kit: $PDK_ROOT/ihp-sg13g2; flow: $FLOW_HOME with the kit's gcd;
-# py:MODULE: a module of $(PYTHON); any other word: a command on PATH.
+# py:MODULE: a module of $(PYTHON); clean: a git checkout with no uncommitted
+# change (a generated document names its commit); any other word: a command on PATH.
 # python3 itself runs the command benches (boost, model).
 NEED_layout-gds  := kit magic py:klayout.db
 NEED_spice       := kit signoff ngspice python3 py:tomllib
@@ -51,13 +52,13 @@ NEED_pex         := $(NEED_layout-gds) $(NEED_spice)
 NEED_model       := $(NEED_layout-gds) $(NEED_spice) verilator c++ make
 NEED_layout      := $(NEED_layout-gds) signoff klayout netgen
 NEED_layout-png  := $(NEED_layout-gds) py:klayout.lay py:matplotlib py:PIL
-NEED_crossings   := $(NEED_layout-gds) $(NEED_spice)
+NEED_crossings   := $(NEED_layout-gds) $(NEED_spice) clean
 NEED_slow-ramp   := $(NEED_spice)
 NEED_review-runs := $(NEED_spice) patch
-NEED_cload-sweep := $(NEED_layout-gds) $(NEED_spice)
+NEED_cload-sweep := $(NEED_layout-gds) $(NEED_spice) clean
 NEED_test        := $(NEED_model) $(NEED_layout) iverilog vvp patch awk py:numpy
-NEED_datasheet   := $(NEED_model) $(NEED_layout) py:numpy py:matplotlib
-NEED_records     := $(NEED_model) flow yosys openroad iverilog vvp awk py:numpy
+NEED_datasheet   := $(NEED_model) $(NEED_layout) py:numpy py:matplotlib clean
+NEED_records     := $(NEED_model) flow yosys openroad iverilog vvp awk py:numpy clean
 
 # commands and modules that make setup installs: NAME:PACKAGE
 APT := make:make awk:gawk patch:patch ngspice:ngspice verilator:verilator c++:g++ iverilog:iverilog vvp:iverilog
@@ -85,6 +86,8 @@ check = miss=""; mods=""; \
 	       elif [ ! -f "$$FLOW_HOME/designs/ihp-sg13g2/gcd/config.mk" ]; then \
 	         miss="$$miss\n  the flow: FLOW_HOME=$$FLOW_HOME holds no ihp-sg13g2 gcd design"; fi;; \
 	  py:*) mods="$$mods $${n\#py:}";; \
+	  clean) { git rev-parse HEAD >/dev/null 2>&1 && [ -z "$$(git status --porcelain 2>/dev/null)" ]; } \
+	       || miss="$$miss\n  a clean git checkout: the document names its commit (commit, then run again)";; \
 	  *) case " $(APTCMDS) " in *" $$n "*) hint=" (make setup installs it)";; *) hint="";; esac; \
 	     command -v $$n >/dev/null 2>&1 || miss="$$miss\n  $$n: not on PATH$$hint";; \
 	esac; done; \
@@ -286,6 +289,10 @@ review-runs: needs
 	tests/cases/variant.sh tests/cases/dr6_cm1_x4.patch load_step --corner tt -j $(JOBS)
 	tests/cases/variant.sh tests/cases/dr6_slow_loop.patch load_step --corner tt -j $(JOBS)
 	tests/cases/variant.sh tests/cases/loop_lost_load_point.patch loop --corner tt -j $(JOBS); test $$? -le 1
+	$(SIGNOFF) sim $(CONFIG) ffwd --schematic --corner ss_hot,ff_hot --samples 0 -j $(JOBS) --out build/review/ffwd
+	tests/cases/variant.sh tests/cases/dr2_no_gmf.patch ffwd --corner ss_hot,ff_hot -j $(JOBS)
+	tests/cases/variant.sh tests/cases/dr16_no_cm1.patch ffwd --corner ss_hot,ff_hot -j $(JOBS)
+	tests/cases/variant.sh tests/cases/dr16_no_cm1_no_gmf.patch ffwd --corner ss_hot,ff_hot -j $(JOBS)
 
 # supply-noise records: gcd flow, gate-level activity, grid, VIN record, model, doc/records.rst
 records: needs
