@@ -33,7 +33,6 @@ array set U {
   XMT   {p 2 2 TAIL PB VIN}
   XMI1  {p 10 1 FL VFB TAIL}
   XMI2  {p 10 1 FR VREF TAIL}
-  DUM   {p 10 1 TAIL TAIL TAIL}
   XMN1  {n 3 6 FL NB VSS}
   XMN2  {n 3 6 FR NB VSS}
   XMC1  {n 8 1 ML GL FL}
@@ -50,6 +49,13 @@ array set U {
   XMP3  {p 10 0.5 D2 D2 VIN}
   XMP4  {p 10 0.5 VG D2 VIN}
   XMN4  {n 3 6 VG NB VSS}
+}
+# input pair's end dummies, gate on VIN
+# A gate on TAIL stops ngspice's operating point at VIN = 0, cold: TAIL then
+# rests on leakage alone, and the rounding in each PSP gate resistor's stamp
+# (the kit's RINT) moves the gate's net by more than Newton's tolerance.
+array set U {
+  DUM   {p 10 1 TAIL VIN TAIL}
 }
 # rppd snakes of 0.5u legs: legs, drawn leg, ends. Magic extracts a snake's
 # leg shorter than drawn (4 %), so the legs are drawn long enough that the
