@@ -287,7 +287,7 @@ slow-ramp: needs
 review-runs: needs
 	tests/cases/variant.sh tests/cases/dr2_no_gmf.patch loop psrr load_step --corner ss_hot,ff_hot -j $(JOBS)
 	tests/cases/variant.sh tests/cases/dr6_cm1_x4.patch load_step --corner tt -j $(JOBS)
-	tests/cases/variant.sh tests/cases/dr6_slow_loop.patch load_step --corner tt -j $(JOBS)
+	tests/cases/variant.sh tests/cases/dr6_slow_loop.patch load_step --corner tt -j $(JOBS); test $$? -le 1
 	tests/cases/variant.sh tests/cases/loop_lost_load_point.patch loop --corner tt -j $(JOBS); test $$? -le 1
 	$(SIGNOFF) sim $(CONFIG) ffwd --schematic --corner ss_hot,ff_hot --samples 0 -j $(JOBS) --out build/review/ffwd
 	tests/cases/variant.sh tests/cases/dr2_no_gmf.patch ffwd --corner ss_hot,ff_hot -j $(JOBS)
