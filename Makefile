@@ -13,7 +13,7 @@ BENCHES   := function psrr loop load_step dc iq pass noise ea1 ea2 boost wake pd
 SCHBENCH  := istart sat
 PEXBENCH  := loop psrr load_step
 CROSSINGS := ss_cold_hi,ff_hot_lo,ff_cold,ss_hot_slowpass,ff_hot_slowpass
-CROSSNETS := dc ea1 ea2 pass loop psrr boost
+CROSSNETS := dc ea1 ea2 pass loop psrr boost wake pd
 CLOADS    := 0.1p,20p,50p,100p,150p,160p,200p,500p,2n
 # Cores for every signoff command: the machine is shared, so at most two
 # simulations run at once; JOBS=N where the machine is one's own.

@@ -12,18 +12,30 @@ Miller loop around the pass device that carries fast load steps.
  VIN 1.15-1.32 V ──┬──────────────┬────────────────┬─────────────────┐
                    │              │                │                 │
              ┌─────┴─────┐  ┌─────┴──────┐  ┌──────┴──────┐   ┌──────┴──────┐
-             │ bias      │  │ stage 1    │  │ stage 2     │   │ pass device │
-             │ beta mult.├─▶│ gm1, folded├─▶│ gm2, NMOS CS├──▶│ PMOS CS gmL ├──┬──▶ VOUT 0.85 V
+ EN_BIAS ───▶│ bias      │  │ stage 1    │  │ stage 2     │   │ pass device │
+ BIAS_OK ◀───┤ beta mult.├─▶│ gm1, folded├─▶│ gm2, NMOS CS├──▶│ PMOS CS gmL ├──┬──▶ VOUT 0.85 V
              │ + start-up│  │ cascode    │V1│ + PMOS mirr.│VG │ 800u/0.13u  │  │   100 pF, 0.5-5 mA
-             └───────────┘  └──┬───────┬─┘  └──┬──────────┘   └─────────────┘  │
- VREF 0.35 V ──────────────────┘       │       └─ gmf: V1 drives an NMOS sink at VOUT
-                                       │  Cm1 5.0 pF: VOUT to V1   Cm2 0.6 pF: VOUT to VG
+             └───────────┘  └──┬───────┬─┘  └──┬──────────┘   └──────┬──────┘  │
+ VREF 0.35 V ── soft start ────┘       │       └─ gmf: V1 drives an NMOS sink at VOUT
+  500 kOhm, 4 pF (VREF_SS)             │  Cm1 5.0 pF: VOUT to V1   Cm2 0.6 pF: VOUT to VG
                                        └── VFB ── R2 (7 rppd units) to VSS, R1 (10 units) to VOUT, Cff
- drawn core crivreg_core = bias + stage 1 + stage 2 + gmf + Cm1 + Cm2; pass device and divider stay schematic
+ EN_REG low: VG clamped to VIN, VOUT discharged, soft-start capacitor held low
+ drawn core crivreg_core = bias + stage 1 + stage 2 + gmf + Cm1 + Cm2; crivreg_pass (pass device,
+ divider, soft start, VG clamp, discharge) stays schematic
 ```
 
-Top cell `crivreg VIN VREF VOUT VSS` (spice/crivreg.spice); one subcircuit a file under spice/, each
-device with the reason for its size beside it; benches under benches/.
+Top cell `crivreg VIN VREF VOUT VSS EN_BIAS EN_REG BIAS_OK` (spice/crivreg.spice); one subcircuit a
+file under spice/, each device with the reason for its size beside it; benches under benches/.
+
+EN_BIAS, EN_REG and BIAS_OK are CMOS levels referred to VIN. EN_BIAS low cuts every branch of the
+bias and both stages and disarms the start-up; BIAS_OK rises once the bias runs. EN_REG low clamps
+the pass device's gate to VIN, discharges VOUT through about 1.3 kΩ and holds the soft-start
+capacitor low; EN_REG high releases the loop, and stage 1's reference rises from VREF through the
+soft start (about 2 us), so that VOUT follows without overshoot. The sequence, until the sequencer
+exists: both enables low while VIN ramps, until VIN has passed 1.1 V (the SoC's power-on reset);
+EN_BIAS high; EN_REG high at least 16 clock cycles later and not before BIAS_OK has passed two
+synchronising flops. EN_REG must not be high while EN_BIAS is low. The benches drive the enables
+from sources with 2 ns edges through 1 kΩ, timed so.
 
 ## Results
 
