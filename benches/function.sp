@@ -60,7 +60,7 @@ let w1 = (t ge 55u) * (t le 60u)
 let w2 = (t ge 90u) * (t le 100u)
 let wup = t lt 55u
 * BIAS_OK in time for the sequence as driven, else no figure
-let okt = vecmin(time + (v(ok) lt 0.5 * v(vin)))
+let okt = vecmin(time + 1 - (v(ok) gt 0.5 * v(vin)) * (v(vin) gt 0.5))
 let tok_us = 1e6 * okt
 echo "BIAS_OK at $&tok_us us"
 if okt gt @vtok[dc]

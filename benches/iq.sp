@@ -44,7 +44,7 @@ linearize
 let t = time
 let w = (t ge 40u) * (t le 50u)
 * BIAS_OK in time for the sequence as driven, else no figure
-let okt = vecmin(time + (v(ok) lt 0.5 * v(vin)))
+let okt = vecmin(time + 1 - (v(ok) gt 0.5 * v(vin)) * (v(vin) gt 0.5))
 if (mean(w) gt 0) & (okt le @vtok[dc])
   let vav = mean(v(vout) * w) / mean(w)
   if abs(vav - 0.85) lt 0.085

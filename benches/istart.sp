@@ -44,7 +44,7 @@ linearize
 let w = (time ge 35u) * (time le 40u)
 let vav = mean(v(vout) * w) / mean(w)
 * BIAS_OK in time for the sequence as driven, else no figure
-let okt = vecmin(time + (v(ok) lt 0.5 * v(vin)))
+let okt = vecmin(time + 1 - (v(ok) gt 0.5 * v(vin)) * (v(vin) gt 0.5))
 if (mean(w) gt 0) & (abs(vav - 0.85) lt 0.085) & (okt le @vtok[dc])
   let i3 = 1e9 * mean(abs(@n.xdut.xcore.xbias.xs3.nsg13_lv_nmos[ids]) * w) / mean(w)
   let i1 = 1e9 * mean(abs(@n.xdut.xcore.xbias.xs1.nsg13_lv_pmos[ids]) * w) / mean(w)

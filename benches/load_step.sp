@@ -55,7 +55,7 @@ let wfin1 = (t ge 59u) * (t le 60u)
 let wdn = (t ge 60u) * (t le 80u)
 let wfin2 = (t ge 79u) * (t le 80u)
 * BIAS_OK in time for the sequence as driven, else no figure
-let okt = vecmin(time + (v(ok) lt 0.5 * v(vin)))
+let okt = vecmin(time + 1 - (v(ok) gt 0.5 * v(vin)) * (v(vin) gt 0.5))
 if (mean(wpre) gt 0) & (mean(wfin1) gt 0) & (mean(wfin2) gt 0) & (okt le @vtok[dc])
   let v0 = mean(vo * wpre) / mean(wpre)
   if abs(v0 - 0.85) lt 0.085

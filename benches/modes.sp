@@ -57,7 +57,7 @@ let vo = v(vout)
 let t1 = @vtg1[dc]
 let t2 = @vtg2[dc]
 let t3 = @vtoff[dc]
-let okt = vecmin(t + (v(ok) lt 0.5 * v(vin)))
+let okt = vecmin(t + 1 - (v(ok) gt 0.5 * v(vin)) * (v(vin) gt 0.5))
 * regulating before the second drop and before EN_REG goes low for good
 let wr2 = (t ge t2 - 2u) * (t lt t2)
 let wr3 = (t ge t3 - 2u) * (t lt t3)

@@ -53,7 +53,7 @@ let vout_v = vo
 let vref_v = v(vref)
 wrdata wake.dat en_bias_v en_reg_v bias_ok_v vout_v vref_v
 * BIAS_OK: first time above VIN/2
-let okt = vecmin(t + (v(ok) lt 0.5 * v(vin)))
+let okt = vecmin(t + 1 - (v(ok) gt 0.5 * v(vin)) * (v(vin) gt 0.5))
 let wfin = (t ge 32u) * (t le 34u)
 let wake = t ge tb
 if (mean(wfin) gt 0) & (okt lt 1)

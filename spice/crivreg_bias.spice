@@ -75,6 +75,9 @@ XE4  NB  ENB     ENA VSS sg13_lv_nmos w=0.3u l=0.5u
 * start-up disarmed: XS1's source cut, st held low, XS3 off
 XE5  ys  ENB     yp  VIN sg13_lv_pmos w=0.3u l=0.2u
 XE6  st  ENB     VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+* SNS held low: BIAS_OK low while off, even with VIN still ramping
+* (leakage alone left SNS at 0.28 V at ss_cold)
+XE9  SNS ENB     VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 
 * ---- BIAS_OK: SNS through two inverters ----
 * SNS is a logic level: 0 V off, within 0.25 V of VIN running
