@@ -10,9 +10,8 @@
 Vin vin 0 DC {vdd}
 Vout vout 0 DC 0.85
 Vg vg 0 DC 0.6
-Xpass vin vg vout vfb 0 vref vrs en_r crivreg_pass
-* reference, and EN_REG high: clamp and discharge off
-Vref vref 0 0.35
+Xpass vin vg vout vfb 0 en_r crivreg_pass
+* EN_REG high: clamp and discharge off
 Renr vin en_r 1k
 
 .control

@@ -29,7 +29,7 @@ Iexc 0 vout DC 0 AC 0
 .control
 set num_threads=1
 option sparse
-save v(vin) v(vref) v(xdut.vref_ss) v(vout) v(xdut.vfb) v(xdut.xcore.v1) v(xdut.vg) v(xdut.xcore.nb) v(xdut.xcore.pb)
+save v(vin) v(vref) v(xdut.xcore.vref_ss) v(vout) v(xdut.vfb) v(xdut.xcore.v1) v(xdut.vg) v(xdut.xcore.nb) v(xdut.xcore.pb)
 op
 let sane = (v(xdut.xcore.nb) gt 0.1) * ((v(vin) - v(xdut.xcore.pb)) gt 0.1) * (abs(v(vout) - 0.85) lt 0.085)
 set opok = 0
@@ -50,9 +50,9 @@ alter iexc acmag = 1e-3
 ac dec 20 10 10meg
 set pc = $curplot
 * inputs and outputs of the three runs
-let ea = {$pa}.v(xdut.vfb) - {$pa}.v(xdut.vref_ss)
-let eb = {$pb}.v(xdut.vfb) - {$pb}.v(xdut.vref_ss)
-let ec = v(xdut.vfb) - v(xdut.vref_ss)
+let ea = {$pa}.v(xdut.vfb) - {$pa}.v(xdut.xcore.vref_ss)
+let eb = {$pb}.v(xdut.vfb) - {$pb}.v(xdut.xcore.vref_ss)
+let ec = v(xdut.vfb) - v(xdut.xcore.vref_ss)
 let ua = {$pa}.v(vin)
 let ub = {$pb}.v(vin)
 let uc = v(vin)

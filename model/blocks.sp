@@ -38,7 +38,7 @@ option sparse
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(vin) v(vref) v(xdut.vref_ss) v(vout) v(xdut.vfb) v(xdut.xcore.v1) v(xdut.vg) v(xdut.xcore.nb) v(xdut.xcore.pb) i(vload)
+save v(vin) v(vref) v(xdut.xcore.vref_ss) v(vout) v(xdut.vfb) v(xdut.xcore.v1) v(xdut.vg) v(xdut.xcore.nb) v(xdut.xcore.pb) i(vload)
 foreach iref 5u 50u
   alter iref dc = $iref
   set load = lo
@@ -58,7 +58,7 @@ foreach iref 5u 50u
   let op_vg = v(xdut.vg)
   let op_vo = v(vout)
   let op_fb = v(xdut.vfb)
-  let op_rf = v(xdut.vref_ss)
+  let op_rf = v(xdut.xcore.vref_ss)
   let op_in = v(vin)
   echo "op $load sane $&sane iload $&op_i v1 $&op_v1 vg $&op_vg vout $&op_vo vfb $&op_fb vref $&op_rf vin $&op_in"
   * one excitation a run; ngspice compares numbers only, so runs are numbered
@@ -90,8 +90,8 @@ foreach iref 5u 50u
     end
     ac dec 10 10 10meg
     * e = VFB - VREF_SS (stage 1's inputs), then VIN, V1, VG, VOUT
-    let e_re = real(v(xdut.vfb) - v(xdut.vref_ss))
-    let e_im = imag(v(xdut.vfb) - v(xdut.vref_ss))
+    let e_re = real(v(xdut.vfb) - v(xdut.xcore.vref_ss))
+    let e_im = imag(v(xdut.vfb) - v(xdut.xcore.vref_ss))
     let in_re = real(v(vin))
     let in_im = imag(v(vin))
     let v1_re = real(v(xdut.xcore.v1))

@@ -21,7 +21,7 @@ FREQ = 100e3
 AMP_MV = 10.0
 STOP_US = 200.0                 # 20 cycles; the last 10 are measured
 SELF_TOL_DB = 0.5               # model run against its own equations
-CELL_FILES = ("crivreg_core.spice", "crivreg_bias.spice", "crivreg_ea1.spice",
+CELL_FILES = ("crivreg_core.spice", "crivreg_bias.spice", "crivreg_ss.spice", "crivreg_ea1.spice",
               "crivreg_ea2.spice", "crivreg_pass.spice")
 
 

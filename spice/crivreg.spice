@@ -3,6 +3,6 @@
 * ==========================================================================
 * EN_BIAS, EN_REG and BIAS_OK are CMOS levels referred to VIN.
 .subckt crivreg VIN VREF VOUT VSS EN_BIAS EN_REG BIAS_OK
-Xcore VIN VSS VREF_SS VFB VOUT VG EN_BIAS BIAS_OK crivreg_core
-Xpass VIN VG VOUT VFB VSS VREF VREF_SS EN_REG crivreg_pass
+Xcore VIN VSS VREF VFB VOUT VG EN_BIAS EN_REG BIAS_OK crivreg_core
+Xpass VIN VG VOUT VFB VSS EN_REG crivreg_pass
 .ends crivreg

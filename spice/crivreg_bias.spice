@@ -47,12 +47,14 @@ XP5a PCB PCB yp  VIN sg13_lv_pmos w=4u    l=1u
 XP5b yp  PCB VIN VIN sg13_lv_pmos w=0.4u l=2u
 
 * ---- start-up: level sensing ----
-* While SNS is low, XS1 raises st and XS3 pulls PB into ng until the
-* core conducts. Running, XS2 holds st below 1 mV, XS1 sees VSG = yp - SNS
-* below |VTp| and XS3 sees VGS = st - ng < 0: the start-up shuts off.
-* XS1: L 20u, bleed under 0.02 nA once running; starts the core at
-* ss_cold from 100 ns and 10 us ramps with the NMOS diode node held down
-* by 10 MOhm (leakage alone starts these models)
+* While SNS is low, XS1 raises st from VIN and XS3 pulls PB into ng until
+* the core conducts. Running, XE10 is off (BIAS_OK high), XS1 sees VSG =
+* VIN - SNS below |VTp|, XS2 holds st below 1 mV and XS3 sees VGS =
+* st - ng < 0: the start-up shuts off.
+* XS1: L 20u; starts the core from 100 ns and 10 us ramps and from
+* power-down within 0.1 us with 20 fF on st (fed from yp in power-down's
+* weakly biased PCB branch, it took 4.3 us at tt and never started at
+* ss_cold with that wiring)
 XS1 st  SNS ys  VIN sg13_lv_pmos w=0.15u l=20u
 * NB mirror, about 0.5 uA: over 100 x what XS1 gives once NB is up
 XS2 st  NB  VSS VSS sg13_lv_nmos w=0.5u  l=2u
@@ -73,7 +75,9 @@ XE3  PB  ENA     ENB VIN sg13_lv_pmos w=0.3u l=0.5u
 * NB to VSS through ENA: every NMOS sink off
 XE4  NB  ENB     ENA VSS sg13_lv_nmos w=0.3u l=0.5u
 * start-up disarmed: XS1's source cut, st held low, XS3 off
-XE5  ys  ENB     yp  VIN sg13_lv_pmos w=0.3u l=0.2u
+XE5  ys  ENB     yq  VIN sg13_lv_pmos w=0.3u l=0.2u
+* start-up cut once BIAS_OK is high: no bleed through XS1 at fast cold
+XE10 yq  BIAS_OK VIN VIN sg13_lv_pmos w=0.3u l=0.5u
 XE6  st  ENB     VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 * SNS held low: BIAS_OK low while off, even with VIN still ramping
 * (leakage alone left SNS at 0.28 V at ss_cold)

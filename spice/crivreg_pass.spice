@@ -1,8 +1,8 @@
 * ==========================================================================
-* crivreg_pass.spice - pass device, divider, soft start, clamp
+* crivreg_pass.spice - pass device, divider, VG clamp, discharge
 * ==========================================================================
-* EN_REG low: VG at VIN, VOUT discharged, soft-start capacitor at VSS.
-.subckt crivreg_pass VIN VG VOUT VFB VSS VREF VREF_SS EN_REG
+* EN_REG low: VG at VIN, VOUT discharged.
+.subckt crivreg_pass VIN VG VOUT VFB VSS EN_REG
 * pass device, 80 x 10u at minimum L: gm 8.8 mS at 0.5 mA at ff_hot,
 * the least; 5 mA at VSD 0.30 V with VG >= 0.2 V at ss_cold; about
 * 0.8 pF at the gate
@@ -31,32 +31,17 @@ XR2_7  N2_6  VSS   VSS rppd w=1u l=38u
 * 0.2 pF at VFB; Cff = C_VFB R2/R1 with margin keeps beta flat
 XCFF   VFB  VOUT cap_cmim w=10u l=10u
 
-* ---- soft start ----
-* VREF to the error amplifier through RC, tau about 2 us; the loop
-* follows the rising reference, so VOUT rises without overshoot
-* 500 kOhm: 36 legs of 26u; VREF's 10 kOhm source sees at most 0.7 uA
-XRSS   VREF  VREF_SS VSS rppd w=0.5u l=26u b=35
-* 4 pF; also filters VREF's noise above 80 kHz
-XCSS   VREF_SS VSS cap_cmim w=51.6u l=51.6u
-* held low while EN_REG is low. It returns to ENA, not VSS: running,
-* it sees VGS = -VREF_SS, where a switch at VGS = 0 would leak 15 nA
-* at ff_hot, 7 mV across 500 kOhm.
-XMSS   VREF_SS ENB ENA VSS sg13_lv_nmos w=0.3u l=0.5u
-
 * ---- off state ----
-* two inverters: ENB and ENA, EN_REG buffered
+* inverter, ENB for the discharge
 XMI1   ENB  EN_REG VIN VIN sg13_lv_pmos w=0.6u l=0.2u
 XMI2   ENB  EN_REG VSS VSS sg13_lv_nmos w=0.3u l=0.2u
-XMI3   ENA  ENB    VIN VIN sg13_lv_pmos w=0.6u l=0.2u
-XMI4   ENA  ENB    VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 * VG clamp: pass VSG 0 against stage 2's sink (5 uA at ff_hot)
 XMCL   VG   EN_REG VIN VIN sg13_lv_pmos w=2u l=0.13u
 * VOUT discharge, about 1.3 kOhm at ss_cold (limit 4 kOhm): holds the
 * pass device's 10 uA leakage at ff_hot to about 10 mV
 XMDIS  VOUT ENB   VSS VSS sg13_lv_nmos w=2u l=0.13u
 
-* estimated wire loads: pass gate, VFB and soft-start runs
+* estimated wire loads: pass gate, VFB run
 XCW1   VG   VSS  cparasitic c=50f
 XCW2   VFB  VSS  cparasitic c=20f
-XCW3   VREF_SS VSS cparasitic c=20f
 .ends crivreg_pass
