@@ -18,25 +18,37 @@ array set U {
   XN1   {n 10 4 ng ng VSS}
   XN2   {n 10 4 PB ng rs}
   XN3   {n 3 6 NB NB VSS}
+  XN5   {n 3 6 PCB NB VSS}
   XN4a  {n 0.5 0.5 SNS SNS xn}
   XN4b  {n 0.15 20 xn SNS VSS}
-  XN5   {n 3 6 PCB NB VSS}
   XS2   {n 0.5 2 st NB VSS}
   XS3   {n 0.3 0.5 PB st ng}
+  XE2   {n 0.3 0.2 ENB EN_BIAS VSS}
+  XE8   {n 0.3 0.2 ENA ENB VSS}
+  XE4   {n 0.3 0.5 NB ENB ENA}
+  XE6   {n 0.3 0.5 st ENB VSS}
+  XK2   {n 0.3 2 okb SNS VSS}
+  XK4   {n 0.3 0.13 BIAS_OK okb VSS}
   XP1   {p 2 2 ng PB VIN}
   XP2   {p 2 2 PB PB VIN}
   XP3   {p 2 2 NB PB VIN}
   XP4   {p 2 2 SNS PB VIN}
   XP5a  {p 4 1 PCB PCB yp}
   XP5b  {p 0.4 2 yp PCB VIN}
-  XS1   {p 0.15 20 st SNS yp}
+  XS1   {p 0.15 20 st SNS ys}
+  XE1   {p 0.3 0.2 ENB EN_BIAS VIN}
+  XE7   {p 0.3 0.2 ENA ENB VIN}
+  XE3   {p 0.3 0.5 PB ENA ENB}
+  XE5   {p 0.3 0.2 ys ENB yp}
+  XK1   {p 0.3 2 okb SNS VIN}
+  XK3   {p 0.6 0.13 BIAS_OK okb VIN}
   XMT   {p 2 2 TAIL PB VIN}
   XMI1  {p 10 1 FL VFB TAIL}
   XMI2  {p 10 1 FR VREF TAIL}
   XMN1  {n 3 6 FL NB VSS}
   XMN2  {n 3 6 FR NB VSS}
-  XMC1  {n 8 1 ML GL FL}
-  XMC2  {n 8 1 V1 GR FR}
+  XMC1  {n 6 1 ML GL FL}
+  XMC2  {n 6 1 V1 GR FR}
   XMB1  {n 4 2 GL FL SBL}
   XMB2  {n 4 2 GR FR SBR}
   XMBL1 {p 2 2 GL PB VIN}
@@ -44,18 +56,28 @@ array set U {
   XMP1  {p 4 4 ML ML VIN}
   XMP2  {p 4 4 PR ML VIN}
   XMPC2 {p 8 1 V1 PCB PR}
+  XMV1  {n 0.3 0.5 V1 ENB ENA}
   XM2   {n 1 3.3 D2 V1 VSS}
   XMF   {n 1 3.3 VOUT V1 VSS}
   XMP3  {p 10 0.5 D2 D2 VIN}
   XMP4  {p 10 0.5 VG D2 VIN}
   XMN4  {n 3 6 VG NB VSS}
 }
-# input pair's end dummies, gate on VIN
+# end dummies: NMOS wholly on VSS, PMOS wholly on VIN (LVS drops them)
+array set U {
+  DN    {n 10 4 VSS VSS VSS}
+  DS    {n 3 6 VSS VSS VSS}
+  DC    {n 6 1 VSS VSS VSS}
+  DB    {n 4 2 VSS VSS VSS}
+  DL    {p 2 2 VIN VIN VIN}
+  DM    {p 4 4 VIN VIN VIN}
+}
+# input pair's end dummies XMDA-D, gate on VIN
 # A gate on TAIL stops ngspice's operating point at VIN = 0, cold: TAIL then
 # rests on leakage alone, and the rounding in each PSP gate resistor's stamp
 # (the kit's RINT) moves the gate's net by more than Newton's tolerance.
 array set U {
-  DUM   {p 10 1 TAIL VIN TAIL}
+  DI    {p 10 1 TAIL VIN TAIL}
 }
 # rppd snakes of 0.5u legs: legs, drawn leg, ends. Magic extracts a snake's
 # leg shorter than drawn (4 %), so the legs are drawn long enough that the
@@ -71,28 +93,39 @@ array set U {
   XCM2  {c 20 VG VOUT}
 }
 
-# ---- floorplan, bottom row first: {segment kind, well or tie net, units} ----
-# wiring: M2 stub from each terminal to an M3 track in the channel above
-# (drain, source) or below (gate); one M4 trunk a net on the left
+# ---- floorplan, bottom row first ----
+# row: orientation (- or v, upside down), segments {kind tie-net units [tie side]};
+# NAME/h mirrored, ~D a gap of D um, {~ D} a gap before a segment
+# stubs: drain and source away from the gate, ring tie on their side;
+# terminals on the tie net: straps to the ring
 set rows {
-  { {n VSS {XN2 XN2 XN1 XN2 XN2  XN3 XN5 XS2 XS3 XN4a XN4b  XMN4 XMN4 XMN4}} }
-  { {n VSS {XMN1 XMN2 XMN2 XMN1 XMN1 XMN2 XMN2 XMN1  XM2 XMF}} }
-  { {n VSS {XMN2 XMN1 XMN1 XMN2 XMN2 XMN1 XMN1 XMN2}} {n VSS {XMC1 XMC2 XMC1 XMC2 XMC1 XMC2}} }
-  { {n VSS {XMB1 XMB2 XMB2 XMB1}} {r VSS {XRD1 XRD2 XR}} }
-  { {p VIN {XMT XMT XMT XMT XMT XMT XMT XMT  XMBL1 XMBL2 XP1 XP2 XP3 XP4 XS1 XMP3 XMP4}} }
-  { {p TAIL {DUM XMI1 XMI2 DUM}} {p VIN {XMP1 XMP2 XMP2 XMP1 XMP2 XMP1 XMP1 XMP2}} }
-  { {p TAIL {DUM XMI2 XMI1 DUM}} {p VIN {XMPC2 XMPC2 XP5a XP5b}} }
-  { {c - {XCM1 XCM2}} }
+  {- {n VSS {DN XN2 XN2 XN1 XN2 XN2 DN}} {r VSS {XR/v}} {n VSS {XE2 XE8 XE4 XK2 XK4 XN3 XN5}}}
+  {- {p VIN {DL XP1 XP2 XP3 XP4 DL}} {p VIN {XE1 XE7 XE3 XK3 XK1 XP5b XP5a}}}
+  {- {n VSS {XN4a XN4b XS3/v XE6 XS2/h}} {p VIN {XS1 XE5}}}
+  {- {n VSS {DS XMN2 XMN1 XMN1 XMN2 XMN2 XMN1 XMN1 XMN2 DS}}}
+  {v {p TAIL {~1.65 DI XMI2 XMI1 DI}} {p VIN {DL XMT XMT XMT XMT DL}}}
+  {- {p TAIL {DI XMI1 XMI2 DI}} {p VIN {DL XMT XMT XMT XMT DL}}}
+  {- {n VSS {DS XMN1 XMN2 XMN2 XMN1 XMN1 XMN2 XMN2 XMN1 DS}}}
+  {- {~ 22.26} {n VSS {DB XMB1 XMB2 XMB2/h XMB1/h DB} down} {p VIN {DL XMBL1 XMBL2 DL} down}}
+  {- {r VSS {XRD1}} {n VSS {DC XMC1 XMC2 XMC2 XMC1 XMC1/h XMC2/h XMC2/h XMC1/h DC}} {r VSS {XRD2/h}}}
+  {- {p VIN {XMPC2 XMPC2 DM XMP1 XMP2 XMP2 XMP1 XMP2 XMP1 XMP1 XMP2 DM}}}
+  {- {p VIN {XMP3 XMP4}} {n VSS {XMV1 XM2 XMF XMN4 XMN4 XMN4}}}
+  {- {c - {XCM1 XCM2}}}
 }
-# port order, then the internal nets that get a trunk label too
-set ports {VIN VSS VREF VFB VOUT VG}
+# ports; VIN and VSS trunks at the left edge, other trunks over a stub
+set ports {VIN VSS VREF VFB VOUT VG EN_BIAS BIAS_OK}
+set edge {VIN VSS}
+# matched nets: adjacent equal tracks between VSS shields, adjacent trunks
+set blocks {{VFB VREF} {FL FR} {SBL GL GR SBR}}
+# track order from a channel's edge; unlisted nets inside
+set order {st ys VIN VSS TAIL PB NB PCB V1 FL FR SBL GL GR SBR}
 
 # ---- pitches (um) ----
 set gap 1.0      ;# between device boxes
 set ringm 0.8    ;# device box to tie ring centre line
 set segm 3.0     ;# between segments
 set tp 0.55      ;# track pitch
-set trp 0.6      ;# trunk pitch
+set trp 0.6      ;# edge trunk pitch
 set chm 1.2      ;# channel margin
 
 proc r5 {v} { return [expr {round($v * 200) / 200.0}] }
@@ -148,6 +181,7 @@ proc captabs {s} {
 }
 
 # ---- generate a unit's cell once; note its box and terminals ----
+# terminals: {label x y net up|down}
 proc unitcell {u} {
   global U C
   if {[info exists C($u,cell)]} return
@@ -167,7 +201,6 @@ proc unitcell {u} {
   # one cell for each set of sizes
   if {![info exists C($gen)]} {
     set C($gen) [magic::gencell_makecell sg13g2::[lindex $gen 0] {*}[lrange $gen 1 end]]
-    # terminals, from the generator's labels
     foreach {lab net dir} $terms {
       pushstack $C($gen)
       units microns
@@ -181,234 +214,458 @@ proc unitcell {u} {
     if {$kind eq "c"} { captabs $a }
     popstack
   }
-  set c0 $C($gen)
-  set C($u,cell) $c0
-  set tl {}
-  foreach {lab net dir} $terms { lappend tl {*}$C($gen,$lab) $net $dir }
+  set C($u,cell) $C($gen)
   # box of the cell, from a probe instance
   load scratch
   units microns
   box values 0 0 0 0
-  getcell $c0 child 0 0 parent 0 0
+  getcell $C($gen) child 0 0 parent 0 0
   units microns
   set C($u,box) [box values]
   lassign $C($u,box) x1 y1 x2 y2
   delete
   set C($u,terms) {}
-  foreach {lx ly net dir} $tl {
+  foreach {lab net dir} $terms {
+    lassign $C($gen,$lab) lx ly
     if {$dir eq "-"} { set dir [expr {$ly < ($y1 + $y2) / 2.0 ? "down" : "up"}] }
-    lappend C($u,terms) $lx $ly $net $dir
+    lappend C($u,terms) [list $lab $lx $ly $net $dir]
+  }
+  if {$kind eq "c"} {
+    set e [expr {$a / 2.0 + 7.1}]
+    set C($u,terms) [list [list T [expr {-$a / 4.0}] -$e $b down] [list B [expr {$a / 4.0}] -$e $c down]]
   }
   load crivreg_core
   units microns
 }
 
-# ---- pass 1: cells, x positions, stubs per row ----
-proc dbg {} { global C; foreach k [lsort [array names C *,terms]] { puts "DBG $k $C($k) box $C([string map {,terms ,box} $k])" } }
-set x0 0.0
-set nets {}
-foreach n $ports { lappend nets $n }
+# box and terminals as placed: v upside down, h mirrored
+proc oriented {u o} {
+  global C
+  lassign $C($u,box) x1 y1 x2 y2
+  set tl {}
+  foreach t $C($u,terms) {
+    lassign $t lab lx ly net dir
+    if {[string match *v* $o]} { set ly [expr {-$ly}]; set dir [expr {$dir eq "up" ? "down" : "up"}] }
+    if {[string match *h* $o]} { set lx [expr {-$lx}] }
+    lappend tl [list $lab $lx $ly $net $dir]
+  }
+  if {[string match *v* $o]} { lassign [list [expr {-$y2}] [expr {-$y1}]] y1 y2 }
+  if {[string match *h* $o]} { lassign [list [expr {-$x2}] [expr {-$x1}]] x1 x2 }
+  return [list [list $x1 $y1 $x2 $y2] $tl]
+}
+
+set nerr_route 0
+
+# ---- pass 1: cells, x positions ----
 foreach row $rows {
-  foreach seg $row {
-    lassign $seg kind wnet units
-    if {$wnet ni {- VSS} && $wnet ni $nets} { lappend nets $wnet }
-    foreach u $units {
-      unitcell $u
-      foreach {lx ly net dir} $C($u,terms) { if {$net ni $nets} { lappend nets $net } }
-      if {$kind eq "c"} { foreach net [lrange $U($u) 2 3] { if {$net ni $nets} { lappend nets $net } } }
+  foreach seg [lrange $row 1 end] {
+    if {[lindex $seg 0] eq "~"} continue
+    foreach u [lindex $seg 2] {
+      if {[string index $u 0] ne "~"} { unitcell [lindex [split $u /] 0] }
     }
   }
 }
-dbg
-set ntr [llength $nets]
-set xdev [expr {$ntr * $trp + 3.0}]
+set ntr [llength $edge]
+set xdev [expr {$ntr * $trp + 2.0}]
+set nrow [llength $rows]
 
-set placed {}   ;# per row: list of {unit cx segment}
-set segs {}     ;# per row: list of {kind net xl xr}
-set ri 0
-foreach row $rows {
-  # the MIMs may stand over the trunks, which end below them
-  set x [expr {[lindex $row 0 0] eq "c" ? 1.0 : $xdev}]
+# placed(k): {unit orient cx segment-index}; segs(k): {kind net xl xr}
+for {set k 0} {$k < $nrow} {incr k} {
+  set row [lindex $rows $k]
+  set ro [lindex $row 0]
+  set x [expr {[lindex $row 1 0] eq "c" ? 1.0 : $xdev}]
   set pl {}
   set sl {}
-  foreach seg $row {
+  foreach seg [lrange $row 1 end] {
     lassign $seg kind wnet units
+    if {$kind eq "~"} { set x [expr {$x + $wnet}]; continue }
     set xl $x
     set x [expr {$x + $ringm + 0.5}]
-    foreach u $units {
-      lassign $C($u,box) bx1 by1 bx2 by2
+    foreach t $units {
+      if {[string index $t 0] eq "~"} { set x [expr {$x + [string range $t 1 end]}]; continue }
+      lassign [split $t /] u o
+      set o "[string map {- {}} $ro]$o"
+      lassign [lindex [oriented $u $o] 0] bx1 by1 bx2 by2
       set cx [r5 [expr {$x - $bx1}]]
-      lappend pl [list $u $cx]
+      lappend pl [list $u $o $cx [llength $sl]]
       set x [expr {$cx + $bx2 + $gap}]
     }
     set x [expr {$x - $gap + $ringm + 0.5}]
-    lappend sl [list $kind $wnet $xl $x]
+    lappend sl [list $kind $wnet $xl $x {*}[lrange $seg 3 end]]
     set x [expr {$x + $segm}]
   }
-  lappend placed $pl
-  lappend segs $sl
-  incr ri
+  set placed($k) $pl
+  set segs($k) $sl
 }
 
-# cap terminals: via stacks under the tabs that captabs draws
-proc capterms {u} {
-  global U C
-  lassign $U($u) kind s top bot
-  set e [expr {$s / 2.0 + 7.1}]
-  return [list [expr {-$s / 4.0}] -$e $top down [expr {$s / 4.0}] -$e $bot down]
-}
-
-# stubs of each row: {x y net dir}
-set stubs {}
-set ri 0
-foreach row $rows {
+# ---- terminals: stubs to the channels, straps to the rings ----
+# stub: {x ly net dir row unit label}, ly from the unit's centre or "ring"
+for {set k 0} {$k < $nrow} {incr k} {
   set st {}
-  set di 0
-  foreach p [lindex $placed $ri] {
-    lassign $p u cx
-    if {[lindex $U($u) 0] eq "c"} {
-      foreach {lx ly net dir} [capterms $u] { lappend st [list [expr {$cx + $lx}] $ly $net $dir $di] }
-    } else {
-      foreach {lx ly net dir} $C($u,terms) { lappend st [list [expr {$cx + $lx}] $ly $net $dir $di] }
+  set sp {}
+  set i 0
+  foreach p $placed($k) {
+    lassign $p u o cx si
+    lassign [lindex $segs($k) $si] kind wnet
+    lassign [oriented $u $o] b tl
+    foreach t $tl {
+      lassign $t lab lx ly net dir
+      set x [expr {$cx + $lx}]
+      if {$kind in {n p} && $net eq $wnet} {
+        lappend sp [list $x $ly $dir $i $net]
+      } else {
+        lappend st [list $x $ly $net $dir $k $i $lab]
+      }
     }
-    incr di
+    incr i
   }
-  foreach s [lindex $segs $ri] {
+  set ro [lindex [lindex $rows $k] 0]
+  foreach s $segs($k) {
     lassign $s kind wnet xl xr
-    if {$kind in {n p}} { lappend st [list $xl rb $wnet down] }
+    if {$kind in {n p}} {
+      set td [expr {$ro eq "v" ? "down" : "up"}]
+      if {[llength $s] > 4} { set td [lindex $s 4] }
+      lappend st [list $xl ring $wnet $td $k -1 T]
+    }
   }
-  lappend stubs $st
-  incr ri
+  set stubs($k) $st
+  set straps($k) $sp
 }
 
-# ---- pass 2: y positions; channel k lies under row k ----
-proc netsof {st dir} {
-  set l {}
-  foreach s $st { if {[lindex $s 3] eq $dir && [lindex $s 2] ni $l} { lappend l [lindex $s 2] } }
-  return $l
+# ---- pass 2: tracks of each channel; channel k lies under row k ----
+proc rank {n} {
+  global order
+  set i [lsearch $order $n]
+  return [expr {$i < 0 ? 1000 : $i}]
 }
-set y 0.0
-set rowy {}       ;# per row: {ycentre ybottom-ring ytop-ring}
-set trk {}        ;# {net y xmin xmax}
-set nrow [llength $rows]
-array set TY {}
+proc byrank {l} { return [lsort -command {apply {{a b} {expr {[rank $a] - [rank $b]}}}} $l] }
+# per channel, from below: {key net}; {} between the halves
 for {set k 0} {$k <= $nrow} {incr k} {
-  # lower half: up stubs of the row below; upper half: down stubs of this row
-  set y [expr {$y + $chm}]
-  if {$k > 0} {
-    foreach n [netsof [lindex $stubs [expr {$k-1}]] up] {
-      set TY($k,up,$n) [r5 $y]
-      set y [expr {$y + $tp}]
+  set up {}
+  set dn {}
+  if {$k > 0} { foreach s $stubs([expr {$k-1}]) { if {[lindex $s 3] eq "up" && [lindex $s 2] ni $up} { lappend up [lindex $s 2] } } }
+  if {$k < $nrow} { foreach s $stubs($k) { if {[lindex $s 3] eq "down" && [lindex $s 2] ni $dn} { lappend dn [lindex $s 2] } } }
+  set both {}
+  foreach n $up { if {$n in $dn} { lappend both $n } }
+  set lo {}
+  set hi {}
+  foreach n $up { if {$n ni $both} { lappend lo $n } }
+  foreach n $dn { if {$n ni $both} { lappend hi $n } }
+  set tr {}
+  set bl {}
+  foreach grp [list [byrank $lo] [byrank $both] [lreverse [byrank $hi]]] sep {1 1 0} {
+    foreach n $grp {
+      set b [lsearch -index 0 [lmap g $blocks {list [expr {$n in $g}]}] 1]
+      if {$b < 0} { lappend tr [list $n $n]; continue }
+      if {$b in $bl} continue
+      lappend bl $b
+      lappend tr [list VSS/a$b VSS]
+      foreach m [lindex $blocks $b] { if {$m in $up || $m in $dn} { lappend tr [list $m $m] } }
+      lappend tr [list VSS/b$b VSS]
     }
+    if {$sep} { lappend tr {} }
   }
-  set y [expr {$y + 0.8}]
-  if {$k < $nrow} {
-    foreach n [netsof [lindex $stubs $k] down] {
-      set TY($k,down,$n) [r5 $y]
-      set y [expr {$y + $tp}]
-    }
-  }
+  set chblk($k) $bl
+  set chan($k) $tr
+}
+
+# y of rows and tracks
+set y 0.0
+set rowy {}
+for {set k 0} {$k <= $nrow} {incr k} {
   set y [expr {$y + $chm}]
+  set ng 0
+  foreach e $chan($k) {
+    if {$e eq {}} {
+      incr ng
+      if {$ng == 2} { set y [expr {$y + 0.8 - $tp}] }
+      continue
+    }
+    lassign $e key net
+    set TY($k,$key) [r5 $y]
+    set y [expr {$y + $tp}]
+  }
+  set y [expr {$y - $tp + $chm}]
   if {$k == $nrow} break
-  # row k: tallest box sets the ring
   set lo 0; set hi 0
-  foreach p [lindex $placed $k] {
-    lassign $C([lindex $p 0],box) bx1 by1 bx2 by2
+  set cap [expr {[lindex $rows $k 1 0] eq "c"}]
+  foreach p $placed($k) {
+    lassign [lindex [oriented [lindex $p 0] [lindex $p 1]] 0] bx1 by1 bx2 by2
     if {$by1 < $lo} { set lo $by1 }
     if {$by2 > $hi} { set hi $by2 }
   }
-  set yc [r5 [expr {$y + $ringm + 0.4 - $lo}]]
-  # MIM terminals hang 7.5 um under the plates
-  if {[lindex [lindex $rows $k] 0 0] eq "c"} { set yc [r5 [expr {$yc + 7.5}]] }
-  set yb [r5 [expr {$yc + $lo - $ringm}]]
+  set yb [r5 [expr {$y + 0.4}]]
+  set yc [r5 [expr {$yb + $ringm - $lo}]]
   set yt [r5 [expr {$yc + $hi + $ringm}]]
+  # MIMs on the row's floor: short leads
+  set ucy {}
+  foreach p $placed($k) {
+    lassign [lindex [oriented [lindex $p 0] [lindex $p 1]] 0] bx1 by1 bx2 by2
+    lappend ucy [expr {$cap ? [r5 [expr {$yb + $ringm - $by1}]] : $yc}]
+  }
+  set uy($k) $ucy
   lappend rowy [list $yc $yb $yt]
   set y [expr {$yt + 0.4}]
 }
 
-# ---- draw ----
-box values 0 0 0 0
-set wires {}   ;# tracks in use: net,y -> {xmin xmax}
+# stubs placed: {x y net track-y dir unit label channel}; track spans
+set m2 {}
+array set XS {}
 for {set k 0} {$k < $nrow} {incr k} {
   lassign [lindex $rowy $k] yc yb yt
-  # devices
+  set abs {}
+  foreach s $stubs($k) {
+    lassign $s x ly net dir kk i lab
+    if {$ly eq "ring"} {
+      set ya [expr {$dir eq "up" ? $yt : $yb}]
+    } else { set ya [expr {[lindex $uy($k) $i] + $ly}] }
+    set ch [expr {$dir eq "up" ? $k + 1 : $k}]
+    set ty $TY($ch,$net)
+    lappend abs [list $x $ya $net $ty $dir $i $lab $ch]
+    lappend XS($ch,$net) $x
+  }
+  set astub($k) $abs
+}
+foreach key [array names XS] {
+  set l [lsort -real $XS($key)]
+  set XR($key) [list [lindex $l 0] [lindex $l end]]
+}
+# shields, spans set after the trunks
+for {set k 0} {$k <= $nrow} {incr k} {
+  foreach b $chblk($k) {
+    set xa 1e9
+    foreach m [lindex $blocks $b] { if {[info exists XR($k,$m)]} { set xa [expr {min($xa, [lindex $XR($k,$m) 0])}] } }
+    foreach n "VSS/a$b VSS/b$b" { set XR($k,$n) [list $xa $xa]; set XS($k,$n) {} }
+  }
+}
+
+# ---- trunks: edge nets at the left, others over one of their stubs ----
+set i 0
+foreach n $edge { set TX($n) [expr {1.0 + $i * $trp}]; incr i }
+proc netof {key} { return [lindex [split [lindex [split $key ,] 1] /] 0] }
+set m4 {}
+foreach key [array names XR] {
+  set net [netof $key]
+  lappend NT($net) $key
+}
+foreach n $edge {
+  set ys {}
+  foreach key $NT($n) {
+    lassign $XR($key) a b
+    set XR($key) [list $TX($n) $b]
+    lappend ys $TY($key)
+  }
+  set ys [lsort -real $ys]
+  lappend m4 [list $TX($n) [lindex $ys 0] [expr {max([lindex $ys end], [lindex $ys 0] + 2.0)}] $n]
+}
+proc clash {x ya yb} {
+  global m4
+  foreach t $m4 {
+    lassign $t x2 y1 y2
+    if {abs($x - $x2) < 0.6 && $ya < $y2 + 0.6 && $yb > $y1 - 0.6} { return 1 }
+  }
+  return 0
+}
+set tnets {}
+foreach g $blocks { foreach n $g { if {[info exists NT($n)]} { lappend tnets $n } } }
+foreach n [lsort [array names NT]] { if {$n ni $tnets} { lappend tnets $n } }
+foreach n $tnets {
+  if {$n in $edge} continue
+  set keys $NT($n)
+  if {[llength $keys] < 2} continue
+  set ys {}
+  set cand {}
+  foreach key $keys { lappend ys $TY($key); foreach x $XS($key) { lappend cand $x } }
+  set ys [lsort -real $ys]
+  set ya [lindex $ys 0]
+  set yb [lindex $ys end]
+  set steps {0 0.6 -0.6 1.2 -1.2}
+  # a block's later nets beside its first
+  set bi [lsearch -index 0 [lmap g $blocks {list [expr {$n in $g}]}] 1]
+  if {$bi >= 0 && [lsearch [lindex $blocks $bi] $n] > 0} {
+    set f [lindex $blocks $bi 0]
+    set cand [list [expr {$TX($f) + 0.6 * [lsearch [lindex $blocks $bi] $n]}]]
+    set steps {0 -1.2 0.6 -1.8}
+  }
+  set best {}
+  foreach x [lsort -real -unique $cand] {
+    foreach dx $steps {
+      set xt [expr {$x + $dx}]
+      if {[clash $xt $ya $yb]} continue
+      set cost [expr {abs($dx)}]
+      foreach key $keys {
+        lassign $XR($key) xa xb
+        set cost [expr {$cost + max($xb, $xt) - min($xa, $xt) - ($xb - $xa)}]
+      }
+      if {$best eq {} || $cost < [lindex $best 1]} { set best [list $xt $cost] }
+      break
+    }
+  }
+  if {$best eq {}} { puts "route: no trunk place for $n"; incr nerr_route; continue }
+  set xt [lindex $best 0]
+  set TX($n) $xt
+  foreach key $keys {
+    lassign $XR($key) a b
+    set XR($key) [list [expr {min($a, $xt)}] [expr {max($b, $xt)}]]
+  }
+  lappend m4 [list $xt $ya $yb $n]
+}
+
+# a block's tracks alike, shields from the VSS trunk
+for {set k 0} {$k <= $nrow} {incr k} {
+  foreach b $chblk($k) {
+    set xa 1e9
+    set xb -1e9
+    foreach m [lindex $blocks $b] {
+      if {![info exists XR($k,$m)]} continue
+      lassign $XR($k,$m) a c
+      set xa [expr {min($xa, $a)}]
+      set xb [expr {max($xb, $c)}]
+    }
+    foreach m [lindex $blocks $b] { if {[info exists XR($k,$m)]} { set XR($k,$m) [list $xa $xb] } }
+    foreach n "VSS/a$b VSS/b$b" { set XR($k,$n) [list $TX(VSS) $xb] }
+  }
+}
+
+# ---- draw ----
+box values 0 0 0 0
+set v2 {}
+for {set k 0} {$k < $nrow} {incr k} {
+  lassign [lindex $rowy $k] yc yb yt
   set i 0
-  foreach p [lindex $placed $k] {
-    lassign $p u cx
+  foreach p $placed($k) {
+    lassign $p u o cx
+    set cy [lindex $uy($k) $i]
     box values 0 0 0 0
-    getcell $C($u,cell) child 0 0 parent ${cx}um ${yc}um
+    if {$o eq ""} {
+      getcell $C($u,cell) child 0 0 parent ${cx}um ${cy}um
+    } else {
+      getcell $C($u,cell) [string map {vh 180} $o] child 0 0 parent ${cx}um ${cy}um
+    }
     identify ${u}_[incr i]_r$k
     units microns
   }
   # tie rings: substrate ties around NMOS, well ties in each NWell
-  foreach s [lindex $segs $k] {
+  foreach s $segs($k) {
     lassign $s kind wnet xl xr
     bx $xl $yb $xr $yt
     if {$kind eq "n"} { sg13g2::subconn_guard_draw }
     if {$kind eq "p"} { sg13g2::nwell_draw }
     units microns
   }
+  # straps to the ring; Metal2 too, for a narrow device's pad (M2.d)
+  foreach s $straps($k) {
+    lassign $s x ly dir i net
+    set ya [expr {[lindex $uy($k) $i] + $ly}]
+    set yr [expr {$dir eq "up" ? $yt : $yb}]
+    set y1 [expr {min($ya, $yr)}]
+    set y2 [expr {max($ya, $yr)}]
+    rect m1 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+    rect m2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+    lappend m2 [list $x $y1 $y2 $net "$k [lindex $placed($k) $i 0] strap"]
+  }
   # stubs: M2 from the terminal to its track, via2 on the track
-  foreach s [lindex $stubs $k] {
-    lassign $s x ly net dir
-    if {$ly eq "rb"} {
-      set ly $yb
-      at $x $ly; via 1
+  foreach s $astub($k) {
+    lassign $s x ya net ty dir i lab
+    set sg [expr {$dir eq "up" ? 1 : -1}]
+    if {$i < 0} {
+      at $x $ya; via 1
     } else {
-      set ly [expr {$yc + $ly}]
+      set u [lindex $placed($k) $i 0]
       # contacts of a narrow device carry too little Metal1 (M1.d)
-      set u [lindex [lindex [lindex $placed $k] [lindex $s 4]] 0]
-      # and their gate takes its via1 0.4 um further down
+      # and its gate takes its via1 0.4 um further out
       if {[lindex $U($u) 0] in {n p} && [lindex $U($u) 1] < 0.45} {
-        if {$dir eq "up"} {
-          rect m1 [expr {$x - 0.13}] $ly [expr {$x + 0.13}] [expr {$ly + 0.5}]
+        if {$lab ne "G"} {
+          rect m1 [expr {$x - 0.13}] [expr {min($ya, $ya + $sg * 0.5)}] [expr {$x + 0.13}] [expr {max($ya, $ya + $sg * 0.5)}]
         } else {
-          rect m1 [expr {$x - 0.13}] [expr {$ly - 0.55}] [expr {$x + 0.13}] $ly
-          set ly [expr {$ly - 0.4}]
-          at $x $ly; via 1
+          rect m1 [expr {$x - 0.13}] [expr {min($ya, $ya + $sg * 0.55)}] [expr {$x + 0.13}] [expr {max($ya, $ya + $sg * 0.55)}]
+          set ya [expr {$ya + $sg * 0.4}]
+          at $x $ya; via 1
         }
       }
+      if {[lindex $U($u) 0] eq "c"} {
+        # via stack from Metal5 down to Metal2
+        at $x $ya; via 4
+        at $x $ya 0.25; paint m4
+        at $x $ya; via 3
+        at $x $ya 0.25; paint m3
+        at $x $ya; via 2
+      }
     }
-    if {$dir eq "up"} { set ty $TY([expr {$k+1}],up,$net) } else { set ty $TY($k,down,$net) }
-    if {[lindex $U([lindex [lindex [lindex $placed $k] 0] 0]) 0] eq "c"} {
-      # via stack from Metal5 down to Metal2
-      at $x $ly; via 4
-      at $x $ly 0.25; paint m4
-      at $x $ly; via 3
-      at $x $ly 0.25; paint m3
-      at $x $ly; via 2
-    }
-    set y1 [expr {min($ly, $ty) - 0.1}]
-    set y2 [expr {max($ly, $ty) + 0.1}]
+    set y1 [expr {min($ya, $ty) - 0.1}]
+    set y2 [expr {max($ya, $ty) + 0.1}]
     rect m2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
-    at $x $ty; via 2
-    set key $net,$ty
-    if {[info exists W($key)]} {
-      set W($key) [list [expr {min([lindex $W($key) 0], $x)}] [expr {max([lindex $W($key) 1], $x)}]]
-    } else { set W($key) [list $x $x] }
+    lappend v2 [list $x $ty $net]
+    lappend m2 [list $x $y1 $y2 $net "$k [expr {$i < 0 ? "ring" : [lindex $placed($k) $i 0]}] $lab"]
   }
 }
 
-# tracks (M3) from the trunk to the last stub; trunks (M4) with via3
-set i 0
-foreach n $nets { set TX($n) [expr {1.0 + $i * $trp}]; incr i }
-foreach key [array names W] {
-  lassign [split $key ,] net ty
-  lassign $W($key) xa xb
-  set xt $TX($net)
-  rect m3 [expr {$xt - 0.15}] [expr {$ty - 0.15}] [expr {$xb + 0.15}] [expr {$ty + 0.15}]
-  at $xt $ty; via 3
-  lappend TYS($net) $ty
+# stubs of different nets apart, close ones of a net bridged
+set n2 [llength $m2]
+for {set a 0} {$a < $n2} {incr a} {
+  lassign [lindex $m2 $a] xa y1a y2a na wa
+  for {set b [expr {$a + 1}]} {$b < $n2} {incr b} {
+    lassign [lindex $m2 $b] xb y1b y2b nb wb
+    if {abs($xa - $xb) >= 0.42 || $y1a >= $y2b + 0.21 || $y1b >= $y2a + 0.21} continue
+    if {$na ne $nb} {
+      puts "route: stubs of $na ($wa) and $nb ($wb) meet at x [format %.2f $xa], y [format %.2f $y1a]"
+      incr nerr_route
+    } elseif {$xa != $xb} {
+      set ya [expr {max($y1a, $y1b)}]
+      set yb [expr {min($y2a, $y2b)}]
+      if {$yb < $ya + 0.2} { set yb [expr {$ya + 0.2}] }
+      rect m2 [expr {min($xa, $xb) - 0.1}] [expr {$ya - 0.05}] [expr {max($xa, $xb) + 0.1}] [expr {$yb + 0.05}]
+    }
+  }
 }
-foreach net $nets {
-  set ys [lsort -real $TYS($net)]
-  set ya [lindex $ys 0]
-  set yz [expr {max([lindex $ys end], $ya + 2.0)}]
-  set xt $TX($net)
-  rect m4 [expr {$xt - 0.15}] [expr {$ya - 0.15}] [expr {$xt + 0.15}] [expr {$yz + 0.15}]
-  # net label on the trunk's top
-  bx [expr {$xt - 0.15}] [expr {$yz - 0.15}] [expr {$xt + 0.15}] [expr {$yz + 0.15}]
-  label $net c m4
+
+# via2 on the tracks; one for two close stubs of a net (V2.b)
+set done {}
+foreach v [lsort -real -index 0 $v2] {
+  lassign $v x ty net
+  set near 0
+  foreach d $done {
+    if {[lindex $d 2] eq $net && [lindex $d 1] == $ty && abs([lindex $d 0] - $x) < 0.45} { set near 1; break }
+  }
+  if {$near} continue
+  at $x $ty; via 2
+  lappend done $v
+}
+
+# tracks (M3), via3 to their trunk, trunks (M4)
+foreach key [array names XR] {
+  set net [netof $key]
+  lassign $XR($key) xa xb
+  # M3.d: at least 0.5 um long
+  set xb [expr {max($xb, $xa + 0.2)}]
+  set ty $TY($key)
+  rect m3 [expr {$xa - 0.15}] [expr {$ty - 0.15}] [expr {$xb + 0.15}] [expr {$ty + 0.15}]
+  if {[info exists TX($net)] && ($net in $edge || [llength $NT($net)] > 1)} { at $TX($net) $ty; via 3 }
+}
+foreach t $m4 {
+  lassign $t xt ya yb net
+  rect m4 [expr {$xt - 0.15}] [expr {$ya - 0.15}] [expr {$xt + 0.15}] [expr {$yb + 0.15}]
+}
+
+# labels: on the trunk's top, or a lone track's left end
+foreach net [lsort [array names NT]] {
+  set done 0
+  foreach t $m4 {
+    lassign $t xt ya yb n
+    if {$n eq $net} {
+      bx [expr {$xt - 0.15}] [expr {$yb - 0.15}] [expr {$xt + 0.15}] [expr {$yb + 0.15}]
+      label $net c m4
+      set done 1
+      break
+    }
+  }
+  if {!$done} {
+    set key [lindex $NT($net) 0]
+    lassign $XR($key) xa xb
+    set ty $TY($key)
+    bx [expr {$xa - 0.15}] [expr {$ty - 0.15}] [expr {$xa + 0.15}] [expr {$ty + 0.15}]
+    label $net c m3
+  }
   if {$net in $ports} { select area label; port make; select clear }
 }
 
@@ -421,7 +678,7 @@ drc style drc(full)
 drc check
 drc catchup
 set why [drc listall why]
-set nerr 0
+set nerr $nerr_route
 foreach {msg boxes} $why {
   puts "magic drc: $msg ([llength $boxes]) [lrange $boxes 0 1]"
   incr nerr [llength $boxes]
