@@ -73,6 +73,8 @@ for li in ly.layer_indexes():
 if not ports:
     sys.exit(f"png.py: no port label on a pin shape in {cell.name}")
 ports = {n: p for n, p in ports.items() if box.contains(p)}
+# margin wide enough for the longest pin name
+LEFT = max(LEFT, 20 + 9 * max((len(n) for n in ports), default=0))
 
 # scale and the whole picture's window, um
 scale = (width - LEFT - LEGEND) / box.width()
