@@ -107,9 +107,9 @@ set rows {
   {- {p TAIL {DI XMI1 XMI2 DI}} {p VIN {DL XMT XMT XMT XMT DL}}}
   {- {n VSS {DS XMN1 XMN2 XMN2 XMN1 XMN1 XMN2 XMN2 XMN1 DS}}}
   {- {~ 22.26} {n VSS {DB XMB1 XMB2 XMB2/h XMB1/h DB} down} {p VIN {DL XMBL1 XMBL2 DL} down}}
-  {- {r VSS {XRD1}} {n VSS {DC XMC1 XMC2 XMC2 XMC1 XMC1/h XMC2/h XMC2/h XMC1/h DC}} {r VSS {XRD2/h}}}
+  {- {~ 19.9} {n VSS {DC XMC1 XMC2 XMC2 XMC1 XMC1/h XMC2/h XMC2/h XMC1/h DC}}}
   {- {p VIN {XMPC2 XMPC2 DM XMP1 XMP2 XMP2 XMP1 XMP2 XMP1 XMP1 XMP2 DM}}}
-  {- {p VIN {XMP3 XMP4}} {n VSS {XMV1 XM2 XMF XMN4 XMN4 XMN4}}}
+  {- {p VIN {XMP3 XMP4}} {n VSS {XMV1 XM2 XMF XMN4 XMN4 XMN4}} {r VSS {XRD1/h XRD2}}}
   {- {c - {XCM1 XCM2}}}
 }
 # ports; VIN and VSS trunks at the left edge, other trunks over a stub
@@ -511,7 +511,7 @@ foreach n $tnets {
   lappend m4 [list $xt $ya $yb $n]
 }
 
-# a block's tracks alike, shields from the VSS trunk
+# a block's mirror pairs alike, shields from the VSS trunk
 for {set k 0} {$k <= $nrow} {incr k} {
   foreach b $chblk($k) {
     set xa 1e9
@@ -522,7 +522,17 @@ for {set k 0} {$k <= $nrow} {incr k} {
       set xa [expr {min($xa, $a)}]
       set xb [expr {max($xb, $c)}]
     }
-    foreach m [lindex $blocks $b] { if {[info exists XR($k,$m)]} { set XR($k,$m) [list $xa $xb] } }
+    # mirror pairs alike: first and last, and so on inwards
+    set g [lindex $blocks $b]
+    for {set i 0} {$i < [llength $g] / 2} {incr i} {
+      set ma [lindex $g $i]
+      set mb [lindex $g end-$i]
+      if {![info exists XR($k,$ma)] || ![info exists XR($k,$mb)]} continue
+      lassign $XR($k,$ma) a1 c1
+      lassign $XR($k,$mb) a2 c2
+      set XR($k,$ma) [list [expr {min($a1, $a2)}] [expr {max($c1, $c2)}]]
+      set XR($k,$mb) $XR($k,$ma)
+    }
     foreach n "VSS/a$b VSS/b$b" { set XR($k,$n) [list $TX(VSS) $xb] }
   }
 }
