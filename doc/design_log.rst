@@ -162,6 +162,34 @@ The whole circuit at typical, then a first look at the four corners.
     ff_hot on the schematic: a 0.3 pF MIM from VIN to VG, so that VG follows VIN, gave −1.54 dB
     and cost 1 dB of gain margin; Cm2 at 0.4 pF gave −1.47 dB; Cm2 at 0.8 pF gave −1.33 dB and cost
     3° of phase margin. None kept; the row stays in signoff/pending with its best figure.
+26. **BIAS_OK high while VIN ramped, at ss_cold.** Cause: with EN_BIAS low, leakage left the start-up
+    sense SNS at 0.28 V; with VIN near 0.5 V both devices of BIAS_OK's first inverter sat below
+    threshold and BIAS_OK read high from 4.35 us, before EN_BIAS (function bench, schematic). Fix:
+    SNS held low while EN_BIAS is low (XE9); BIAS_OK now first rises 0.1 to 0.5 us after EN_BIAS.
+27. **Start-up from power-down slowed by a few fF on its drive node.** The first redraw of the core
+    put 18 fF on st: BIAS_OK came 2.85 us after EN_BIAS at tt and never at ss_cold (extracted
+    core). Cause: XS1 drew its current from yp, the PCB replica's node, which in power-down hangs on
+    a branch whose gate PCB floats high, so XS1 gave only nA. A redraw with 2.6 fF on st passed, but
+    the margin was a few fF. Fix: XS1 fed from VIN through the enable switch XE5 and a PMOS XE10
+    that BIAS_OK turns off once the bias runs. With 20 fF added on each start-up node the bias
+    starts in 0.09 to 0.25 us at the four corners (schematic). XS1 from VIN without XE10 bled
+    11 nA, 1.2 % of the core current, at ff, −40 °C, 1.32 V; with XE10 the branch is under 0.07 %
+    at every corner and crossing.
+28. **Operating point at VIN = 0 only by ngspice's transient fallback, extracted core at ss_cold
+    (design review DR26).** Cause: the input pair's end dummies had gate, drain, source and well
+    on TAIL, a net that only leakage holds at VIN = 0 (about 35 mV); the rounding in the stamp of
+    each PSP gate resistor (the kit's RINT) lands on the gate's net and moved TAIL by more than
+    Newton's tolerance, so gmin stepping failed at its last step. Shown by shuffling the deck's
+    device lines (8 orders): 4 fell back as extracted, 0 with the dummies removed or their gate on
+    VIN, and 0 with the kit's RINT set to 0; removing the floating rppd body nets (each rppd's own
+    body, which Magic's netlist leaves on a net of its own) did not help. Fix: the dummies' gate on
+    VIN, in the layout and the schematic; no gate sits on a net that only leakage holds at VIN = 0.
+29. **Soft start placed in the core.** The issue's first estimate (500 kΩ, 4 pF, about 3,700 um²)
+    would have fitted the redrawn core (23,481 um²) only with about 2 % to spare. R and C were
+    resized for the least area at tau = 2 us: with the rppd at about 0.52 kΩ/um and the MIM at
+    1.5 fF/um², the sum of their areas is least where they are equal, about 830 kΩ and 2.4 pF.
+    The VREF pin's dip falls from 7 to 4.4 mV; PSRR at 100 kHz fell by 0.7 dB at ss_hot
+    (schematic), since VREF_SS is a higher impedance at 100 kHz.
 
 7. Open observations
 --------------------
