@@ -184,7 +184,7 @@ The whole circuit at typical, then a first look at the four corners.
     VIN, and 0 with the kit's RINT set to 0; removing the floating rppd body nets (each rppd's own
     body, which Magic's netlist leaves on a net of its own) did not help. Fix: the dummies' gate on
     VIN, in the layout and the schematic; no gate sits on a net that only leakage holds at VIN = 0.
-29. **Soft start placed in the core.** The issue's first estimate (500 kΩ, 4 pF, about 3,700 um²)
+29. **Soft start placed in the core.** The architecture's example (500 kΩ, 4 pF, about 3,700 um²)
     would have fitted the redrawn core (23,481 um²) only with about 2 % to spare. R and C were
     resized for the least area at tau = 2 us: with the rppd at about 0.52 kΩ/um and the MIM at
     1.5 fF/um², the sum of their areas is least where they are equal, about 830 kΩ and 2.4 pF.
