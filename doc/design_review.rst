@@ -240,3 +240,234 @@ The case of the second review of the plan, as the first tables:
      - recorded run ``make review-runs`` with tests/cases/loop_lost_load_point.patch (drops the
        0.5 mA point), tt, schematic
      - no figure printed; rows phase_margin and gain_margin read "not measured", a failure
+
+6. Review of the drawn core, the model and the datasheet
+--------------------------------------------------------
+
+Each finding of the third review (crivreg design review, review of the drawn core, the model and the
+datasheet), with its severity as given there:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 8 24 18 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - result
+   * - DR14
+     - the model's agreement is close to true by construction: it is fitted from closed-loop runs at
+       the psrr deck's own conditions
+     - high
+     - not fixed yet: the open-loop fit, the loop closed in the model alone and the rows on
+       conditions the fit never reads come with the model's modes and the sequencer
+     - none yet
+     - open; listed in signoff/pending (model_fit)
+   * - DR15
+     - supply ripple amplified from about 3 to 15 MHz, stated nowhere
+     - medium
+     - stretch row psrr_min_1_20mhz (at least 0 dB, every corner, both loads); the datasheet's PSRR
+       curve runs to 20 MHz and its caption says where ripple is amplified; three attempts to lift
+       it (design log, item 25), none kept
+     - psrr bench, every corner; sign-off (extracted) and design runs (schematic)
+     - @PSRRMIN@; listed in signoff/pending
+   * - DR16
+     - gmf does no measurable work, and the zero it is said to cancel is shown by no run
+     - medium
+     - kept as the specification's feedforward path, its role stated from the runs: it cancels the
+       right-half-plane zero of Cm2's feed-through, which Cm1's own feed-through masks by about
+       50 dB wherever the loop could see it. No job found within the ground-current stretch: gmf
+       at 4 and 6 times its size (12 and 18 uA more at tt) raised the gain margin at ff_hot,
+       0.5 mA by 0.36 and 0.59 dB (its current adds to the pass device's) and left the release
+       overshoot unchanged, also with a 100 ns edge
+     - loop, psrr and load_step with and without gmf at ss_hot and ff_hot, and bench ffwd (V1 to
+       VOUT, loop open, to 10 GHz) as drawn, without gmf, without Cm1, and without both; recorded
+       run ``make review-runs``, schematic
+     - section 7: with Cm1 in place V1 to VOUT at 1 GHz reads −26.5 dB and 1.0° with or without
+       gmf; with Cm1 lifted it reads −79.4 dB, −319.5° with gmf and −88.6 dB, −225.8° without
+       (ss_hot): the cancellation shows only there
+   * - DR17
+     - the core cannot be integrated as hard IP: no pins at the edge, no LEF, thin supply trunks
+     - high
+     - not in this work: the whole macro, with pins on TopMetal1, supplies sized for 25 mA and a
+       LEF abstract, comes with the current limit
+     - none yet
+     - open; listed in signoff/pending (macro_layout)
+   * - DR18
+     - the core's matching incomplete, its paired nets unequal (VFB 27.7 against VREF 24.6 fF; GL
+       and GR 8.56 and 1.18 fF to VIN; cascodes ABABAB)
+     - medium
+     - core redrawn: VFB and VREF_SS (the soft-started reference at the input pair) as a shielded
+       pair of equal tracks, GL and GR and the folding and degeneration nets likewise, the NMOS
+       cascodes as ABBAABBA, end dummies on every matched row and at every change of size
+     - paired-net table from the extraction (layout/pairs.py, the datasheet's layout section); PSRR
+       and offset rows on the extracted core; sign-off
+     - @PAIRS@
+   * - DR19
+     - metal density not checked
+     - medium
+     - not in this work: fill and density come with the whole macro
+     - none yet
+     - open; listed in signoff/pending (macro_layout)
+   * - DR20
+     - comments contradict the circuit; the pass device's saturation in no row
+     - low
+     - comments corrected (XN1's saturation claim, the pass device's gm at ff_hot, Cm2's inner
+       Miller capacitance with the pass Cgd); the pass device added to the sat bench; its strap
+       resistance and the divider's sense point come with the drawn pass cell
+     - sat bench, rows sat_margin and sat_margin_mismatch (crivreg_schematic.toml), every corner;
+       sign-off
+     - @SAT@
+   * - DR26
+     - with the extracted core, function and load_step at ss_cold reach t = 0 only by ngspice's
+       transient fallback
+     - medium
+     - cause found: the input pair's end dummies had their gate on TAIL, which only leakage holds at
+       VIN = 0 (design log, item 28); their gate is now on VIN in the layout and the schematic. The
+       three floating poly nets are each rppd's own body and do no harm at DC
+     - full sign-off run, every bench, every corner and sample: no fallback note; 8 shuffled
+       orders of the extracted deck
+     - @FALLBACK@
+
+7. DR16 runs
+------------
+
+With and without gmf at 0.5 mA, schematic (``make review-runs``; the runs with gmf from the same
+benches on the schematic), and V1 to VOUT with the loop open (bench ffwd):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gmf
+     - PM (°)
+     - GM (dB)
+     - PSRR 100 kHz (dB)
+     - release overshoot (mV)
+   * - ss_hot
+     - with
+     - 68.03
+     - 15.27
+     - 40.51
+     - 3.32
+   * - ss_hot
+     - without
+     - 68.09
+     - 15.16
+     - 40.55
+     - 3.33
+   * - ff_hot
+     - with
+     - 67.51
+     - 14.23
+     - 44.27
+     - 3.37
+   * - ff_hot
+     - without
+     - 67.56
+     - 14.11
+     - 44.31
+     - 3.40
+
+V1 to VOUT with the loop open (bench ffwd, ``make review-runs``), magnitude and phase at 100 MHz and
+1 GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - corner
+     - 100 MHz (dB, °)
+     - 1 GHz (dB, °)
+   * - as drawn
+     - ss_hot
+     - −26.08, 3.2
+     - −26.46, 1.0
+   * - as drawn
+     - ff_hot
+     - −26.01, 2.8
+     - −26.45, 1.0
+   * - without gmf
+     - ss_hot
+     - −26.10, 2.7
+     - −26.47, 1.0
+   * - without gmf
+     - ff_hot
+     - −26.03, 2.3
+     - −26.47, 1.0
+   * - without Cm1
+     - ss_hot
+     - −48.73, −40.0
+     - −79.44, −319.5
+   * - without Cm1
+     - ff_hot
+     - −48.05, −36.9
+     - −78.83, −318.6
+   * - without Cm1 and gmf
+     - ss_hot
+     - −48.26, −45.3
+     - −88.60, −225.8
+   * - without Cm1 and gmf
+     - ff_hot
+     - −47.61, −42.6
+     - −87.89, −223.6
+
+8. Review of the later-work plan
+--------------------------------
+
+Each finding of the review of the later-work plan (crivreg design review, fourth table). The plan's
+analog half is built in this work; the sequencer and the current limit are not:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 8 24 18 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - result
+   * - DR21
+     - READY could come before VOUT had settled
+     - high
+     - in the plan: CLK 8 to 12 MHz, BIAS ends on BIAS_OK and 16 cycles, RAMP 192 cycles; the soft
+       start is built (tau about 2 us) and sets the time READY must wait for
+     - wake bench at 8 MHz timing, every corner; ready_margin comes with the sequencer
+     - @DR21@
+   * - DR22
+     - the current limit could not meet both its window and the short-circuit bound
+     - high
+     - in the plan; the limit is not built
+     - none yet
+     - open; listed in signoff/pending (current_limit)
+   * - DR23
+     - power-down current over budget at ff_hot
+     - high
+     - every branch cut by EN_BIAS; VG clamped to VIN and VOUT discharged through about 1.3 kΩ by
+       EN_REG; the switches on sensitive nets return to buffered enables (design log, item 23);
+       rows pd_current_tt, pd_current, pd_vout
+     - pd bench, every corner; sign-off
+     - @DR23@
+   * - DR24
+     - the EN rules contradicted each other
+     - medium
+     - in the plan; the sequencer is not built
+     - none yet
+     - open; listed in signoff/pending (power_down)
+   * - DR25
+     - the flops have no reset on their own supply
+     - medium
+     - the benches that ramp VIN hold both enables low until VIN has passed 1.1 V, as the SoC's
+       power-on reset would; BIAS_OK stays low while VIN ramps (design log, item 26)
+     - function bench, every corner, 10 us and 100 ns ramps; row powerup_peak; ``make slow-ramp``
+     - @DR25@
+   * - DR27
+     - the whole sequencer as transistors in every power-up run
+     - high
+     - in the plan: the sequencer in d_cosim with standard-cell buffers as transistors; until it is
+       built the benches drive the enables from sources with 2 ns edges through 1 kΩ
+     - none yet
+     - open; listed in signoff/pending (power_down)
