@@ -27,6 +27,7 @@ array set U {
   XE8   {n 0.3 0.2 ENA ENB VSS}
   XE4   {n 0.3 0.5 NB ENB ENA}
   XE6   {n 0.3 0.5 st ENB VSS}
+  XE9   {n 0.3 0.5 SNS ENB VSS}
   XK2   {n 0.3 2 okb SNS VSS}
   XK4   {n 0.3 0.13 BIAS_OK okb VSS}
   XP1   {p 2 2 ng PB VIN}
@@ -39,12 +40,13 @@ array set U {
   XE1   {p 0.3 0.2 ENB EN_BIAS VIN}
   XE7   {p 0.3 0.2 ENA ENB VIN}
   XE3   {p 0.3 0.5 PB ENA ENB}
-  XE5   {p 0.3 0.2 ys ENB yp}
+  XE5   {p 0.3 0.2 ys ENB yq}
+  XE10  {p 0.3 0.5 yq BIAS_OK VIN}
   XK1   {p 0.3 2 okb SNS VIN}
   XK3   {p 0.6 0.13 BIAS_OK okb VIN}
   XMT   {p 2 2 TAIL PB VIN}
   XMI1  {p 10 1 FL VFB TAIL}
-  XMI2  {p 10 1 FR VREF TAIL}
+  XMI2  {p 10 1 FR VREF_SS TAIL}
   XMN1  {n 3 6 FL NB VSS}
   XMN2  {n 3 6 FR NB VSS}
   XMC1  {n 6 1 ML GL FL}
@@ -62,6 +64,11 @@ array set U {
   XMP3  {p 10 0.5 D2 D2 VIN}
   XMP4  {p 10 0.5 VG D2 VIN}
   XMN4  {n 3 6 VG NB VSS}
+  XI1   {p 0.3 0.2 ENB_SS EN_REG VIN}
+  XI2   {n 0.3 0.2 ENB_SS EN_REG VSS}
+  XI3   {p 0.3 0.2 ENA_SS ENB_SS VIN}
+  XI4   {n 0.3 0.2 ENA_SS ENB_SS VSS}
+  XMSS  {n 0.3 0.5 VREF_SS ENB_SS ENA_SS}
 }
 # end dummies: NMOS wholly on VSS, PMOS wholly on VIN (LVS drops them)
 array set U {
@@ -80,28 +87,33 @@ array set U {
   DI    {p 10 1 TAIL VIN TAIL}
 }
 # rppd snakes of 0.5u legs: legs, drawn leg, ends. Magic extracts a snake's
-# leg shorter than drawn (4 %), so the legs are drawn long enough that the
-# extracted l is the schematic's 13u.
+# leg shorter than drawn (2 to 3 %), so the legs are drawn long enough that
+# the extracted l is the schematic's.
 array set U {
   XR    {r 8 13.395 rs VSS}
   XRD1  {r 13 13.445 SBL VSS}
   XRD2  {r 13 13.445 SBR VSS}
+  XRSS  {r 61 26.68 VREF_SS VREF}
 }
 # MIMs: side, top plate (high-impedance node), bottom plate
 array set U {
   XCM1  {c 57.8 V1 VOUT}
   XCM2  {c 20 VG VOUT}
+  XCSS  {c 40 VREF_SS VSS}
 }
 
 # ---- floorplan, bottom row first ----
-# row: orientation (- or v, upside down), segments {kind tie-net units [tie side]};
-# NAME/h mirrored, ~D a gap of D um, {~ D} a gap before a segment
+# row: orientation (- or v, upside down), segments {kind tie-net units [tie side] [top]};
+# top: the segment's units and ring at the row's top, not its middle;
+# NAME/h mirrored, ~D a gap of D um, {~ D} a gap before a segment,
+# +NAME over the unit before it, left edges aligned (a MIM over a snake)
 # stubs: drain and source away from the gate, ring tie on their side;
 # terminals on the tie net: straps to the ring
 set rows {
   {- {n VSS {DN XN2 XN2 XN1 XN2 XN2 DN}} {r VSS {XR/v}} {n VSS {XE2 XE8 XE4 XK2 XK4 XN3 XN5}}}
   {- {p VIN {DL XP1 XP2 XP3 XP4 DL}} {p VIN {XE1 XE7 XE3 XK3 XK1 XP5b XP5a}}}
-  {- {n VSS {XN4a XN4b XS3/v XE6 XS2/h}} {p VIN {XS1 XE5}}}
+  {- {n VSS {XN4a XN4b XS3/v XE6 XS2/h XE9}} {p VIN {XS1 XE5 XE10}}}
+  {- {p VIN {XI1 XI3} top} {n VSS {XI2 XI4 XMSS} top} {r VSS {XRSS/v +XCSS/v}}}
   {- {n VSS {DS XMN2 XMN1 XMN1 XMN2 XMN2 XMN1 XMN1 XMN2 DS}}}
   {v {p TAIL {~1.65 DI XMI2 XMI1 DI}} {p VIN {DL XMT XMT XMT XMT DL}}}
   {- {p TAIL {DI XMI1 XMI2 DI}} {p VIN {DL XMT XMT XMT XMT DL}}}
@@ -113,12 +125,19 @@ set rows {
   {- {c - {XCM1 XCM2}}}
 }
 # ports; VIN and VSS trunks at the left edge, other trunks over a stub
-set ports {VIN VSS VREF VFB VOUT VG EN_BIAS BIAS_OK}
+set ports {VIN VSS VREF VFB VOUT VG EN_BIAS EN_REG BIAS_OK}
 set edge {VIN VSS}
-# matched nets: adjacent equal tracks between VSS shields, adjacent trunks
-set blocks {{VFB VREF} {FL FR} {SBL GL GR SBR}}
+# matched nets: adjacent equal tracks between VSS shields, adjacent trunks,
+# trunks placed block by block in this order
+set blocks {{FL FR} {VFB VREF_SS} {SBL GL GR SBR}}
+# nets that run beside each other into every channel either reaches
+set follow {{VFB VREF_SS}}
+# runs: a port's track carried further right (um), shields beside it, pin
+# at its end. VFB's run stands for what VREF_SS's MIM plate adds to its
+# wiring in Magic's extraction (about 13 fF), so the pair's gates stay alike.
+set runs {VFB 55}
 # track order from a channel's edge; unlisted nets inside
-set order {st ys VIN VSS TAIL PB NB PCB V1 FL FR SBL GL GR SBR}
+set order {st ys yq VIN VSS TAIL PB NB PCB V1 FL FR SBL GL GR SBR}
 
 # ---- pitches (um) ----
 set gap 1.0      ;# between device boxes
@@ -261,7 +280,7 @@ foreach row $rows {
   foreach seg [lrange $row 1 end] {
     if {[lindex $seg 0] eq "~"} continue
     foreach u [lindex $seg 2] {
-      if {[string index $u 0] ne "~"} { unitcell [lindex [split $u /] 0] }
+      if {[string index $u 0] ne "~"} { unitcell [lindex [split [string trimleft $u +] /] 0] }
     }
   }
 }
@@ -283,12 +302,18 @@ for {set k 0} {$k < $nrow} {incr k} {
     set x [expr {$x + $ringm + 0.5}]
     foreach t $units {
       if {[string index $t 0] eq "~"} { set x [expr {$x + [string range $t 1 end]}]; continue }
-      lassign [split $t /] u o
+      lassign [split [string trimleft $t +] /] u o
       set o "[string map {- {}} $ro]$o"
       lassign [lindex [oriented $u $o] 0] bx1 by1 bx2 by2
-      set cx [r5 [expr {$x - $bx1}]]
+      if {[string index $t 0] eq "+"} {
+        set cx [r5 [expr {$xl0 - $bx1}]]
+        set x [expr {max($x, $cx + $bx2 + $gap)}]
+      } else {
+        set cx [r5 [expr {$x - $bx1}]]
+        set xl0 [expr {$cx + $bx1}]
+        set x [expr {$cx + $bx2 + $gap}]
+      }
       lappend pl [list $u $o $cx [llength $sl]]
-      set x [expr {$cx + $bx2 + $gap}]
     }
     set x [expr {$x - $gap + $ringm + 0.5}]
     lappend sl [list $kind $wnet $xl $x {*}[lrange $seg 3 end]]
@@ -299,7 +324,7 @@ for {set k 0} {$k < $nrow} {incr k} {
 }
 
 # ---- terminals: stubs to the channels, straps to the rings ----
-# stub: {x ly net dir row unit label}, ly from the unit's centre or "ring"
+# stub: {x ly net dir row unit label}, ly from the unit's centre or "ringS" (segment S)
 for {set k 0} {$k < $nrow} {incr k} {
   set st {}
   set sp {}
@@ -320,13 +345,15 @@ for {set k 0} {$k < $nrow} {incr k} {
     incr i
   }
   set ro [lindex [lindex $rows $k] 0]
+  set si 0
   foreach s $segs($k) {
     lassign $s kind wnet xl xr
     if {$kind in {n p}} {
       set td [expr {$ro eq "v" ? "down" : "up"}]
-      if {[llength $s] > 4} { set td [lindex $s 4] }
-      lappend st [list $xl ring $wnet $td $k -1 T]
+      foreach opt [lrange $s 4 end] { if {$opt in {up down}} { set td $opt } }
+      lappend st [list $xl ring$si $wnet $td $k -1 T]
     }
+    incr si
   }
   set stubs($k) $st
   set straps($k) $sp
@@ -345,6 +372,14 @@ for {set k 0} {$k <= $nrow} {incr k} {
   set dn {}
   if {$k > 0} { foreach s $stubs([expr {$k-1}]) { if {[lindex $s 3] eq "up" && [lindex $s 2] ni $up} { lappend up [lindex $s 2] } } }
   if {$k < $nrow} { foreach s $stubs($k) { if {[lindex $s 3] eq "down" && [lindex $s 2] ni $dn} { lappend dn [lindex $s 2] } } }
+  foreach g $follow {
+    foreach m $g {
+      foreach o $g {
+        if {$o in $up && $m ni $up && $m ni $dn} { lappend up $m }
+        if {$o in $dn && $m ni $dn && $m ni $up} { lappend dn $m }
+      }
+    }
+  }
   set both {}
   foreach n $up { if {$n in $dn} { lappend both $n } }
   set lo {}
@@ -397,11 +432,28 @@ for {set k 0} {$k <= $nrow} {incr k} {
   set yb [r5 [expr {$y + 0.4}]]
   set yc [r5 [expr {$yb + $ringm - $lo}]]
   set yt [r5 [expr {$yc + $hi + $ringm}]]
+  # ring extents of each segment: the row's, or from the top down
+  set si 0
+  foreach s $segs($k) {
+    set SY($k,$si) [list $yc $yb $yt]
+    if {"top" in [lrange $s 4 end]} {
+      set slo 0; set shi 0
+      foreach p $placed($k) {
+        if {[lindex $p 3] != $si} continue
+        lassign [lindex [oriented [lindex $p 0] [lindex $p 1]] 0] bx1 by1 bx2 by2
+        set slo [expr {min($slo, $by1)}]
+        set shi [expr {max($shi, $by2)}]
+      }
+      set sc [r5 [expr {$yt - $ringm - $shi}]]
+      set SY($k,$si) [list $sc [r5 [expr {$sc + $slo - $ringm}]] $yt]
+    }
+    incr si
+  }
   # MIMs on the row's floor: short leads
   set ucy {}
   foreach p $placed($k) {
     lassign [lindex [oriented [lindex $p 0] [lindex $p 1]] 0] bx1 by1 bx2 by2
-    lappend ucy [expr {$cap ? [r5 [expr {$yb + $ringm - $by1}]] : $yc}]
+    lappend ucy [expr {$cap ? [r5 [expr {$yb + $ringm - $by1}]] : [lindex $SY($k,[lindex $p 3]) 0]}]
   }
   set uy($k) $ucy
   lappend rowy [list $yc $yb $yt]
@@ -416,8 +468,9 @@ for {set k 0} {$k < $nrow} {incr k} {
   set abs {}
   foreach s $stubs($k) {
     lassign $s x ly net dir kk i lab
-    if {$ly eq "ring"} {
-      set ya [expr {$dir eq "up" ? $yt : $yb}]
+    if {[string match ring* $ly]} {
+      lassign $SY($k,[string range $ly 4 end]) sc sb sy
+      set ya [expr {$dir eq "up" ? $sy : $sb}]
     } else { set ya [expr {[lindex $uy($k) $i] + $ly}] }
     set ch [expr {$dir eq "up" ? $k + 1 : $k}]
     set ty $TY($ch,$net)
@@ -429,6 +482,21 @@ for {set k 0} {$k < $nrow} {incr k} {
 foreach key [array names XS] {
   set l [lsort -real $XS($key)]
   set XR($key) [list [lindex $l 0] [lindex $l end]]
+}
+# a follower with no stub of its own in a channel: its partner's span
+for {set k 0} {$k <= $nrow} {incr k} {
+  foreach g $follow {
+    foreach m $g {
+      if {![info exists TY($k,$m)] || [info exists XR($k,$m)]} continue
+      foreach o $g {
+        if {[info exists XS($k,$o)] && [llength $XS($k,$o)]} {
+          set XR($k,$m) $XR($k,$o)
+          set XS($k,$m) {}
+          break
+        }
+      }
+    }
+  }
 }
 # shields, spans set after the trunks
 for {set k 0} {$k <= $nrow} {incr k} {
@@ -458,11 +526,19 @@ foreach n $edge {
   set ys [lsort -real $ys]
   lappend m4 [list $TX($n) [lindex $ys 0] [expr {max([lindex $ys end], [lindex $ys 0] + 2.0)}] $n]
 }
-proc clash {x ya yb} {
-  global m4
+# a matched block's trunks keep $bsep from other nets' trunks
+set bsep 2.4
+proc blockof {n} {
+  global blocks
+  return [lsearch -index 0 [lmap g $blocks {list [expr {$n in $g}]}] 1]
+}
+proc clash {x ya yb {n ""}} {
+  global m4 bsep edge
   foreach t $m4 {
-    lassign $t x2 y1 y2
-    if {abs($x - $x2) < 0.6 && $ya < $y2 + 0.6 && $yb > $y1 - 0.6} { return 1 }
+    lassign $t x2 y1 y2 n2
+    set d 0.6
+    if {$n ni $edge && $n2 ni $edge && [blockof $n] != [blockof $n2]} { set d $bsep }
+    if {abs($x - $x2) < $d && $ya < $y2 + 0.6 && $yb > $y1 - 0.6} { return 1 }
   }
   return 0
 }
@@ -491,13 +567,14 @@ foreach n $tnets {
   foreach x [lsort -real -unique $cand] {
     foreach dx $steps {
       set xt [expr {$x + $dx}]
-      if {[clash $xt $ya $yb]} continue
+      if {[clash $xt $ya $yb $n]} continue
       set cost [expr {abs($dx)}]
       foreach key $keys {
         lassign $XR($key) xa xb
         set cost [expr {$cost + max($xb, $xt) - min($xa, $xt) - ($xb - $xa)}]
       }
-      if {$best eq {} || $cost < [lindex $best 1]} { set best [list $xt $cost] }
+      # ties to the first candidate, whatever the rounding
+      if {$best eq {} || $cost < [lindex $best 1] - 1e-6} { set best [list $xt $cost] }
       break
     }
   }
@@ -536,6 +613,24 @@ for {set k 0} {$k <= $nrow} {incr k} {
     foreach n "VSS/a$b VSS/b$b" { set XR($k,$n) [list $TX(VSS) $xb] }
   }
 }
+# runs end at the rows' right edge at most
+set xedge -1e9
+for {set k 0} {$k < $nrow} {incr k} { foreach s $segs($k) { set xedge [expr {max($xedge, [lindex $s 3])}] } }
+set xedge [expr {$xedge - 0.15}]
+foreach {net len} $runs {
+  foreach key $NT($net) {
+    if {![llength $XS($key)]} continue
+    set k [lindex [split $key ,] 0]
+    lassign $XR($key) xa xb
+    set xb [expr {min($xb + $len, $xedge)}]
+    set XR($key) [list $xa $xb]
+    set RUN($net) [list $key $xb]
+    foreach b $chblk($k) {
+      if {$net ni [lindex $blocks $b]} continue
+      foreach n "VSS/a$b VSS/b$b" { set XR($k,$n) [list $TX(VSS) $xb] }
+    }
+  }
+}
 
 # ---- draw ----
 box values 0 0 0 0
@@ -556,9 +651,12 @@ for {set k 0} {$k < $nrow} {incr k} {
     units microns
   }
   # tie rings: substrate ties around NMOS, well ties in each NWell
+  set si 0
   foreach s $segs($k) {
     lassign $s kind wnet xl xr
-    bx $xl $yb $xr $yt
+    lassign $SY($k,$si) sc sb sy
+    incr si
+    bx $xl $sb $xr $sy
     if {$kind eq "n"} { sg13g2::subconn_guard_draw }
     if {$kind eq "p"} { sg13g2::nwell_draw }
     units microns
@@ -567,7 +665,8 @@ for {set k 0} {$k < $nrow} {incr k} {
   foreach s $straps($k) {
     lassign $s x ly dir i net
     set ya [expr {[lindex $uy($k) $i] + $ly}]
-    set yr [expr {$dir eq "up" ? $yt : $yb}]
+    lassign $SY($k,[lindex $placed($k) $i 3]) sc sb sy
+    set yr [expr {$dir eq "up" ? $sy : $sb}]
     set y1 [expr {min($ya, $yr)}]
     set y2 [expr {max($ya, $yr)}]
     rect m1 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
@@ -657,12 +756,19 @@ foreach t $m4 {
   rect m4 [expr {$xt - 0.15}] [expr {$ya - 0.15}] [expr {$xt + 0.15}] [expr {$yb + 0.15}]
 }
 
-# labels: on the trunk's top, or a lone track's left end
+# labels: on a pin's end, the trunk's top, or a lone track's left end
 foreach net [lsort [array names NT]] {
   set done 0
+  if {[info exists RUN($net)]} {
+    lassign $RUN($net) key xb
+    set ty $TY($key)
+    bx [expr {$xb - 0.15}] [expr {$ty - 0.15}] [expr {$xb + 0.15}] [expr {$ty + 0.15}]
+    label $net c m3
+    set done 1
+  }
   foreach t $m4 {
     lassign $t xt ya yb n
-    if {$n eq $net} {
+    if {!$done && $n eq $net} {
       bx [expr {$xt - 0.15}] [expr {$yb - 0.15}] [expr {$xt + 0.15}] [expr {$yb + 0.15}]
       label $net c m4
       set done 1

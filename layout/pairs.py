@@ -11,7 +11,7 @@ import sys
 
 # (net A, net B, matched, reason when not)
 PAIRS = [
-    ("VFB", "VREF", True, ""),
+    ("VFB", "vref_ss", True, ""),
     ("xea1_gl", "xea1_gr", True, ""),
     ("xea1_fl", "xea1_fr", True, ""),
     ("xea1_sbl", "xea1_sbr", True, ""),
