@@ -1,8 +1,8 @@
 * ==========================================================================
 * dc.sp - DC accuracy over VIN and load
 * ==========================================================================
-* VIN 1.15 to 1.32 V, load 0.5, 2 and 5 mA; a point whose bias has not
-* started voids the figure.
+* VIN 1.15 to 1.32 V, load 0.5 to 5 mA; a point whose bias has not started
+* voids the figure.
 
 .include spice/crivreg_core.spice
 .include spice/crivreg.spice
@@ -34,30 +34,22 @@ Vload vout nsnk 0
 set num_threads=1
 option sparse
 save v(vin) v(vout) v(xdut.xcore.nb) v(xdut.xcore.pb) i(vload)
-let ok = 1
-let err = 0
-foreach vs 1.15 1.20 1.26 1.32
-  foreach iref 5u 20u 50u
-    alter vsup dc = $vs
-    alter iref dc = $iref
-    op
-    let sane = (v(xdut.xcore.nb) gt 0.1) * ((v(vin) - v(xdut.xcore.pb)) gt 0.1)
-    if sane lt 1
-      let ok = 0
-      echo "VIN $vs load $iref: bias not started"
-    end
-    let e = abs(v(vout) - 0.85)
-    if e gt err
-      let err = e
-    end
-    let vo = v(vout)
-    let il = 1e3 * i(vload)
-    echo "VIN $vs load $&il mA: VOUT $&vo"
-  end
-end
-if ok gt 0
-  let vout_err_mv = 1e3 * err
+* one sweep, each point from the last: VIN 1.15 to 1.32 V in 10 mV,
+* load 0.5, 2, 3.5 and 5 mA
+dc vsup 1.15 1.32 0.01 iref 5u 50u 15u
+let n = length(v(vout))
+let sane = (v(xdut.xcore.nb) gt 0.1) * ((v(vin) - v(xdut.xcore.pb)) gt 0.1)
+let e = abs(v(vout) - 0.85)
+let vlo = vecmin(v(vout))
+let vhi = vecmax(v(vout))
+let ilo = 1e3 * vecmin(i(vload))
+let ihi = 1e3 * vecmax(i(vload))
+echo "$&n points, load $&ilo to $&ihi mA: VOUT $&vlo to $&vhi V"
+if (n ge 72) & (vecmin(sane) gt 0)
+  let vout_err_mv = 1e3 * vecmax(e)
   echo "vout_err_mv = $&vout_err_mv"
+else
+  echo "bias not started at some point, or the sweep is short: no figure"
 end
 .endc
 .end

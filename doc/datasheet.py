@@ -62,7 +62,7 @@ OTHER = [("nets", "loop", "fu_mhz", "loop unity-gain frequency, 0.5 to 5 mA", "M
 PINS = {"VIN": ("supply", "input supply, 1.15 to 1.32 V; feeds the bias, both stages, the pass device and the "
                           "control inverters"),
         "VREF": ("input", "0.35 V reference, through its source impedance; reaches stage 1's PMOS input pair "
-                          "through the soft start's 500 kΩ and 4 pF, and draws at most 0.7 uA"),
+                          "through the soft start's 830 kΩ and 2.4 pF, and draws at most 0.42 uA"),
         "VOUT": ("output", "0.85 V regulated output, 0.5 to 5 mA, with the domain's 100 pF; pulled to VSS through "
                            "about 1.3 kΩ while EN_REG is low"),
         "VSS": ("ground", "ground; the divider's lower leg and every NMOS source"),
@@ -717,9 +717,9 @@ def main():
              "Section 6 gives the sequence and its figures.", "",
              "The block diagram (as in the project's README):", "", "::", ""]
     text += ["   " + ln for ln in readme_diagram()] + [""]
-    text += ["The drawn core (crivreg_core) holds the bias with its enable and BIAS_OK, both stages, gmf, "
-             "Cm1 and Cm2; the pass device, the divider, Cff, the soft start, the VG clamp and the VOUT "
-             "discharge (crivreg_pass) are not drawn yet and stay schematic in every figure below.", ""]
+    text += ["The drawn core (crivreg_core) holds the bias with its enable and BIAS_OK, the soft start, both "
+             "stages, gmf, Cm1 and Cm2; the pass device, the divider, Cff, the VG clamp and the VOUT discharge "
+             "(crivreg_pass) are not drawn yet and stay schematic in every figure below.", ""]
 
     # 2
     ports = top_ports()

@@ -17,11 +17,11 @@ Miller loop around the pass device that carries fast load steps.
              │ + start-up│  │ cascode    │V1│ + PMOS mirr.│VG │ 800u/0.13u  │  │   100 pF, 0.5-5 mA
              └───────────┘  └──┬───────┬─┘  └──┬──────────┘   └──────┬──────┘  │
  VREF 0.35 V ── soft start ────┘       │       └─ gmf: V1 drives an NMOS sink at VOUT
-  500 kOhm, 4 pF (VREF_SS)             │  Cm1 5.0 pF: VOUT to V1   Cm2 0.6 pF: VOUT to VG
+  830 kOhm, 2.4 pF (VREF_SS)           │  Cm1 5.0 pF: VOUT to V1   Cm2 0.6 pF: VOUT to VG
                                        └── VFB ── R2 (7 rppd units) to VSS, R1 (10 units) to VOUT, Cff
  EN_REG low: VG clamped to VIN, VOUT discharged, soft-start capacitor held low
- drawn core crivreg_core = bias + stage 1 + stage 2 + gmf + Cm1 + Cm2; crivreg_pass (pass device,
- divider, soft start, VG clamp, discharge) stays schematic
+ drawn core crivreg_core = bias + soft start + stage 1 + stage 2 + gmf + Cm1 + Cm2; crivreg_pass
+ (pass device, divider, Cff, VG clamp, discharge) stays schematic
 ```
 
 Top cell `crivreg VIN VREF VOUT VSS EN_BIAS EN_REG BIAS_OK` (spice/crivreg.spice); one subcircuit a
