@@ -185,11 +185,22 @@ The whole circuit at typical, then a first look at the four corners.
     body, which Magic's netlist leaves on a net of its own) did not help. Fix: the dummies' gate on
     VIN, in the layout and the schematic; no gate sits on a net that only leakage holds at VIN = 0.
 29. **Soft start placed in the core.** The architecture's example (500 kΩ, 4 pF, about 3,700 um²)
-    would have fitted the redrawn core (23,481 um²) only with about 2 % to spare. R and C were
+    would have fitted the redrawn core (23,481 um² without it) only with about 2 % to spare. R and C were
     resized for the least area at tau = 2 us: with the rppd at about 0.52 kΩ/um and the MIM at
     1.5 fF/um², the sum of their areas is least where they are equal, about 830 kΩ and 2.4 pF.
     The VREF pin's dip falls from 7 to 4.4 mV; PSRR at 100 kHz fell by 0.7 dB at ss_hot
-    (schematic), since VREF_SS is a higher impedance at 100 kHz.
+    (schematic), since VREF_SS is a higher impedance at 100 kHz. The core with it is 28,776 um².
+30. **Matched pair VFB and VREF_SS 42 % apart in the extraction.** Cause: Magic counts about 13 fF
+    of the soft-start MIM's plate edges as wiring on VREF_SS. Fix: VFB carried 55 um further in its
+    shielded track; the pair now holds within 0.2 %. The extra 15 fF sits on VFB, which Cff already
+    carries; the loop's margins moved by under 0.1°.
+31. **One mismatch sample's operating point by ngspice's transient fallback.** The dc bench, which
+    solved each of its twelve VIN and load points from scratch, fell back at tt, sample 4, VIN
+    1.26 V, 2 mA (extracted core), and the fallback returned VOUT 6 mV off its neighbours. Cause:
+    Newton's method from zero at that one point; any 1e12 Ω resistor or nodeset made it converge,
+    and 0 of 260 schematic samples failed. Fix: the bench sweeps VIN (10 mV steps) and the load
+    (0.5, 2, 3.5, 5 mA) as one DC analysis, each point starting from the last; 120 extracted
+    samples, no fallback.
 
 7. Open observations
 --------------------
