@@ -192,8 +192,8 @@ The whole circuit at typical, then a first look at the four corners.
     (schematic), since VREF_SS is a higher impedance at 100 kHz. The core with it is 28,776 um².
 30. **Matched pair VFB and VREF_SS 42 % apart in the extraction.** Cause: Magic counts about 13 fF
     of the soft-start MIM's plate edges as wiring on VREF_SS. Fix: VFB carried 55 um further in its
-    shielded track; the pair now holds within 0.2 %. The extra 15 fF sits on VFB, which Cff already
-    carries; the loop's margins moved by under 0.1°.
+    shielded track; the pair now holds within 0.2 %. The extra 15 fF sits on VFB, the divider's
+    41 kΩ node; the margins in the sign-off run are those of the core as drawn now.
 31. **One mismatch sample's operating point by ngspice's transient fallback.** The dc bench, which
     solved each of its twelve VIN and load points from scratch, fell back at tt, sample 4, VIN
     1.26 V, 2 mA (extracted core), and the fallback returned VOUT 6 mV off its neighbours. Cause:
