@@ -40,74 +40,91 @@ from sources with 2 ns edges through 1 kΩ, timed so.
 ## Results
 
 Every locked row and the project's own rows, worst over the four locked corners (tt, ss_cold, ss_hot,
-ff_hot), from two runs on 2026-12-24:
+ff_hot), from two runs of commit ee2483f on a clean clone, 2026-12-25:
 
-- **extracted**: `make test`, the sign-off run of signoff/crivreg.toml, with the drawn core extracted
-  by Magic (capacitance only) and the pass device and divider from their schematic (with estimated
-  wire loads; they are not drawn yet), mismatch rows in 30 fixed-seed samples a corner;
+- **extracted**: `.ci/run` (`make test`), the sign-off run of each configuration: signoff/crivreg.toml
+  with the drawn core extracted by Magic (capacitance only) and crivreg_pass (pass device, divider,
+  Cff, VG clamp, discharge) from its schematic with estimated wire loads, mismatch rows in 30
+  fixed-seed samples a corner; all three configurations end SIGNOFF PASS;
 - **schematic**: `signoff sim signoff/crivreg.toml function psrr loop load_step dc iq pass noise boost
-  --schematic --corner tt,ss_cold,ss_hot,ff_hot --samples 0`, every cell from its SPICE netlist.
-
-The model rows come from runs on 2026-12-25: the extracted column from `signoff run
-signoff/crivreg.toml`, the schematic column from `signoff sim signoff/crivreg.toml model --schematic
---corner tt,ss_cold,ss_hot,ff_hot`.
+  model wake pd modes --schematic`, every cell from its SPICE netlist, mismatch rows included.
 
 The rows that probe devices run on the schematic alone in signoff/crivreg_schematic.toml (`make
-test`), since the extraction renumbers devices and leaves the DC point as drawn.
+test`), since the extraction renumbers devices and leaves the DC point as drawn. The enables are
+driven from sources, timed as the sequence (section above); the sequencer is not built.
 
 | row | limit | schematic | extracted |
 |---|---|---|---|
-| regulates_tt: \|VOUT − 0.85 V\| after power-up, 0.5 and 5 mA, tt | ≤ 30 mV | 2.09 mV | 2.07 mV |
-| regulates: the same at every corner | ≤ 30 mV | 2.84 mV (ss_cold) | 2.83 mV (ss_cold) |
-| starts: from a 10 us VIN ramp | ≤ 50 us | 9.6 us (ss_cold) | 10.5 us (ss_cold) |
+| regulates_tt: \|VOUT − 0.85 V\| after power-up, 0.5 and 5 mA, tt | ≤ 30 mV | 2.11 mV | 2.09 mV |
+| regulates: the same at every corner | ≤ 30 mV | 2.84 mV (ss_cold) | 2.84 mV (ss_cold) |
+| starts: from a 10 us VIN ramp, enables from VIN ≥ 1.1 V | ≤ 50 us | 23.1 us (ss_cold) | 23.2 us (ss_cold) |
 | psrr_dc_5ma | ≥ 50 dB | 57.3 dB (ss_hot) | 57.4 dB (ss_hot) |
-| psrr_100k_0p5ma (stretch 30 dB) | ≥ 25 dB | 42.1 dB (ss_hot) | 42.3 dB (ss_cold) |
-| psrr_100k_5ma (stretch 30 dB) | ≥ 25 dB | 41.5 dB (ss_hot) | 41.8 dB (ss_cold) |
-| phase_margin, 0.5 to 5 mA | ≥ 45° | 66.7° (ff_hot, 0.5 mA) | 64.1° (ff_hot, 0.5 mA) |
-| gain_margin, 0.5 to 5 mA | ≥ 10 dB | 14.0 dB (ff_hot, 0.5 mA) | 12.4 dB (ff_hot, 0.5 mA) |
-| undershoot, 0.5 → 5 mA in 2 us | ≤ 200 mV | 8.9 mV (ss_hot) | 10.4 mV (ss_hot) |
+| psrr_100k_0p5ma (stretch 30 dB) | ≥ 25 dB | 40.5 dB (ss_hot) | 40.3 dB (ss_hot) |
+| psrr_100k_5ma (stretch 30 dB) | ≥ 25 dB | 40.0 dB (ss_hot) | 39.7 dB (ss_hot) |
+| phase_margin, 0.5 to 5 mA | ≥ 45° | 67.5° (ff_hot, 0.5 mA) | 66.5° (ff_hot, 0.5 mA) |
+| gain_margin, 0.5 to 5 mA | ≥ 10 dB | 14.2 dB (ff_hot, 0.5 mA) | 13.8 dB (ff_hot, 0.5 mA) |
+| undershoot, 0.5 → 5 mA in 2 us | ≤ 200 mV | 9.0 mV (ss_hot) | 9.3 mV (ss_hot) |
 | recovery to within 1 % | ≤ 5 us | 0 us | 0 us |
-| vout_accuracy, VIN 1.15 to 1.32 V, 0.5 to 5 mA | ≤ 30 mV | 2.75 mV (ss_cold) | 2.74 mV (ss_cold) |
-| vout_accuracy_mismatch | ≤ 30 mV | not run | 8.9 mV (ss_cold, sample 3) |
+| vout_accuracy, VIN 1.15 to 1.32 V, 0.5 to 5 mA | ≤ 30 mV | 2.76 mV (ss_cold) | 2.75 mV (ss_cold) |
+| vout_accuracy_mismatch, 30 samples a corner | ≤ 30 mV | 9.2 mV (ss_cold, sample 28) | 8.6 mV (ss_cold, sample 29) |
 | ground_current at 0.5 mA, tt (stretch 60 uA) | ≤ 100 uA | 39.4 uA | 39.3 uA |
 | pass_gm at 0.5 mA | ≥ 6 mS | 8.8 mS (ff_hot) | 8.8 mS (ff_hot; pass device schematic) |
-| model_psrr_100k: model against transistors, 0.5 and 5 mA | ≤ 3 dB | 0.011 dB (ss_cold, 5 mA) | 0.010 dB (ff_hot, 0.5 mA) |
-| output_noise, 10 Hz to 10 MHz (gates nothing) | none | 408 uVrms (largest) | 423 uVrms (largest) |
-| own: starts_seeded, 30 samples at ss_cold and ff_hot | ≤ 50 us | not run | 10.7 us (ss_cold, sample 22) |
-| own: starts_fast_ramp, 100 ns ramp | ≤ 50 us | 1.36 us (ss_cold) | 1.48 us (ss_cold) |
-| own: boost_phase_margin, 0.5 and 5 mA | ≥ 45° | 79.1° (ff_hot) | 91.0° (ss_hot) |
-| own: model_psrr_100k_0p5ma, the model's own PSRR | ≥ 25 dB | 42.1 dB (ss_hot) | 42.3 dB (ss_cold) |
-| own: model_psrr_100k_5ma, the same at 5 mA | ≥ 25 dB | 41.5 dB (ss_hot) | 41.8 dB (ss_cold) |
-| own: powerup_peak (stretch) | ≤ 892.5 mV | 972 mV (tt), missed | 974 mV (tt), missed |
-| own: stage1_gain, crivreg_core.toml | ≥ 60 dB | not run | 72.7 dB (ss_hot) |
-| own: core_area, crivreg_core.toml | ≤ 30,000 um² | — | 28,090 um² (drawn) |
-| own: sat_margin, crivreg_schematic.toml | ≥ 25 mV | 41.6 mV (ff_hot) | — |
-| own: sat_margin_mismatch, 30 samples a corner | ≥ 25 mV | 30.2 mV (ff_hot, sample 9) | — |
-| own: startup_off, start-up branch once running | ≤ 1 % | 0.033 % (ff_hot) | — |
+| model_psrr_100k: model against transistors, 0.5 and 5 mA | ≤ 3 dB | 0.032 dB (ss_cold) | 0.043 dB (ss_cold) |
+| output_noise, 10 Hz to 10 MHz (gates nothing) | none | 424 uVrms (largest) | 423 uVrms (largest) |
+| own: starts_seeded, 30 samples at ss_cold and ff_hot | ≤ 50 us | 23.1 us (ss_cold, sample 6) | 23.2 us (ss_cold, sample 3) |
+| own: starts_fast_ramp, 100 ns ramp | ≤ 50 us | 13.6 us (ss_cold) | 13.7 us (ss_cold) |
+| own: boost_phase_margin, 0.5 and 5 mA | ≥ 45° | 78.9° (ff_hot) | 83.4° (ss_hot) |
+| own: model_psrr_100k_0p5ma, the model's own PSRR | ≥ 25 dB | 40.5 dB (ss_hot) | 40.3 dB (ss_hot) |
+| own: model_psrr_100k_5ma, the same at 5 mA | ≥ 25 dB | 40.0 dB (ss_hot) | 39.7 dB (ss_hot) |
+| own: powerup_peak, 10 us VIN ramp | ≤ 892.5 mV | 852.8 mV (ss_cold) | 852.7 mV (ss_cold) |
+| own: psrr_min_1_20mhz (stretch) | ≥ 0 dB | −1.26 dB (ff_hot), missed | −1.25 dB (ff_hot), missed |
+| own: pd_current_tt, VIN current in power-down | ≤ 1 uA | 0.054 uA | 0.054 uA |
+| own: pd_current, every corner | ≤ 15 uA | 10.9 uA (ff_hot) | 10.9 uA (ff_hot) |
+| own: pd_vout, 20 us after power-down, no load | ≤ 50 mV | 3.36 mV (ff_hot) | 3.36 mV (ff_hot) |
+| own: wake_time, EN_BIAS to VOUT within 1 %, 8 MHz | ≤ 20 us | 13.7 us (ss_cold) | 13.7 us (ss_cold) |
+| own: wake_time_seeded, 30 samples at ss_cold and ff_hot | ≤ 20 us | 13.7 us (ss_cold, sample 22) | 13.8 us (ss_cold, sample 3) |
+| own: bias_start, EN_BIAS to BIAS_OK | ≤ 4 us | 0.05 us (ss_cold) | 0.08 us (ss_hot) |
+| own: bias_start_seeded, 30 samples at ss_cold | ≤ 4 us | 0.05 us | 0.07 us |
+| own: wake_peak | ≤ 892.5 mV | 852.8 mV (ss_cold) | 852.7 mV (ss_cold) |
+| own: wake_vref_dip, VREF pin through 10 kΩ | ≤ 10 mV | 4.40 mV (ff_hot) | 4.39 mV (ff_hot) |
+| own: ramp_drop_peak, EN_REG low 1 us in the ramp | ≤ 892.5 mV | 852.7 mV (ss_cold) | 852.7 mV (ss_cold) |
+| own: reg_drop_peak, EN_REG low 1 us in regulation | ≤ 892.5 mV | 852.7 mV (ss_cold) | 852.7 mV (ss_cold) |
+| own: reg_off_vout, EN_REG low in regulation, no load | ≤ 50 mV | 3.65 mV (ff_hot) | 3.65 mV (ff_hot) |
+| own: stage1_gain, crivreg_core.toml | ≥ 60 dB | — | 72.7 dB (ss_hot) |
+| own: core_area, crivreg_core.toml | ≤ 30,000 um² | — | 28,776 um² (drawn) |
+| own: sat_margin, stages 1 and 2 and the pass device | ≥ 25 mV | 41.3 mV (ff_hot) | — |
+| own: sat_margin_mismatch, 30 samples a corner | ≥ 25 mV | 32.2 mV (ss_hot, sample 6) | — |
+| own: startup_off, start-up branch once running | ≤ 1 % | 0.036 % (ff_hot) | — |
 
 The drawn core passes the kit's KLayout DRC deck, Magic's DRC (zero errors) and LVS in netgen
 (`make layout`; signoff/crivreg_core.toml ends SIGNOFF PASS); the own rule script finds no LU.b or
-wide-metal spacing violation on it. signoff/crivreg.toml ends SIGNOFF PASS (2026-12-25, with the
-model bench and both circuit faults). What is not met or not built stands in signoff/pending, which
-CI prints. `make crossings` records the same benches at five crossings of the corners
-(doc/crossings.rst, generated): every judged figure passes. doc/design_review.rst gives the run
-behind each review finding; doc/design_log.rst, each design failure met and its fix.
-doc/crivreg_core_layout.png is the drawn core, generated by layout/png.py (`make layout-png`).
+wide-metal spacing violation on it. Its matched pairs (VFB and VREF_SS, GL and GR, FL and FR, SBL and
+SBR) lie within 2 % of each other in wiring capacitance (layout/pairs.py on the extraction of the same
+run). signoff/crivreg.toml ends SIGNOFF PASS with the model bench and both circuit faults, and no run
+of it needed ngspice's transient fallback. What is not met or not built stands in signoff/pending,
+which CI prints. `make crossings` records the same benches at five crossings of the corners
+(doc/crossings.rst, generated from a clean clone of b7b90ff): every judged figure passes but the
+stretch row psrr_min_1_20mhz. doc/design_review.rst gives the run behind each review finding;
+doc/design_log.rst, each design failure met and its fix. doc/crivreg_core_layout.png is the drawn
+core, generated by layout/png.py (`make layout-png`).
 
 ## Records and output capacitance
 
 The recorded runs below are not part of CI; each writes its generated document into doc/.
 
-- `make records` (doc/records.rst, 2026-12-25): the flow's gcd, routed on the kit's cells and
-  simulated at gate level in Icarus with seeded inputs, 18 offset copies scaled to a 5 mA mean,
-  through 0.5 Ω, 1 nH and 5 nF to VIN, for 1.1 ms: VIN noise 223 uV rms (2.21 mV peak-to-peak), the
-  model's VOUT noise 159 uV rms, −3.0 dB. Most of the record's noise lies above 10 MHz, where the
-  regulator rejects little and the model is carried beyond the range it was held to.
-- `make cload-sweep` (doc/cload_sweep.rst, extracted core, four corners, 0.5 to 5 mA): PM ≥ 45° and
-  GM ≥ 10 dB hold from 0.1 pF to 150 pF of total output capacitance; 160 pF fails on GM at ff_hot,
-  0.5 mA (9.87 dB). A domain may add at most about 50 pF to the 100 pF.
+- `make records` (doc/records.rst, from a clean clone of ee2483f): the flow's gcd, routed on the
+  kit's cells and simulated at gate level in Icarus with seeded inputs, 18 offset copies scaled to a
+  5 mA mean, through 0.5 Ω, 1 nH and 5 nF to VIN, for 1.1 ms: VIN noise 223 uV rms (2.21 mV
+  peak-to-peak), the model's VOUT noise 165 uV rms, −2.6 dB. Most of the record's noise lies above
+  10 MHz, where the regulator rejects little and the model is carried beyond the range it was held
+  to.
+- `make cload-sweep` (doc/cload_sweep.rst, from a clean clone of b7b90ff, extracted core, four
+  corners, 0.5 to 5 mA): PM ≥ 45° and GM ≥ 10 dB hold from 0.1 pF to 160 pF of total output
+  capacitance; 200 pF fails on GM at ff_hot, 0.5 mA (9.87 dB). A domain may add at most about
+  60 pF to the 100 pF.
 - `make datasheet` (doc/datasheet.rst): electrical characteristics over the corners, typical curves
-  (doc/datasheet_*.png), the layout, the model's agreement, the records and what is unmet.
+  (doc/datasheet_*.png), power-down and wake-up, the layout with its paired-net table, the model's
+  agreement, the records and what is unmet; it runs only on a clean tree and names its commit.
 
 ## Model
 
@@ -120,7 +137,8 @@ reaches V1 and VG through a conductance, a capacitance and two lagging bias or m
 The bench `model` (model/run.py, `make model`) does, at the corner it runs at:
 
 - model/blocks.sp: the closed loop under five excitations (VREF, VIN, and unit currents into VOUT,
-  V1 and VG) at 0.5 and 5 mA, from the same header and netlist as the sign-off;
+  V1 and VG) at 0.5 and 5 mA, from the same header and netlist as the sign-off, with the enables
+  held high; stage 1's input is taken between VFB and the soft-started reference VREF_SS;
 - model/pass.sp: the pass device's gmL, gds, Cgs, Cgd and Cdb at 0.5 and 5 mA;
 - model/fit.py: each node's admittances by regression over the four runs that leave VIN alone, each
   VIN path as what remains of its node's current in the VIN run, then the fitted forms from 10 Hz to
@@ -129,8 +147,9 @@ The bench `model` (model/run.py, `make model`) does, at the corner it runs at:
   at 0.5 and 5 mA, against benches/psrr.sp run in the same command.
 
 Since each VIN path is fitted as the rest of its node's current in the VIN run, the agreement at
-100 kHz (at most 0.011 dB) mostly checks the fitted forms and the fixed-step integration against an
-independent psrr run. In design runs on the extracted core the model followed the transistors within
+100 kHz (at most 0.043 dB in the sign-off run of ee2483f) mostly checks the fitted forms and the
+fixed-step integration against an independent psrr run (design review DR14; listed in
+signoff/pending as model_fit). The model has no enables yet. In design runs on the extracted core the model followed the transistors within
 0.1 dB up to 316 kHz and 0.4 dB at 1 MHz, and read 1 to 1.5 dB high (optimistic) from 3 to 10 MHz;
 an earlier fit by plain regression of every term was up to 1.06 dB off at 100 kHz (ff_hot, 0.5 mA),
 because VIN also reaches stage 1's input pair.
@@ -141,7 +160,8 @@ simulation, fit or build. The testbench also reads VIN from a file of `time_s vi
 top of model/tb_crivreg.sv. tests/cases/model/run.sh holds the bench's known-answer tests (`make
 test`). The planted fault tests/cases/fault_model_boost_open.patch opens one stage-1 boost loop
 (XMC1's gate on PCB instead of GL, in the schematic and the layout script): the model's PSRR at
-100 kHz falls to 20 to 22 dB (6 dB at ss_hot), and its own rows refuse it.
+100 kHz falls to 20.6 to 21.7 dB (5.6 dB at ss_hot) against 40 to 44 dB, and its own rows refuse
+it.
 
 ## Set-up
 
