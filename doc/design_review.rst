@@ -18,14 +18,16 @@ The runs named in the tables below, with the netlist each simulates:
      - command
      - netlist
    * - sign-off
-     - ``make test`` (``signoff run`` on each configuration in signoff/), 2026-12-24
-     - crivreg.toml: core extracted (capacitance only), pass device and divider schematic;
+     - ``.ci/run`` (``make test``, ``signoff run`` on each configuration in signoff/) on a clean
+       clone of commit ee2483f, 2026-12-25
+     - crivreg.toml: core extracted (capacitance only), crivreg_pass schematic;
        crivreg_schematic.toml: schematic; crivreg_core.toml: core extracted
    * - review variants
      - ``make review-runs``: a patch from tests/cases on a copy, one bench
      - schematic (``--schematic``)
    * - crossings
-     - ``make crossings``, figures in the crivreg corner crossings document
+     - ``make crossings`` on a clean clone of b7b90ff, figures in the crivreg corner crossings
+       document
      - core extracted; istart and sat on the schematic
    * - design runs
      - one-off runs while sizing, named in the crivreg design log
@@ -57,38 +59,37 @@ its fix, the run that covers it and what that run gave:
      - loop sized at the hot corners with the gate capacitance: Cm1 4.5 pF, Cm2 0.6 pF (design log,
        item 7); Cm1 5.0 pF once the core was extracted (item 20)
      - loop bench, 0.5 to 5 mA, every corner (rows phase_margin, gain_margin); sign-off
-     - extracted core: PM 64.1 to 72.4°, GM 12.4 to 21.3 dB; the least of both at ff_hot, 0.5 mA
+     - extracted core: PM 66.5 to 73.7°, GM 13.8 to 23.6 dB; the least of both at ff_hot, 0.5 mA
    * - DR2
      - gmf = gm2 credited with cancelling an inner pole
      - medium
      - claim struck: gmf only cancels the right-half-plane zero of the Miller feed-through (see DR11)
      - loop, psrr and load_step with and without gmf; recorded run ``make review-runs``
        (tests/cases/dr2_no_gmf.patch)
-     - PM and GM move by 0.1°, 0.1 dB at ss_hot and ff_hot (table in section 4)
+     - PM and GM move by 0.06°, 0.12 dB at ss_hot and ff_hot (table in section 4)
    * - DR3
      - PSRR mechanism misstated: a model without the VIN paths into V1 and VG is 4 to 10 dB off
      - high
      - stage benches measure VIN→V1 and VIN→VG with three excitations (design log, item 9); the model
        carries both VIN paths, fitted from a five-excitation block run at each corner
      - ea1 and ea2 benches; rows psrr_100k_0p5ma, psrr_100k_5ma and model_psrr_100k; sign-off
-     - PSRR at 100 kHz 42.3 to 47.2 dB (0.5 mA) and 41.8 to 47.1 dB (5 mA), extracted core, least at
-       ss_cold; stage 1 at tt, extracted: gain 79.9 dB at 10 Hz, VIN→V1 −29.6 dB at 100 kHz (before
-       Cm1 went to 5.0 pF). Model against transistors at 100 kHz: at most 0.011 dB over the four
-       corners and both loads
+     - PSRR at 100 kHz 40.3 to 43.9 dB (0.5 mA) and 39.7 to 43.7 dB (5 mA), extracted core, least at
+       ss_hot; stage 1 gain 72.7 to 82.1 dB at 10 Hz (crivreg_core.toml, extracted). Model against
+       transistors at 100 kHz: at most 0.043 dB over the four corners and both loads (see DR14)
    * - DR4
      - DC PSRR bounded by stage 1's VIN-side conductance: 46 to 48 dB against the locked 50 dB
      - high
      - regulated NMOS cascodes on both folding branches (design log, item 1); since DR13's repair
        the mirror's ratio moves with VIN (design log, item 14)
      - row psrr_dc_5ma, every corner; ea1 bench VIN→V1; sign-off
-     - 57.4 dB (ss_hot) to 61.7 dB, extracted core: the locked 50 dB is met, the architecture's
+     - 57.4 dB (ss_hot) to 61.9 dB, extracted core: the locked 50 dB is met, the architecture's
        58 dB budget is missed by 0.6 dB at ss_hot (signoff/pending, psrr_dc_budget)
    * - DR5
      - pole at VFB (41 kΩ with about 0.2 pF) costs about 10° at fu
      - medium
      - Cff, a 10 × 10 um MIM across R1; the loop bench keeps the divider and Cff in the loop
      - loop bench PM, every corner; sign-off
-     - PM at least 64.1° at every corner and load, extracted core
+     - PM at least 66.5° at every corner and load, extracted core
    * - DR6
      - load_step bench could not fail, or could void itself
      - medium
@@ -96,17 +97,17 @@ its fix, the run that covers it and what that run gave:
        that voids the run
      - rows undershoot and recovery, every corner (sign-off); recorded runs ``make review-runs``:
        Cm1 × 4 (dr6_cm1_x4.patch) and a loop made slow on purpose (dr6_slow_loop.patch), tt
-     - undershoot 8.4 to 10.4 mV, recovery 0 us, extracted core. Cm1 × 4: undershoot 9.1 mV,
-       recovery 0 us (the edge is carried by the inner Miller loop); slow loop: recovery 5.97 us
-       (over the 5 us limit), so the figure does move
+     - undershoot 7.6 to 9.3 mV, recovery 0 us, extracted core. Cm1 × 4: undershoot 9.1 mV,
+       recovery 0 us (the edge is carried by the inner Miller loop); slow loop: recovery 11.0 us
+       (over the 5 us limit), so the figure does move; schematic, ``make review-runs`` on ee2483f
    * - DR7
      - V1's headroom at ff_hot not budgeted
      - high
      - folding nodes at a boost amplifier's VGS plus a PTAT drop (design log, items 3, 5, 6); stage-2
        device L 3.3u to centre V1 (item 13)
      - sat bench, rows sat_margin and sat_margin_mismatch (crivreg_schematic.toml); sign-off
-     - least VDS − VDsat of stages 1 and 2: 41.6 mV nominal (ff_hot), 30.2 mV in the worst of 120
-       samples (ff_hot, sample 9); schematic
+     - least VDS − VDsat of stages 1 and 2 and the pass device: 41.3 mV nominal (ff_hot), 32.2 mV
+       in the worst of 120 samples (ss_hot, sample 6); schematic
    * - DR8
      - start-up not shown under mismatch or at other ramp rates; off-state leakage at ff_hot
      - high
@@ -114,18 +115,20 @@ its fix, the run that covers it and what that run gave:
      - rows starts_seeded, starts_fast_ramp (sign-off, extracted core), startup_off (istart bench,
        schematic); design run with the core held off by 10 MΩ at ss_cold; recorded run
        ``make slow-ramp``
-     - 30 samples at ss_cold and ff_hot: 7.9 to 10.7 us; 100 ns ramp: 0.91 to 1.48 us; start-up
-       branch at most 0.033 % of the core current (ff_hot), 0.058 % over the crossings. Held-off
-       core: starts from 10 us and 100 ns ramps, stays off with the injector removed (795 mV
-       error). ``make slow-ramp``, 1 ms ramp at ss_cold and ff_hot: VOUT within 1 % at 754 and
-       654 us from the ramp's start (it follows the ramp; the start-up rows, set for 10 us, miss
-       there as expected), regulation error 2.83 and 0.92 mV, schematic
+     - the enables now wait for VIN to pass 1.1 V and the soft start follows: 30 samples at ss_cold
+       and ff_hot 18.4 to 23.2 us; 100 ns ramp 10.1 to 13.7 us; start-up branch at most 0.036 % of
+       the core current (ff_hot), 0.065 % over the crossings. Held-off core (design run on the first
+       circuit, not repeated with the enables): started from 10 us and 100 ns ramps, stayed off
+       with the injector removed. ``make slow-ramp``, 1 ms ramp at ss_cold and ff_hot: VOUT within
+       1 % at 970 and 843 us from the ramp's start, 13 and 10 us after VIN passes 1.1 V (the
+       start-up rows, set for 10 us, miss there as expected), regulation error 2.84 and 0.96 mV,
+       schematic
    * - DR9
      - function windows could fall before a slow but legal start-up
      - low
      - timeline: ramp 0 to 10 us, 0.5 mA window from 55 us, ripple, 5 mA window to 100 us
      - function bench, every corner; sign-off
-     - start-up 7.9 to 10.5 us; regulation error at most 2.83 mV in the windows, extracted core
+     - start-up 18.4 to 23.2 us; regulation error at most 2.84 mV in the windows, extracted core
 
 3. Review of the first circuit
 ------------------------------
@@ -149,8 +152,7 @@ severity as given there:
      - boost bench: a Tian probe inserted by net name (GL, GR) into a copy of the netlist it is
        handed, failing when the net is missing; row boost_phase_margin ≥ 45°
      - boost bench at 0.5 and 5 mA, every corner; sign-off
-     - extracted core: PM 91.0 to 91.6°; schematic (design run): 79.1 to 81.8°, unity gain near
-       17 MHz
+     - extracted core: PM 83.4 to 85.3°, unity gain 12.7 to 13.7 MHz; schematic: 78.9 to 81.7°
    * - DR11
      - the feedforward gmf does no measurable work
      - medium
@@ -159,15 +161,16 @@ severity as given there:
        budget of ground current
      - loop, psrr and load_step with and without gmf at ss_hot and ff_hot, 0.5 mA, schematic;
        recorded run ``make review-runs``
-     - differences of 0.1° PM, 0.1 dB GM, 0.05 dB PSRR and 0.02 mV overshoot (section 4)
+     - differences of 0.06° PM, 0.12 dB GM, 0.04 dB PSRR and 0.02 mV overshoot (section 4); see
+       DR16
    * - DR12
      - VOUT overshoots at power-up and no row sees it
      - medium
-     - project stretch row powerup_peak (at most 892.5 mV) printed by the function bench; the soft
-       start comes with the power-down state
+     - the enables held low until VIN passes 1.1 V, then the soft start; powerup_peak (at most
+       892.5 mV) is now a binding project row
      - function bench, every corner; sign-off
-     - missed: 974.0 mV at tt, 852.7 mV at ss_cold from a 10 us ramp, extracted core; listed in
-       signoff/pending
+     - met: 850.9 to 852.7 mV from a 10 us ramp (most at ss_cold), extracted core; was 974.0 mV at tt
+       without the soft start
    * - DR13
      - stage 1's cascoded PMOS mirror load barely saturated at low VIN: 2.3 mV in the worst sample
      - high
@@ -175,13 +178,13 @@ severity as given there:
        device L 3.3u (design log, item 13)
      - sat bench, rows sat_margin (nominal) and sat_margin_mismatch (30 samples at each corner);
        sign-off, schematic
-     - least margin 41.6 mV nominal (ff_hot), 30.2 mV over 120 samples; limit 25 mV
+     - least margin 41.3 mV nominal (ff_hot), 32.2 mV over 120 samples; limit 25 mV
 
-4. DR11 runs
-------------
+4. DR11 and DR16 runs
+---------------------
 
-With and without gmf, at 0.5 mA, schematic (``signoff sim ... loop psrr load_step --schematic`` and
-``make review-runs``):
+With and without gmf, at 0.5 mA, schematic, on commit ee2483f (``signoff sim ... loop psrr load_step
+--schematic`` and, without gmf, ``make review-runs``):
 
 .. list-table::
    :header-rows: 1
@@ -194,28 +197,28 @@ With and without gmf, at 0.5 mA, schematic (``signoff sim ... loop psrr load_ste
      - release overshoot (mV)
    * - ss_hot
      - with
-     - 67.34
-     - 15.00
-     - 42.12
-     - 3.27
+     - 68.03
+     - 15.27
+     - 40.51
+     - 3.32
    * - ss_hot
      - without
-     - 67.40
-     - 14.90
-     - 42.17
-     - 3.29
+     - 68.09
+     - 15.16
+     - 40.55
+     - 3.33
    * - ff_hot
      - with
-     - 66.72
-     - 14.00
-     - 45.84
-     - 3.32
+     - 67.51
+     - 14.23
+     - 44.27
+     - 3.37
    * - ff_hot
      - without
-     - 66.78
-     - 13.89
-     - 45.89
-     - 3.34
+     - 67.56
+     - 14.11
+     - 44.31
+     - 3.40
 
 5. Second review of the plan
 ----------------------------
@@ -272,7 +275,7 @@ datasheet), with its severity as given there:
        curve runs to 20 MHz and its caption says where ripple is amplified; three attempts to lift
        it (design log, item 25), none kept
      - psrr bench, every corner; sign-off (extracted) and design runs (schematic)
-     - @PSRRMIN@; listed in signoff/pending
+     - missed: least −1.25 dB at ff_hot, 0.5 mA, and below 0 dB at every corner and load (−0.18 dB at best), extracted core; −1.24 dB at ff_hot_lo over the crossings; listed in signoff/pending
    * - DR16
      - gmf does no measurable work, and the zero it is said to cancel is shown by no run
      - medium
@@ -281,11 +284,11 @@ datasheet), with its severity as given there:
        50 dB wherever the loop could see it. No job found within the ground-current stretch: gmf
        at 4 and 6 times its size (12 and 18 uA more at tt) raised the gain margin at ff_hot,
        0.5 mA by 0.36 and 0.59 dB (its current adds to the pass device's) and left the release
-       overshoot unchanged, also with a 100 ns edge
+       overshoot unchanged, also with a 100 ns edge (design runs, schematic)
      - loop, psrr and load_step with and without gmf at ss_hot and ff_hot, and bench ffwd (V1 to
        VOUT, loop open, to 10 GHz) as drawn, without gmf, without Cm1, and without both; recorded
        run ``make review-runs``, schematic
-     - section 7: with Cm1 in place V1 to VOUT at 1 GHz reads −26.5 dB and 1.0° with or without
+     - section 4 (margins, PSRR, overshoot) and section 7: with Cm1 in place V1 to VOUT at 1 GHz reads −26.5 dB and 1.0° with or without
        gmf; with Cm1 lifted it reads −79.4 dB, −319.5° with gmf and −88.6 dB, −225.8° without
        (ss_hot): the cancellation shows only there
    * - DR17
@@ -304,7 +307,7 @@ datasheet), with its severity as given there:
        cascodes as ABBAABBA, end dummies on every matched row and at every change of size
      - paired-net table from the extraction (layout/pairs.py, the datasheet's layout section); PSRR
        and offset rows on the extracted core; sign-off
-     - @PAIRS@
+     - every matched pair holds: VFB 33.47 and VREF_SS 33.54 fF (0.2 %), 0.43 and 0.29 fF to VIN; GL 20.35 and GR 20.05 fF (1.5 %), 0.47 fF each to VIN; FL 86.5 and FR 88.2 fF (1.9 %); SBL 21.0 and SBR 20.6 fF (1.9 %). Extracted core: vout_accuracy_mismatch at most 8.6 mV (ss_cold, sample 29), PSRR at 100 kHz at least 40.3 dB
    * - DR19
      - metal density not checked
      - medium
@@ -319,7 +322,7 @@ datasheet), with its severity as given there:
        resistance and the divider's sense point come with the drawn pass cell
      - sat bench, rows sat_margin and sat_margin_mismatch (crivreg_schematic.toml), every corner;
        sign-off
-     - @SAT@
+     - least margin 41.3 mV nominal (ff_hot) and 32.2 mV over 120 samples (ss_hot, sample 6), stages 1 and 2 and the pass device together; schematic
    * - DR26
      - with the extracted core, function and load_step at ss_cold reach t = 0 only by ngspice's
        transient fallback
@@ -329,50 +332,13 @@ datasheet), with its severity as given there:
        three floating poly nets are each rppd's own body and do no harm at DC
      - full sign-off run, every bench, every corner and sample: no fallback note; 8 shuffled
        orders of the extracted deck
-     - @FALLBACK@
+     - no run of the sign-off (424 ngspice runs of the three configurations, ee2483f) fell back; the cause shown by the shuffled orders (design log, item 28); one dc mismatch sample that fell back in a design run was met by sweeping the dc bench (item 31)
 
-7. DR16 runs
-------------
+7. DR16: V1 to VOUT
+-------------------
 
-With and without gmf at 0.5 mA, schematic (``make review-runs``; the runs with gmf from the same
-benches on the schematic), and V1 to VOUT with the loop open (bench ffwd):
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - gmf
-     - PM (°)
-     - GM (dB)
-     - PSRR 100 kHz (dB)
-     - release overshoot (mV)
-   * - ss_hot
-     - with
-     - 68.03
-     - 15.27
-     - 40.51
-     - 3.32
-   * - ss_hot
-     - without
-     - 68.09
-     - 15.16
-     - 40.55
-     - 3.33
-   * - ff_hot
-     - with
-     - 67.51
-     - 14.23
-     - 44.27
-     - 3.37
-   * - ff_hot
-     - without
-     - 67.56
-     - 14.11
-     - 44.31
-     - 3.40
-
-V1 to VOUT with the loop open (bench ffwd, ``make review-runs``), magnitude and phase at 100 MHz and
-1 GHz:
+V1 to VOUT with the loop open (bench ffwd, ``make review-runs``, schematic, commit ee2483f's
+circuit), magnitude and phase at 100 MHz and 1 GHz:
 
 .. list-table::
    :header-rows: 1
@@ -436,7 +402,7 @@ analog half is built in this work; the sequencer and the current limit are not:
      - in the plan: CLK 8 to 12 MHz, BIAS ends on BIAS_OK and 16 cycles, RAMP 192 cycles; the soft
        start is built (tau about 2 us) and sets the time READY must wait for
      - wake bench at 8 MHz timing, every corner; ready_margin comes with the sequencer
-     - @DR21@
+     - wake_time at most 13.7 us at ss_cold (extracted): VOUT within 1 % 11.7 us after EN_REG, so at 12 MHz (RAMP 16 us) READY would follow by about 4.3 us; ready_margin is not built (signoff/pending, power_down)
    * - DR22
      - the current limit could not meet both its window and the short-circuit bound
      - high
@@ -450,7 +416,7 @@ analog half is built in this work; the sequencer and the current limit are not:
        EN_REG; the switches on sensitive nets return to buffered enables (design log, item 23);
        rows pd_current_tt, pd_current, pd_vout
      - pd bench, every corner; sign-off
-     - @DR23@
+     - pd_current 0.054 uA at tt, at most 10.9 uA (ff_hot); pd_vout at most 3.4 mV (ff_hot), extracted core; 10.8 uA at ff_hot_slowpass over the crossings; the flops' share is not built yet
    * - DR24
      - the EN rules contradicted each other
      - medium
@@ -463,7 +429,7 @@ analog half is built in this work; the sequencer and the current limit are not:
      - the benches that ramp VIN hold both enables low until VIN has passed 1.1 V, as the SoC's
        power-on reset would; BIAS_OK stays low while VIN ramps (design log, item 26)
      - function bench, every corner, 10 us and 100 ns ramps; row powerup_peak; ``make slow-ramp``
-     - @DR25@
+     - powerup_peak 850.9 to 852.7 mV at the four corners, extracted core; BIAS_OK first rises after EN_BIAS at every corner (function bench, schematic design run); ``make slow-ramp``: 852.8 mV at ss_cold
    * - DR27
      - the whole sequencer as transistors in every power-up run
      - high
