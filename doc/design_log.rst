@@ -142,7 +142,7 @@ The whole circuit at typical, then a first look at the four corners.
     capacitance.
 
 6. Power-down and soft start
----------------------------
+----------------------------
 
 23. **VOUT 15 mV low at ff_hot with the soft start in place.** Cause: the NMOS that holds the
     soft-start capacitor low while EN_REG is low sat at VGS = 0 in regulation and leaked 14.7 nA at
