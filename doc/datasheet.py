@@ -433,8 +433,8 @@ def power_part(nets, pd_runs, netlist, issues):
     for c in CORNERS:
         row = [c]
         for t in PD_TEMPS:
-            v = [x for r in pd_runs if r["corner"] == c and r["at"] == f"temp_{t}"
-                 for n, x in r["figs"] if n == "pd_current_ua"]
+            v = [x for r in pd_runs if r["corner"] == c and r["at"].startswith("temp_")
+                 and float(r["at"][len("temp_"):]) == t for n, x in r["figs"] if n == "pd_current_ua"]
             if len(v) != 1:
                 fail(f"R4: pd.pd_current_ua at {c}, {t} °C: {len(v)} values")
             row.append(fmt(v[0]))
