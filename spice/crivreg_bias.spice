@@ -51,10 +51,8 @@ XP5b yp  PCB VIN VIN sg13_lv_pmos w=0.4u l=2u
 * the core conducts. Running, XE10 is off (BIAS_OK high), XS1 sees VSG =
 * VIN - SNS below |VTp|, XS2 holds st below 1 mV and XS3 sees VGS =
 * st - ng < 0: the start-up shuts off.
-* XS1: L 20u; starts the core from 100 ns and 10 us ramps and from
-* power-down within 0.1 us with 20 fF on st (fed from yp in power-down's
-* weakly biased PCB branch, it took 4.3 us at tt and never started at
-* ss_cold with that wiring)
+* XS1: L 20u; from VIN, so the core starts within 0.3 us of EN_BIAS even
+* with 20 fF on st (from yp it hung on the starved PCB branch)
 XS1 st  SNS ys  VIN sg13_lv_pmos w=0.15u l=20u
 * NB mirror, about 0.5 uA: over 100 x what XS1 gives once NB is up
 XS2 st  NB  VSS VSS sg13_lv_nmos w=0.5u  l=2u
