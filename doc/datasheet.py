@@ -64,7 +64,7 @@ PINS = {"VIN": ("supply", "input supply, 1.15 to 1.32 V; feeds the bias, both st
         "VREF": ("input", "0.35 V reference, through its source impedance; reaches stage 1's PMOS input pair "
                           "through the soft start's 830 kΩ and 2.4 pF, and draws at most 0.42 uA"),
         "VOUT": ("output", "0.85 V regulated output, 0.5 to 5 mA, with the domain's 100 pF; pulled to VSS through "
-                           "about 1.3 kΩ while EN_REG is low"),
+                           "0.35 to 0.47 kΩ while EN_REG is low"),
         "VSS": ("ground", "ground; the divider's lower leg and every NMOS source"),
         "EN_BIAS": ("input, CMOS from VIN", "high: bias and both stages on, start-up armed; low: every branch of "
                                             "the bias and both stages cut"),

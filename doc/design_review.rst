@@ -412,7 +412,7 @@ analog half is built in this work; the sequencer and the current limit are not:
    * - DR23
      - power-down current over budget at ff_hot
      - high
-     - every branch cut by EN_BIAS; VG clamped to VIN and VOUT discharged through about 1.3 kΩ by
+     - every branch cut by EN_BIAS; VG clamped to VIN and VOUT discharged through 0.35 to 0.47 kΩ by
        EN_REG; the switches on sensitive nets return to buffered enables (design log, item 23);
        rows pd_current_tt, pd_current, pd_vout
      - pd bench, every corner; sign-off

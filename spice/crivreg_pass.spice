@@ -37,8 +37,8 @@ XMI1   ENB  EN_REG VIN VIN sg13_lv_pmos w=0.6u l=0.2u
 XMI2   ENB  EN_REG VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 * VG clamp: pass VSG 0 against stage 2's sink (5 uA at ff_hot)
 XMCL   VG   EN_REG VIN VIN sg13_lv_pmos w=2u l=0.13u
-* VOUT discharge, about 1.3 kOhm at ss_cold (limit 4 kOhm): holds the
-* pass device's 10 uA leakage at ff_hot to about 10 mV
+* VOUT discharge, 0.35 to 0.47 kOhm (limit 4 kOhm): holds the
+* pass device's 10.9 uA leakage at ff_hot to 3.4 mV
 XMDIS  VOUT ENB   VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * estimated wire loads: pass gate, VFB run

@@ -29,7 +29,7 @@ file under spice/, each device with the reason for its size beside it; benches u
 
 EN_BIAS, EN_REG and BIAS_OK are CMOS levels referred to VIN. EN_BIAS low cuts every branch of the
 bias and both stages and disarms the start-up; BIAS_OK rises once the bias runs. EN_REG low clamps
-the pass device's gate to VIN, discharges VOUT through about 1.3 kΩ and holds the soft-start
+the pass device's gate to VIN, discharges VOUT through 0.35 to 0.47 kΩ and holds the soft-start
 capacitor low; EN_REG high releases the loop, and stage 1's reference rises from VREF through the
 soft start (about 2 us), so that VOUT follows without overshoot. The sequence, until the sequencer
 exists: both enables low while VIN ramps, until VIN has passed 1.1 V (the SoC's power-on reset);
