@@ -40,7 +40,8 @@ from sources with 2 ns edges through 1 kΩ, timed so.
 ## Results
 
 Every locked row and the project's own rows, worst over the four locked corners (tt, ss_cold, ss_hot,
-ff_hot), from two runs of commit ee2483f on a clean clone, 2026-12-25:
+ff_hot), from two runs of commit ee2483f on a clean clone, 2026-12-25 (later commits change the
+cells' comments, the documents and their generators, not a device):
 
 - **extracted**: `.ci/run` (`make test`), the sign-off run of each configuration: signoff/crivreg.toml
   with the drawn core extracted by Magic (capacitance only) and crivreg_pass (pass device, divider,
