@@ -121,8 +121,8 @@ its fix, the run that covers it and what that run gave:
        circuit, not repeated with the enables): started from 10 us and 100 ns ramps, stayed off
        with the injector removed. ``make slow-ramp``, 1 ms ramp at ss_cold and ff_hot: VOUT within
        1 % at 970 and 843 us from the ramp's start, 13 and 10 us after VIN passes 1.1 V (the
-       start-up rows, set for 10 us, miss there as expected), regulation error 2.84 and 0.96 mV,
-       schematic
+       start-up rows, set for 10 us, miss there as expected), regulation error 2.84 and 0.99 mV,
+       schematic, on a clean clone of 43c2e2d
    * - DR9
      - function windows could fall before a slow but legal start-up
      - low
