@@ -22,7 +22,7 @@ CORNER    ?= tt
 comma     := ,
 
 .PHONY: help setup needs spice pex model crossings test slow-ramp review-runs layout layout-gds layout-png \
-	records datasheet cload-sweep
+	records datasheet cload-sweep seq
 
 help:
 	@echo "make setup        install what the targets need (Debian packages, Python modules), check the rest"
@@ -32,6 +32,7 @@ help:
 	@echo "make model [same arguments]  fit the model at one corner, Verilator against the transistor PSRR"
 	@echo "make layout       draw the core, DRC in Magic and KLayout, LVS, own rule script"
 	@echo "make layout-png   layout picture into doc/"
+	@echo "make seq          sequencer through the stock flow into build/seq: netlist, GDS, LEF, figures"
 	@echo "make test         layout, rule-script and model tests, signoff run on each configuration, pending list"
 	@echo "make crossings    shortest benches at the corner crossings, into doc/crossings.rst"
 	@echo "make slow-ramp    function bench from a 1 ms VIN ramp at ss_cold and ff_hot"
@@ -52,11 +53,12 @@ NEED_pex         := $(NEED_layout-gds) $(NEED_spice)
 NEED_model       := $(NEED_layout-gds) $(NEED_spice) verilator c++ make
 NEED_layout      := $(NEED_layout-gds) signoff klayout netgen
 NEED_layout-png  := $(NEED_layout-gds) py:klayout.lay py:matplotlib py:PIL
+NEED_seq         := flow make openroad yosys klayout awk
 NEED_crossings   := $(NEED_layout-gds) $(NEED_spice) clean
 NEED_slow-ramp   := $(NEED_spice)
 NEED_review-runs := $(NEED_spice) patch
 NEED_cload-sweep := $(NEED_layout-gds) $(NEED_spice) clean
-NEED_test        := $(NEED_model) $(NEED_layout) iverilog vvp patch awk py:numpy
+NEED_test        := $(NEED_model) $(NEED_layout) $(NEED_seq) iverilog vvp patch awk py:numpy
 NEED_datasheet   := $(NEED_model) $(NEED_layout) py:numpy py:matplotlib clean
 NEED_records     := $(NEED_model) flow yosys openroad iverilog vvp awk py:numpy clean
 
@@ -259,8 +261,12 @@ crossings: needs layout-gds
 	$(PYTHON) benches/figures.py doc/crossings.rst "crivreg corner crossings" "make crossings" \
 	  benches/crossings.toml build/crossings/nets benches/crossings_devices.toml build/crossings/devices
 
-# CI: layout built, rule script and its tests, model and records tests, every configuration, pending list
-test: needs layout-gds
+# sequencer routed by the stock flow; build/seq/crivreg_seq.v is the co-simulation's netlist
+seq: needs
+	bash rtl/flow.sh build/seq
+
+# CI: layout and sequencer built, rule script and its tests, model and records tests, every configuration, pending list
+test: needs layout-gds seq
 	@status=0; \
 	echo "== rule script: known-answer tests"; \
 	bash tests/cases/rules/run.sh || status=1; \
