@@ -33,6 +33,10 @@ export MAKE_TRACKS       = $(here)/seq_tracks.tcl
 # Liberty's fanout limit of 8 binds the tree as well.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# The stock arguments, less the latency balancing across the clock gate
+# and the dummy loads: their buffers toggled in ON, a third of the power.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
+  -sink_clustering_size 8 -no_insertion_delay -dont_use_dummy_load
 
 # ---- timing repair after the tree ----
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -15,9 +15,17 @@ module crivreg_seq (
   localparam int BIAS_MIN = 16;          // cycles, 1.6 us
   localparam int RAMP_LEN = 192;         // cycles, 16 us at 12 MHz
 
+  // ---- clock gate: latch open while CLK is low, then AND ----
+  // Only the EN sampler is clocked in OFF and ON, for the logic current;
+  // the rest while the reset releases or a change is due.
+  logic rst_n, busy, gate;
+  always_latch
+    if (!CLK) gate = !rst_n || busy;
+  wire clk_g = CLK & gate;
+
   // ---- reset: asserted at once, released through two flops ----
-  logic rst_q1, rst_n;
-  always_ff @(posedge CLK or negedge RST_N)
+  logic rst_q1;
+  always_ff @(posedge clk_g or negedge RST_N)
     if (!RST_N) begin
       rst_q1 <= 1'b0;
       rst_n  <= 1'b0;
@@ -42,8 +50,9 @@ module crivreg_seq (
   wire en_low  = ~(en_sync[1] | en_hist[0] | en_hist[1]);
 
   // ---- BIAS_OK: two synchronising flops ----
+  // Clocked in BIAS: its 16 cycles flush a stale sample.
   logic [1:0] ok_sync;
-  always_ff @(posedge CLK or negedge rst_n)
+  always_ff @(posedge clk_g or negedge rst_n)
     if (!rst_n) ok_sync <= 2'b00;
     else        ok_sync <= {ok_sync[0], BIAS_OK};
 
@@ -57,7 +66,8 @@ module crivreg_seq (
 
   (* fsm_encoding = "none" *) logic [2:0] state;
   logic [7:0] cnt;                       // cycles in BIAS or RAMP
-  always_ff @(posedge CLK or negedge rst_n)
+  assign busy = !((state == OFF && !en_high) || (state == ON && !en_low));
+  always_ff @(posedge clk_g or negedge rst_n)
     if (!rst_n) begin
       state <= OFF;
       cnt   <= '0;

@@ -22,7 +22,7 @@ for f in "$lib/sg13g2_stdcell_slow_1p08V_125C.lib" "$lib/sg13g2_stdcell_fast_1p3
          "$lib/sg13g2_stdcell_typ_1p20V_25C.lib" "$platform/rcx_patterns.rules"; do
     [ -f "$f" ] || fail "the platform lacks $f"
 done
-for t in make openroad yosys klayout; do
+for t in make openroad yosys klayout iverilog vvp; do
     command -v $t >/dev/null || fail "$t is not on PATH"
 done
 for f in crivreg_seq.sv crivreg_seq.sdc config.mk seq_pdn.tcl seq_tracks.tcl seq_fastroute.tcl \
@@ -58,6 +58,19 @@ grep -q 'DRT-0198\] Complete detail routing' "$logs/5_2_route.log" \
 viol=$(sed -n 's/.*DRT-0199\]  *Number of violations = \([0-9][0-9]*\)\.$/\1/p' "$logs/5_2_route.log" | tail -1)
 [ -n "$viol" ] || fail "no violation count in $logs/5_2_route.log"
 
+# ---- activity in ON: the routed netlist in Icarus, no delays ----
+cells=${PDK_ROOT:-}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+for f in "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v" "$here/../benches/seq_activity.sv"; do
+    [ -f "$f" ] || fail "$f is missing (PDK_ROOT, or the project's benches)"
+done
+iverilog -g2012 -o "$out/activity.vvp" "$here/../benches/seq_activity.sv" "$out/crivreg_seq.v" \
+    "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v" > "$out/activity_compile.log" 2>&1 \
+    || { tail -5 "$out/activity_compile.log" >&2; fail "Icarus did not compile the routed netlist"; }
+vvp -n "$out/activity.vvp" +vcd="$out/activity.vcd" > "$out/activity.log" 2>&1 \
+    || { tail -5 "$out/activity.log" >&2; fail "the activity run stopped (log: $out/activity.log)"; }
+grep -q '^seq_activity: 200 cycles of ON dumped$' "$out/activity.log" && [ -s "$out/activity.vcd" ] \
+    || fail "the activity run dumped no ON state (log: $out/activity.log)"
+
 # ---- slack at each corner, power at typical: one session each ----
 figures=""
 for mode in slow fast power; do
@@ -67,7 +80,7 @@ for mode in slow fast power; do
         power) l=$lib/sg13g2_stdcell_typ_1p20V_25C.lib ;;
     esac
     SEQ_MODE=$mode SEQ_LIB=$l SEQ_ODB=$res/6_final.odb SEQ_SPEF=$res/6_final.spef \
-    SEQ_SDC=$here/crivreg_seq.sdc openroad -no_init -exit "$here/seq_figures.tcl" \
+    SEQ_SDC=$here/crivreg_seq.sdc SEQ_VCD=$out/activity.vcd openroad -no_init -exit "$here/seq_figures.tcl" \
         > "$out/figures_$mode.log" 2>&1 \
         || { tail -20 "$out/figures_$mode.log" >&2; fail "the $mode session stopped (log: $out/figures_$mode.log)"; }
     got=$(grep -E '^seq_[a-z_]+ = -?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$' "$out/figures_$mode.log")

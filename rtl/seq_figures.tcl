@@ -2,7 +2,7 @@
 # seq_figures.tcl - routed sequencer: slack at one corner, or power
 # ==========================================================================
 # openroad -no_init -exit; environment SEQ_MODE (slow, fast or power),
-# SEQ_LIB (that corner's Liberty alone), SEQ_ODB, SEQ_SPEF, SEQ_SDC.
+# SEQ_LIB (that corner's Liberty alone), SEQ_ODB, SEQ_SPEF, SEQ_SDC, SEQ_VCD.
 proc need {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         puts stderr "seq_figures.tcl: $name is not set"
@@ -28,17 +28,14 @@ if {$mode eq "slow" || $mode eq "fast"} {
     puts "seq_setup_${mode}_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd max]]]"
     puts "seq_hold_${mode}_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd min]]]"
 } elseif {$mode eq "power"} {
-    # CLK at 10 MHz, state ON: EN, BIAS_OK and RST_N held high and every flop
-    # holding its state, so no pin but the clock tree's switches. Each pin is
-    # taken as held at 1: in ON every flop but one count bit (191) holds a 1
-    # with D equal to Q, and the flops' clock energy depends on that state.
+    # CLK at 10 MHz, state ON: activity from a gate-level run of this
+    # netlist, so that the clock gates count as they switch
     create_clock -name clk -period 100 [get_ports CLK]
     set_propagated_clock [all_clocks]
     set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
     set_load 0.010 [all_outputs]
     read_spef [need SEQ_SPEF]
-    set_power_activity -input -density 0 -duty 1
-    set_power_activity -global -density 0 -duty 1
+    read_vcd -scope seq_activity/dut [need SEQ_VCD]
     report_power -digits 6
     set total [lindex [sta::design_power [sta::cmd_scene]] 3]
     # cells and their area, fillers aside
