@@ -10,10 +10,13 @@ module crivreg #(
   parameter real DT = 100e-12            // s
 ) (
   input  logic clk,                      // one rising edge a step
-  input  logic rst,                      // holds the operating point, latches the load
+  input  logic rst,                      // holds the start state, latches the load
+  input  logic en_bias,                  // bias and both stages on
+  input  logic en_reg,                   // loop released, soft start runs
   input  real  vin,                      // V, held between rising edges
   input  real  iload,                    // A, out of VOUT
-  output real  vout                      // V
+  output real  vout,                     // V
+  output logic bias_ok                   // bias started
 );
 
   // fitted at one corner: _LO at 0.5 mA, _HI at 5 mA
@@ -34,12 +37,20 @@ module crivreg #(
     return tau > TAU_FLOOR ? tau : TAU_FLOOR;
   endfunction
 
+  // pass device: F = ln^2(1 + exp((VSG - VT) / 2nUT)), weak to strong inversion
+  function automatic real pass_law(input real vsg);
+    real l;
+    l = $ln(1.0 + $exp((vsg - VT_PASS) / (2.0 * NUT_PASS)));
+    return l * l;
+  endfunction
+
   // ---- parameters at the load, latched with it, linear in between ----
-  real vin_op, v1_op, vg_op, vout_op, iload_op;
+  real vin_op, v1_op, vg_op, vout_op, vref_op, iload_op;
   real gm1, tau1, g1, c_v1, cm1;
   real gin1, cin1, gb1a, taub1a, gb1b, taub1b;
   real gm2, g2, c_vg, cm2, gin2, cin2, gb2a, taub2a, gb2b, taub2b;
-  real gml, gds, cgs, cgd, cdb, gmf, go, c_vo;
+  real gds, cgs, cgd, cdb, gmf, go, c_vo;
+  real f_op;                             // pass law at the operating point
   // c_v1, c_vg, c_vo: all capacitance at the node
   always @(posedge clk) begin : at_load
     real w;                              // 0 at 0.5 mA, 1 at 5 mA
@@ -50,7 +61,9 @@ module crivreg #(
       v1_op    <= mix(V1_OP_LO,     V1_OP_HI,     w);
       vg_op    <= mix(VG_OP_LO,     VG_OP_HI,     w);
       vout_op  <= mix(VOUT_OP_LO,   VOUT_OP_HI,   w);
+      vref_op  <= mix(VREF_OP_LO,   VREF_OP_HI,   w);
       iload_op <= mix(ILOAD_OP_LO,  ILOAD_OP_HI,  w);
+      f_op     <= pass_law(mix(VIN_OP_LO - VG_OP_LO, VIN_OP_HI - VG_OP_HI, w));
       // stage 1
       gm1      <= mix(GM1_LO,       GM1_HI,       w);
       tau1     <= floor_tau(mix(TAU1_LO, TAU1_HI, w));
@@ -75,7 +88,6 @@ module crivreg #(
       gb2b     <= mix(GB2B_LO,      GB2B_HI,      w);
       taub2b   <= floor_tau(mix(TAUB2B_LO, TAUB2B_HI, w));
       // pass device, feedforward, output node
-      gml      <= mix(GML_LO,       GML_HI,       w);
       gds      <= mix(GDS_LO,       GDS_HI,       w);
       cgs      <= mix(CGS_LO,       CGS_HI,       w);
       cgd      <= mix(CGD_LO,       CGD_HI,       w);
@@ -86,23 +98,62 @@ module crivreg #(
     end
   end
 
+  // ---- bias: BIAS_OK T_BIAS after EN_BIAS rises ----
+  real t_on;                             // s, EN_BIAS high so far
+  always @(posedge clk) begin : bias
+    if (!en_bias)
+      t_on <= 0.0;
+    else if (rst)
+      t_on <= T_BIAS;                    // enabled in reset: biased from the start
+    else if (t_on < T_BIAS)
+      t_on <= t_on + DT;
+  end
+  assign bias_ok = en_bias && t_on >= T_BIAS;
+
   // ---- state ----
   real v1, vg;                           // V
   real i1;                               // A, stage 1 output current
   real vb1a, vb1b, vb2a, vb2b;           // V, bias and mirror nodes lagging VIN
   real vin_last;                         // V, VIN one step ago
+  real vref_ss;                          // V, stage 1's reference after the soft start
 
   // ---- node equations, then one forward-Euler step ----
-  // Small-signal: each current is a deviation from the fitted operating point.
+  // Regulating (bias on, EN_REG high), small-signal: each stage current is a
+  // deviation from the fitted operating point. The pass device alone is
+  // large-signal, so that VOUT can start from 0 V. Otherwise the stages
+  // rest at the operating point, VG is clamped to VIN, and with EN_REG low
+  // the soft start is held at 0 V and VOUT discharged through R_DIS.
   always @(posedge clk) begin : step
-    real dvin, cmg;
+    logic on;
+    real dvin, cmg, e, vo_next;
     real i_v1, i_vg, i_pass, i_vo;
     real r1, r2, r3;
-    real di1, dvb1a, dvb1b, dvb2a, dvb2b, dv1, dvg, dvo;
+    real di1, dvb1a, dvb1b, dvb2a, dvb2b, dv1, dvg, dvo, dvref;
+    on = bias_ok && en_reg;
+    // soft start: C dV/dt = (VREF - V) / R while EN_REG is high
+    dvref = (vref_op - vref_ss) / TAU_SS;
+    // pass current: its law at VSG, scaled to the operating point, and VSD
+    i_pass = iload_op * pass_law(vin - vg) / f_op
+           * (1.0 + gds / iload_op * ((vin - vout) - (vin_op - vout_op)));
     if (rst) begin
       v1       <= v1_op;
-      vg       <= vg_op;
-      vout     <= vout_op;
+      vg       <= (en_bias && en_reg) ? vg_op : vin;
+      vout     <= (en_bias && en_reg) ? vout_op : 0.0;
+      vref_ss  <= en_reg ? vref_op : 0.0;
+      i1       <= 0.0;
+      vb1a     <= vin;
+      vb1b     <= vin;
+      vb2a     <= vin;
+      vb2b     <= vin;
+      vin_last <= vin;
+    end else if (!on) begin
+      // stages at rest, pass gate at VIN (VG follows it a step late)
+      i_vo = i_pass - iload - (en_reg ? 0.0 : vout / R_DIS);
+      vo_next = vout + DT * i_vo / c_vo;
+      v1       <= v1_op;
+      vg       <= vin;
+      vout     <= vo_next > 0.0 ? vo_next : 0.0;
+      vref_ss  <= en_reg ? vref_ss + DT * dvref : 0.0;
       i1       <= 0.0;
       vb1a     <= vin;
       vb1b     <= vin;
@@ -112,8 +163,9 @@ module crivreg #(
     end else begin
       dvin = (vin - vin_last) / DT;
       cmg  = cm2 + cgd;                  // Cm2 and the pass gate-drain, VG to VOUT
-      // stage 1: gm1 on VFB - VREF (VREF fixed), through its folding-node pole
-      di1  = (gm1 * BETA * (vout - vout_op) - i1) / tau1;
+      // stage 1: gm1 on VFB - VREF_SS, through its folding-node pole
+      e    = (BETA * vout - vref_ss) - (BETA * vout_op - vref_op);
+      di1  = (gm1 * e - i1) / tau1;
       // VIN paths: bias and mirror nodes follow VIN with a lag; V1's takes
       // in the input pair's gates too, reached through the tail
       dvb1a = (vin - vb1a) / taub1a;
@@ -125,8 +177,6 @@ module crivreg #(
              + gb1a * (vin - vb1a) + gb1b * (vin - vb1b);
       i_vg   = gm2 * (v1 - v1_op) - g2 * (vg - vg_op) + gin2 * (vin - vin_op)
              + gb2a * (vin - vb2a) + gb2b * (vin - vb2b);
-      i_pass = iload_op + gml * ((vin - vg) - (vin_op - vg_op))
-             + gds * ((vin - vout) - (vin_op - vout_op));
       i_vo   = i_pass - gmf * (v1 - v1_op) - go * (vout - vout_op) - iload;
       // C dV/dt = I: VIN's own edges through Cin1, Cgs + Cin2 and Cdb
       r1 = i_v1 + cin1 * dvin;
@@ -135,12 +185,15 @@ module crivreg #(
       // VOUT first: Cm1 and Cm2 + Cgd carry part of V1's and VG's current
       dvo = (r3 + cm1 * r1 / c_v1 + cmg * r2 / c_vg)
           / (c_vo - cm1 * cm1 / c_v1 - cmg * cmg / c_vg);
+      // a current load stops VOUT at 0 V, which then holds V1 and VG's far plates
+      if (vout + DT * dvo < 0.0) dvo = -vout / DT;
       dv1 = (r1 + cm1 * dvo) / c_v1;
       dvg = (r2 + cmg * dvo) / c_vg;
       // forward Euler
       v1       <= v1   + DT * dv1;
       vg       <= vg   + DT * dvg;
       vout     <= vout + DT * dvo;
+      vref_ss  <= vref_ss + DT * dvref;
       i1       <= i1   + DT * di1;
       vb1a     <= vb1a + DT * dvb1a;
       vb1b     <= vb1b + DT * dvb1b;

@@ -2,8 +2,9 @@
 # fit.py - model parameters from the block simulations
 # ==========================================================================
 # usage: python3 model/fit.py FOLDER [CORNER]
-#   reads FOLDER/blk_{lo,hi}_{ref,vin,out,v1,vg}.dat, FOLDER/blocks.log and
-#   FOLDER/pass.log; writes FOLDER/crivreg_params.svh and FOLDER/params.txt.
+#   reads FOLDER/blk_{lo,hi}_{ref,vin,out,v1,vg}.dat, FOLDER/blocks.log,
+#   FOLDER/pass.log and FOLDER/modes.dat; writes FOLDER/crivreg_params.svh
+#   and FOLDER/params.txt.
 # Any missing, short or garbled input raises FitError (exit 1).
 import math
 import os
@@ -23,6 +24,10 @@ TAU_FLOOR = 2e-9                         # s, the model's shortest time constant
 TAU_MIN, TAU_MAX = 10e-9, 20e-6          # lag time constants searched
 LAG_SPREAD = math.log(3.0)               # two lags at least 3 times apart
 F_PSRR = 100e3
+MODES_COLUMNS = ("v(vin)", "v(en_b)", "v(en_r)", "v(ok)", "v(vout)", "v(xdut.xcore.vref_ss)", "i(vload)")
+FINAL_S = 1e-6                           # final values: the last microsecond before the enables fall
+SS_BAND = (0.05, 0.98)                   # soft start fitted between these fractions of its final value
+DIS_BAND = (0.6, 0.1)                    # discharge fitted from 60 to 10 % of VOUT, the pass gate clamped
 
 
 class FitError(Exception):
@@ -161,8 +166,116 @@ def read_ops(path):
 
 
 def read_pass(path):
-    """{load: {vg, id, gml, cgs, cgd, gds, cdb}} from the pass deck's log"""
-    return read_keyed(path, "pass", ("vg", "id", "gml", "cgs", "cgd", "gds", "cdb"), "pass-device line")
+    """{load: {vin, vg, id, gml, cgs, cgd, gds, cdb}} from the pass deck's log"""
+    return read_keyed(path, "pass", ("vin", "vg", "id", "gml", "cgs", "cgd", "gds", "cdb"), "pass-device line")
+
+
+# ---- pass device: I = IS F((VSG - VT) / 2nUT), F(x) = ln^2(1 + e^x) ----
+
+def soft_log(x):
+    """ln(1 + e^x), without overflow"""
+    return x + math.log1p(math.exp(-x)) if x > 0 else math.log1p(math.exp(x))
+
+
+def pass_law(vsg, vt, nut):
+    return soft_log((vsg - vt) / (2 * nut)) ** 2
+
+
+def gm_over_id(vsg, vt, nut):
+    """(dI/dVSG) / I of the pass law"""
+    x = (vsg - vt) / (2 * nut)
+    return 1 / (1 + math.exp(-x)) / (nut * soft_log(x))
+
+
+def law_x(ratio):
+    """x at which sigma(x) / ln(1 + e^x) = ratio (0 < ratio < 1), by bisection"""
+    lo, hi = -60.0, 60.0
+    for _ in range(200):
+        mid = (lo + hi) / 2
+        if 1 / (1 + math.exp(-mid)) / soft_log(mid) > ratio:
+            lo = mid
+        else:
+            hi = mid
+    return (lo + hi) / 2
+
+
+def fit_pass_law(points):
+    """(VT, nUT) of the law through two measured (VSG, I, gm): the same VT
+    from both ratios gm / I, by bisection on nUT"""
+    (v_a, i_a, g_a), (v_b, i_b, g_b) = points
+    r_a, r_b = g_a / i_a, g_b / i_b
+    if not (r_a > 0 and r_b > 0 and v_a != v_b):
+        raise FitError("pass law: gm / I not positive, or one VSG at both loads")
+
+    def mismatch(nut):
+        return (v_a - 2 * nut * law_x(nut * r_a)) - (v_b - 2 * nut * law_x(nut * r_b))
+
+    top = 1 / max(r_a, r_b)              # weak inversion's gm / I bounds nUT
+    grid = [top * k / 400 for k in range(1, 400)]
+    vals = [mismatch(n) for n in grid]
+    pair = next(((a, b) for a, b, fa, fb in zip(grid, grid[1:], vals, vals[1:]) if fa * fb <= 0), None)
+    if pair is None:
+        raise FitError("pass law: no VT and nUT fit both loads")
+    lo, hi = pair
+    f_lo = mismatch(lo)
+    for _ in range(100):
+        mid = (lo + hi) / 2
+        f_mid = mismatch(mid)
+        if f_lo * f_mid <= 0:
+            hi = mid
+        else:
+            lo, f_lo = mid, f_mid
+    nut = (lo + hi) / 2
+    return v_a - 2 * nut * law_x(nut * r_a), nut
+
+
+# ---- enables: bias start, soft start, discharge ----
+
+def fit_enables(path, c_vo):
+    """T_BIAS, TAU_SS and R_DIS from the wake-up and power-down run, and the
+    run's timing and wake-up for the model's own run; c_vo: VOUT's capacitance"""
+    try:
+        w = measure.read_table(path, MODES_COLUMNS)
+        t, vin = w["time"], w["v(vin)"]
+        half = 0.5 * vin[0]
+        t_bias = measure.crossing(t, w["v(en_b)"], half)
+        t_ok = measure.crossing(t, w["v(ok)"], half, after=t_bias)
+        t_reg = measure.crossing(t, w["v(en_r)"], half)
+        t_off = measure.crossing(t, w["v(en_b)"], half, after=t_reg, rising=False)
+        vout, vref = w["v(vout)"], w["v(xdut.xcore.vref_ss)"]
+        vout_f = measure.mean_between(t, vout, t_off - FINAL_S, t_off)
+        vref_f = measure.mean_between(t, vref, t_off - FINAL_S, t_off)
+        wake = measure.wake_up(t, vout, t_bias, t_off, FINAL_S)
+    except measure.MeasureError as err:
+        raise FitError(f"wake-up and power-down run: {err}") from None
+    if not t_bias < t_ok < t_reg < t_off:
+        raise FitError(f"wake-up and power-down run: BIAS_OK at {t_ok:g} s is not between EN_BIAS "
+                       f"({t_bias:g} s) and EN_REG ({t_reg:g} s)")
+    # soft start: ln(1 - v / vf) = -(t - t_reg) / tau, least squares through 0
+    sxx = sxy = 0.0
+    for tk, v in zip(t, vref):
+        if t_reg < tk < t_off and SS_BAND[0] < v / vref_f < SS_BAND[1]:
+            x, y = tk - t_reg, math.log(1 - v / vref_f)
+            sxx, sxy = sxx + x * x, sxy + x * y
+    if sxy >= 0:
+        raise FitError("wake-up and power-down run: the soft-start reference does not rise")
+    tau_ss = -sxx / sxy
+    # discharge: C (V_a - V_b) = integral of (V / R + I_load) dt
+    try:
+        t_a = measure.crossing(t, vout, DIS_BAND[0] * vout_f, after=t_off, rising=False)
+        t_b = measure.crossing(t, vout, DIS_BAND[1] * vout_f, after=t_a, rising=False)
+        q_v = measure.integral(t, vout, t_a, t_b)
+        q_i = measure.integral(t, w["i(vload)"], t_a, t_b)
+    except measure.MeasureError as err:
+        raise FitError(f"power-down: {err}") from None
+    q_c = c_vo * (DIS_BAND[0] - DIS_BAND[1]) * vout_f
+    if q_c <= q_i or q_v <= 0:
+        raise FitError(f"power-down: the load alone discharges VOUT (C dV {q_c:.3g} C, load {q_i:.3g} C)")
+    return {"T_BIAS": t_ok - t_bias, "TAU_SS": tau_ss, "R_DIS": q_v / (q_c - q_i),
+            "_run": {"t_bias": t_bias, "t_reg": t_reg, "t_off": t_off, "t_end": t[-1],
+                     "vin": measure.mean_between(t, vin, t_off - FINAL_S, t_off),
+                     "iload": measure.mean_between(t, w["i(vload)"], t_off - FINAL_S, t_off),
+                     "wake": wake, "vout": vout_f}}
 
 
 # ---- node admittances, frequency by frequency ----
@@ -339,7 +452,7 @@ def at_freq(freqs, ys, f0):
     return ys[k]
 
 
-def fit_load(freqs, data, op, dev):
+def fit_load(freqs, data, op, dev, law):
     """one load's parameters (SI units)"""
     y = node_admittances(freqs, data)
     p = {}
@@ -354,16 +467,19 @@ def fit_load(freqs, data, op, dev):
     yin2 = fit_lags(freqs, y["yin2"], 10, 3e6)
     p["GIN2"], cin2, ((p["GB2A"], p["TAUB2A"]), (p["GB2B"], p["TAUB2B"])) = yin2
     # pass device from its own deck; VG and VOUT keep their measured totals
-    p["GML"], p["GDS"] = dev["gml"], dev["gds"]
+    p["GDS"] = dev["gds"]
     p["CGS"], p["CGD"], p["CDB"] = dev["cgs"], dev["cgd"], dev["cdb"]
     p["CM2"] = cmg - p["CGD"]
     p["CIN2"] = cin2 - p["CGS"]
     p["GMF"] = -low_real(freqs, y["yo1"], 1e5)
     g33, p["C_VO"] = fit_gc(freqs, y["y33"], 10, 1e6)
     p["GO"] = g33 - p["GDS"]
-    for name in ("V1", "VG", "VOUT", "VIN"):
+    for name in ("V1", "VG", "VOUT", "VIN", "VREF"):
         p[name + "_OP"] = op[name.lower()]
     p["ILOAD_OP"] = op["iload"]
+    # the pass law's gm at the operating point, as the model takes it
+    p["VT_PASS"], p["NUT_PASS"] = law
+    p["GML"] = p["ILOAD_OP"] * gm_over_id(p["VIN_OP"] - p["VG_OP"], *law)
     for name, val in p.items():
         if not math.isfinite(val):
             raise FitError(f"{name} is not finite")
@@ -379,6 +495,7 @@ def fit_load(freqs, data, op, dev):
         "Y11": (p["G1"] + s * p["C_V1"], at_freq(freqs, y["y11"], F_PSRR)),
         "Y22": (p["G2"] + s * p["C_VG"], at_freq(freqs, y["y22"], F_PSRR)),
         "GmL": (complex(p["GML"]), -at_freq(freqs, y["yog"], 10)),
+        "pass law": (complex(p["GML"]), complex(dev["gml"])),
     }
     p["_checks"] = {k: abs(a / b - 1) for k, (a, b) in checks.items()}
     p["_measured_psrr_db"] = -20 * math.log10(abs(at_freq(freqs, data["vin"]["vo"], F_PSRR)
@@ -416,24 +533,29 @@ def psrr_db(p, f=F_PSRR):
 
 # ---- outputs ----
 
-ORDER = ("VIN_OP", "V1_OP", "VG_OP", "VOUT_OP", "ILOAD_OP",
+ORDER = ("VIN_OP", "V1_OP", "VG_OP", "VOUT_OP", "VREF_OP", "ILOAD_OP",
          "GM1", "TAU1", "G1", "C_V1", "CM1",
          "GIN1", "CIN1", "GB1A", "TAUB1A", "GB1B", "TAUB1B",
          "GM2", "G2", "C_VG", "CM2", "GIN2", "CIN2", "GB2A", "TAUB2A", "GB2B", "TAUB2B",
          "GML", "GDS", "CGS", "CGD", "CDB", "GMF", "GO", "C_VO")
-UNITS = {"VIN_OP": "V", "V1_OP": "V", "VG_OP": "V", "VOUT_OP": "V", "ILOAD_OP": "A",
-         "TAU1": "s", "TAUB1A": "s", "TAUB1B": "s", "TAUB2A": "s", "TAUB2B": "s"}
+SCALARS = ("VT_PASS", "NUT_PASS", "T_BIAS", "TAU_SS", "R_DIS")
+UNITS = {"VIN_OP": "V", "V1_OP": "V", "VG_OP": "V", "VOUT_OP": "V", "VREF_OP": "V", "ILOAD_OP": "A",
+         "TAU1": "s", "TAUB1A": "s", "TAUB1B": "s", "TAUB2A": "s", "TAUB2B": "s",
+         "VT_PASS": "V", "NUT_PASS": "V", "T_BIAS": "s", "TAU_SS": "s", "R_DIS": "Ohm"}
 
 
-def write_svh(path, corner, lo, hi):
+def write_svh(path, corner, lo, hi, made_by="model/fit.py"):
     lines = ["// " + "=" * 74,
              f"// crivreg_params.svh - fitted model parameters, corner {corner}",
              "// " + "=" * 74,
-             "// generated by model/fit.py; _LO at 0.5 mA, _HI at 5 mA; SI units"]
+             f"// generated by {made_by}",
+             "// _LO at 0.5 mA, _HI at 5 mA, the rest at both; SI units"]
     for name in ORDER:
         unit = UNITS.get(name, "F" if name.startswith("C") else "S")
         lines.append(f"localparam real {name + '_LO':<12} = {lo[name]: .9e};  // {unit}")
         lines.append(f"localparam real {name + '_HI':<12} = {hi[name]: .9e};")
+    for name in SCALARS:
+        lines.append(f"localparam real {name:<12} = {lo[name]: .9e};  // {UNITS[name]}")
     with open(path, "w") as fh:
         fh.write("\n".join(lines) + "\n")
 
@@ -441,7 +563,7 @@ def write_svh(path, corner, lo, hi):
 def write_table(path, corner, lo, hi):
     with open(path, "w") as fh:
         fh.write(f"# model parameters at {corner}: name 0.5mA 5mA\n")
-        for name in ORDER:
+        for name in ORDER + SCALARS:
             fh.write(f"{name} {lo[name]:.9e} {hi[name]:.9e}\n")
 
 
@@ -449,8 +571,14 @@ def fit_folder(folder, corner):
     """(params at 0.5 mA, params at 5 mA); writes the include and the table"""
     ops = read_ops(os.path.join(folder, "blocks.log"))
     dev = read_pass(os.path.join(folder, "pass.log"))
+    law = fit_pass_law([(dev[load]["vin"] - dev[load]["vg"], dev[load]["id"], dev[load]["gml"])
+                        for load in LOADS])
     runs = [read_runs(folder, load) for load in LOADS]
-    sets = [fit_load(freqs, data, ops[load], dev[load]) for load, (freqs, data) in zip(LOADS, runs)]
+    sets = [fit_load(freqs, data, ops[load], dev[load], law) for load, (freqs, data) in zip(LOADS, runs)]
+    # the enables, from the run at 0.5 mA
+    enables = fit_enables(os.path.join(folder, "modes.dat"), sets[0]["C_VO"])
+    for p in sets:
+        p.update(enables)
     write_svh(os.path.join(folder, "crivreg_params.svh"), corner, *sets)
     write_table(os.path.join(folder, "params.txt"), corner, *sets)
     return sets

@@ -122,3 +122,99 @@ def figures(text, names):
             raise MeasureError(f"{name} printed twice")
         found[name] = val
     return found
+
+
+# ---- waveforms: wrdata tables, crossings, settling ----
+
+def read_table(path, names, min_rows=100):
+    """{name: [values]} of a wrdata table whose header is 'time' and then names;
+    times must rise"""
+    try:
+        fh = open(path)
+    except OSError as err:
+        raise MeasureError(f"cannot read {path}: {err.strerror}") from None
+    with fh:
+        lines = [ln.split() for ln in fh if ln.strip()]
+    want = ["time"] + list(names)
+    if not lines or lines[0] != want:
+        raise MeasureError(f"{path}: header is not {' '.join(want)}")
+    cols = {n: [] for n in want}
+    for n, tok in enumerate(lines[1:], 2):
+        try:
+            vals = [float(t) for t in tok]
+        except ValueError:
+            raise MeasureError(f"{path} line {n} unparsed: {' '.join(tok)}") from None
+        if len(vals) != len(want) or not all(map(math.isfinite, vals)):
+            raise MeasureError(f"{path} line {n} unparsed: {' '.join(tok)}")
+        if cols["time"] and vals[0] <= cols["time"][-1]:
+            raise MeasureError(f"{path} line {n}: time does not rise")
+        for name, v in zip(want, vals):
+            cols[name].append(v)
+    if len(cols["time"]) < min_rows:
+        raise MeasureError(f"{path}: {len(cols['time'])} rows, fewer than {min_rows}")
+    return cols
+
+
+def crossing(ts, ys, level, after=-math.inf, rising=True):
+    """first time after `after` at which ys passes level, rising or falling,
+    linear between samples"""
+    sign = 1.0 if rising else -1.0
+    for k in range(1, len(ts)):
+        if ts[k] <= after:
+            continue
+        a, b = sign * (ys[k - 1] - level), sign * (ys[k] - level)
+        if a < 0.0 <= b:
+            return ts[k - 1] + (ts[k] - ts[k - 1]) * (-a) / (b - a)
+    edge = "rises" if rising else "falls"
+    raise MeasureError(f"nothing {edge} through {level:g} after {after:g} s")
+
+
+def mean_between(ts, ys, t0, t1):
+    """mean of the samples from t0 to t1"""
+    vals = [y for t, y in zip(ts, ys) if t0 <= t <= t1]
+    if len(vals) < 2:
+        raise MeasureError(f"fewer than 2 samples from {t0:g} to {t1:g} s")
+    return sum(vals) / len(vals)
+
+
+def settle_time(ts, ys, final, frac, t0, t1):
+    """time from which ys stays within frac of final up to t1, searched from
+    t0; linear between the last sample outside and the next"""
+    band = frac * abs(final)
+    win = [(t, y) for t, y in zip(ts, ys) if t0 <= t <= t1]
+    if len(win) < 2:
+        raise MeasureError(f"fewer than 2 samples from {t0:g} to {t1:g} s")
+    if abs(win[-1][1] - final) > band:
+        raise MeasureError(f"not within {100 * frac:g} % of {final:g} at {win[-1][0]:g} s")
+    last = max((k for k, (_, y) in enumerate(win) if abs(y - final) > band), default=None)
+    if last is None:
+        return win[0][0]
+    (ta, ya), (tb, yb) = win[last], win[last + 1]
+    a, b = abs(ya - final) - band, abs(yb - final) - band
+    return ta + (tb - ta) * a / (a - b)
+
+
+def value_at(ts, ys, t):
+    """ys at time t, linear between samples"""
+    if not ts[0] <= t <= ts[-1]:
+        raise MeasureError(f"{t:g} s is outside the samples, {ts[0]:g} to {ts[-1]:g} s")
+    k = next(i for i in range(1, len(ts)) if ts[i] >= t)
+    return ys[k - 1] + (ys[k] - ys[k - 1]) * (t - ts[k - 1]) / (ts[k] - ts[k - 1])
+
+
+def integral(ts, ys, t0, t1):
+    """trapezoidal integral of ys from t0 to t1, the ends taken between samples"""
+    if not t0 < t1:
+        raise MeasureError(f"integral from {t0:g} to {t1:g} s")
+    pts = [(t0, value_at(ts, ys, t0))] + [(t, y) for t, y in zip(ts, ys) if t0 < t < t1] \
+        + [(t1, value_at(ts, ys, t1))]
+    return sum((tb - ta) * (ya + yb) / 2 for (ta, ya), (tb, yb) in zip(pts, pts[1:]))
+
+
+def wake_up(ts, vout, t_on, t_off, final_s):
+    """(time from t_on until VOUT stays within 1 % of its final value, peak
+    above that value, final value); final: the mean over final_s before t_off"""
+    final = mean_between(ts, vout, t_off - final_s, t_off)
+    settled = settle_time(ts, vout, final, 0.01, t_on, t_off)
+    peak = max(v for t, v in zip(ts, vout) if t_on <= t <= t_off)
+    return settled - t_on, peak - final, final

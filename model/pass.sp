@@ -17,7 +17,7 @@ Renr vin en_r 1k
 .control
 set num_threads=1
 option sparse
-save i(vin) i(vout) v(vg)
+save i(vin) i(vout) v(vg) v(vin)
 dc vg 1.4 0 -1m
 * pass current, out of the VIN source
 let ip = -i(vin)
@@ -48,6 +48,8 @@ foreach target 0.5m 5m
     op
     let idc = -i(vin)
     set idc = "$&idc"
+    let vsx = v(vin)
+    set vsx = "$&vsx"
     * gate excitation: i(vin) = gmL + s Cgs, i(vout) = -gmL + s Cgd
     alter vg acmag = 1
     alter vout acmag = 0
@@ -67,7 +69,7 @@ foreach target 0.5m 5m
     set gds = "$&gds"
     set cdb = "$&cdb"
     alter vout acmag = 0
-    echo "pass $load vg $vgx id $idc gml $gml cgs $cgs cgd $cgd gds $gds cdb $cdb"
+    echo "pass $load vin $vsx vg $vgx id $idc gml $gml cgs $cgs cgd $cgd gds $gds cdb $cdb"
   end
 end
 .endc

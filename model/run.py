@@ -1,10 +1,13 @@
 # ==========================================================================
-# run.py - model bench: blocks, fit, Verilator, transistor PSRR
+# run.py - model bench: blocks, fit, Verilator, transistor runs
 # ==========================================================================
 # Command bench, from the project root with SIGNOFF_HEADER, SIGNOFF_NETLIST,
 # SIGNOFF_DIR and SIGNOFF_CORNER set. Prints, at 0.5 then 5 mA:
 #   model_psrr_100k_0p5ma_db, model_psrr_100k_5ma_db  the model's own PSRR
 #   psrr_100k_err_db (twice)   |model - transistors|, or neither if a load lacks one
+# and from the wake-up and power-down run at 0.5 mA:
+#   model_bias_start_us, model_tau_ss_us, model_rdis_kohm  the enables' fit
+#   model_wake_err_us          |model - transistors|, EN_BIAS to VOUT within 1 %
 # Exits non-zero when a simulation, the fit, the build or a measurement fails.
 import os
 import re
@@ -20,6 +23,7 @@ LOADS = (("0p5ma", 0.5, 0), ("5ma", 5.0, 1))   # label, mA, index of the fitted 
 FREQ = 100e3
 AMP_MV = 10.0
 STOP_US = 200.0                 # 20 cycles; the last 10 are measured
+WAKE_SAMPLE_NS = 5.0
 SELF_TOL_DB = 0.5               # model run against its own equations
 CELL_FILES = ("crivreg_core.spice", "crivreg_bias.spice", "crivreg_ss.spice", "crivreg_ea1.spice",
               "crivreg_ea2.spice", "crivreg_pass.spice")
@@ -126,6 +130,36 @@ def model_psrr(work, exe, label, ma):
     return psrr
 
 
+def model_wake(work, exe, run):
+    """the model at the transistor run's enables, VIN and load: (wake_s, peak_v, final_v), BIAS_OK's delay"""
+    out = os.path.join(work, "vout_wake.txt")
+    if os.path.exists(out):
+        os.remove(out)
+    ma = min(max(1e3 * run["iload"], 0.5), 5.0)
+    args = [exe, f"+iload_ma={ma:.6f}", "+amp_mv=0", f"+vin_v={run['vin']:.9f}",
+            f"+en_bias_us={1e6 * run['t_bias']:.6f}", f"+en_reg_us={1e6 * run['t_reg']:.6f}",
+            f"+off_us={1e6 * run['t_off']:.6f}", f"+stop_us={1e6 * run['t_end']:.6f}",
+            f"+sample_ns={WAKE_SAMPLE_NS}", f"+vout_file={out}"]
+    t0 = time.time()
+    proc = subprocess.run(args, cwd=work, capture_output=True, text=True)
+    with open(os.path.join(work, "model_wake.log"), "w") as fh:
+        fh.write(proc.stdout + proc.stderr)
+    if proc.returncode != 0:
+        fail(f"model wake-up run failed (see {work}/model_wake.log)")
+    ok = [float(m.group(1)) for m in re.finditer(r"^tb_crivreg: bias_ok 1 at (\S+) s$", proc.stdout, re.M)]
+    if len(ok) != 1:
+        fail(f"model wake-up run: BIAS_OK rose {len(ok)} times, once expected (see {work}/model_wake.log)")
+    try:
+        rows = measure.read_samples(out)
+        ts, vo = [r[0] for r in rows], [r[2] for r in rows]
+        wake = measure.wake_up(ts, vo, run["t_bias"], run["t_off"], fit.FINAL_S)
+        gone = measure.crossing(ts, vo, 0.1 * wake[2], after=run["t_off"], rising=False)
+    except measure.MeasureError as err:
+        fail(f"model wake-up run: {err}")
+    note(f"model wake-up and power-down run {time.time() - t0:.1f} s")
+    return wake, ok[0] - run["t_bias"], gone - run["t_off"]
+
+
 def main():
     for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
         if not os.environ.get(var):
@@ -145,6 +179,8 @@ def main():
     ngspice(work, "pass", deck("pass device", [header, os.environ["SIGNOFF_NETLIST"]], "model/pass.sp", root))
     psrr_log = ngspice(work, "psrr", deck("transistor PSRR", [header, os.environ["SIGNOFF_NETLIST"]],
                                           "benches/psrr.sp", root))
+    ngspice(work, "modes", deck("wake-up and power-down", [header, os.environ["SIGNOFF_NETLIST"]],
+                                "model/modes.sp", root))
 
     # ---- fit ----
     t0 = time.time()
@@ -157,6 +193,7 @@ def main():
         note(f"fit at {ma} mA: equations give {fit.psrr_db(sets[k]):.2f} dB, block deck "
              f"{sets[k]['_measured_psrr_db']:.2f} dB; largest form error {worst[0]} {100 * worst[1]:.1f} %")
     note(f"fit in {time.time() - t0:.1f} s")
+    run = sets[0]["_run"]
 
     # ---- model ----
     exe = verilate(work, root)
@@ -174,6 +211,24 @@ def main():
     except measure.MeasureError as err:
         fail(f"psrr deck: {err}")
 
+    # ---- wake-up and power-down ----
+    (m_wake, m_peak, m_final), m_bias, m_gone = model_wake(work, exe, run)
+    t_wake, t_peak, t_final = run["wake"]
+    try:
+        w = measure.read_table(os.path.join(work, "modes.dat"), fit.MODES_COLUMNS)
+        t_gone = measure.crossing(w["time"], w["v(vout)"], 0.1 * t_final, after=run["t_off"], rising=False)
+    except measure.MeasureError as err:
+        fail(f"modes deck: {err}")
+    note(f"wake-up from EN_BIAS to VOUT within 1 %: transistors {1e6 * t_wake:.3f} us, model {1e6 * m_wake:.3f} us; "
+         f"final {1e3 * t_final:.2f} and {1e3 * m_final:.2f} mV, peak over it {1e3 * t_peak:.2f} and "
+         f"{1e3 * m_peak:.2f} mV; BIAS_OK in the model {1e6 * m_bias:.3f} us after EN_BIAS")
+    note(f"power-down, VOUT under 10 % of its final value: transistors {1e9 * (t_gone - run['t_off']):.1f} ns, "
+         f"model {1e9 * m_gone:.1f} ns after EN_BIAS and EN_REG fall")
+
+    print(f"model_bias_start_us = {1e6 * sets[0]['T_BIAS']:.4f}")
+    print(f"model_tau_ss_us = {1e6 * sets[0]['TAU_SS']:.4f}")
+    print(f"model_rdis_kohm = {1e-3 * sets[0]['R_DIS']:.4f}")
+    print(f"model_wake_err_us = {1e6 * abs(m_wake - t_wake):.4f}")
     for label, ma, _ in LOADS:
         print(f"model_psrr_100k_{label}_db = {own[label]:.4f}")
     if all(f"psrr_100k_{label}_db" in tr for label, _, _ in LOADS):

@@ -10,17 +10,27 @@
 //   +freq_hz=X       sine frequency, Hz [100e3]
 //   +stop_us=X       simulated time, us [300]
 //   +sample_ns=X     output spacing, ns [10]
+//   enables and load (either mode):
+//   +en_bias_us=X    EN_BIAS rises at X us [high from the start]
+//   +en_reg_us=X     EN_REG rises at X us [high from the start]
+//   +off_us=X        both enables fall at X us [never]
+//   +step_ma=X       load ramps to X mA, 0.5 to 5 [no step]
+//   +step_us=X       the ramp's start, us [20]
+//   +edge_us=X       the ramp's length, us [2]
 //   file mode:
 //   +vin_file=PATH   lines "time_s vin_V", times rising; blank lines and lines
 //                    starting with # are skipped. VIN is linear between lines,
 //                    the first value before the first time. The run ends at the
 //                    last time, and writes one output line for each input line,
 //                    VOUT taken at the first step at or after that time.
-// The model starts at its fitted operating point, so VIN should stay near
-// VIN_OP (the corner's supply less 0.5 ohm times the load). A missing or
+// With the enables high in reset the model starts at its fitted operating
+// point, so VIN should stay near VIN_OP (the corner's supply less 0.5 ohm
+// times the load); with them low it starts off, VOUT at 0 V. Each edge of
+// BIAS_OK is printed as "tb_crivreg: bias_ok N at T s". A missing or
 // garbled input stops the run with $fatal (non-zero exit).
-// Build from model/tb_crivreg.sv and model/crivreg.sv, with the fit's
-// crivreg_params.svh in DIR: in Verilator with --binary --timing -IDIR
+// Build from model/tb_crivreg.sv and model/crivreg.sv, with a fit's
+// crivreg_params.svh in DIR (a model bench run's folder, or model/params/
+// CORNER for the committed sets): in Verilator with --binary --timing -IDIR
 // --top-module tb_crivreg, in Icarus with -g2012 -IDIR -s tb_crivreg.
 `timescale 1ps / 1ps
 
@@ -32,15 +42,18 @@ module tb_crivreg;
 
   logic clk;
   logic rst = 1'b1;
+  logic en_bias, en_reg, bias_ok;
   real  vin, iload, vout;
 
-  crivreg #(.DT(DT)) dut (.clk(clk), .rst(rst), .vin(vin), .iload(iload), .vout(vout));
+  crivreg #(.DT(DT)) dut (.clk(clk), .rst(rst), .en_bias(en_bias), .en_reg(en_reg), .vin(vin),
+                          .iload(iload), .vout(vout), .bias_ok(bias_ok));
 
   initial clk = 1'b0;
   always #(HALF_PS) clk = ~clk;
 
   // ---- settings ----
   real   iload_ma, vin_v, amp_mv, freq_hz, stop_us, sample_ns;
+  real   en_bias_us, en_reg_us, off_us, step_ma, step_us, edge_us;
   string vin_file, vout_file;
   integer fin, fout;
 
@@ -98,6 +111,20 @@ module tb_crivreg;
     return vin_v + 1e-3 * amp_mv * $sin(2.0 * PI * freq_hz * t);
   endfunction
 
+  // enables and load at time t (s)
+  task automatic drive(input real t);
+    real t_us, x;
+    t_us = 1e6 * t;
+    en_bias = t_us >= en_bias_us && t_us < off_us;
+    en_reg  = t_us >= en_reg_us && t_us < off_us;
+    x = (t_us - step_us) / edge_us;
+    x = x < 0.0 ? 0.0 : (x > 1.0 ? 1.0 : x);
+    iload = 1e-3 * (iload_ma + x * (step_ma - iload_ma));
+  endtask
+
+  always @(bias_ok)
+    if (!rst) $display("tb_crivreg: bias_ok %0d at %.9e s", bias_ok, $realtime * 1e-12);
+
   real t, t_next, t_stop;
   initial begin
     if (!$value$plusargs("iload_ma=%f", iload_ma)) iload_ma = 0.5;
@@ -107,10 +134,17 @@ module tb_crivreg;
     if (!$value$plusargs("sample_ns=%f", sample_ns)) sample_ns = 10.0;
     if (!$value$plusargs("vout_file=%s", vout_file)) $fatal(1, "tb_crivreg: +vout_file= is required");
     if (!$value$plusargs("vin_file=%s", vin_file)) vin_file = "";
+    if (!$value$plusargs("en_bias_us=%f", en_bias_us)) en_bias_us = -1.0;
+    if (!$value$plusargs("en_reg_us=%f", en_reg_us)) en_reg_us = -1.0;
+    if (!$value$plusargs("off_us=%f", off_us)) off_us = 1e300;
+    if (!$value$plusargs("step_ma=%f", step_ma)) step_ma = iload_ma;
+    if (!$value$plusargs("step_us=%f", step_us)) step_us = 20.0;
+    if (!$value$plusargs("edge_us=%f", edge_us)) edge_us = 2.0;
     if (iload_ma < 0.5 || iload_ma > 5.0) $fatal(1, "tb_crivreg: +iload_ma=%g is outside 0.5 to 5", iload_ma);
-    if (sample_ns <= 0.0 || stop_us <= 0.0 || freq_hz <= 0.0)
-      $fatal(1, "tb_crivreg: +sample_ns, +stop_us and +freq_hz must be positive");
-    iload = iload_ma * 1e-3;
+    if (step_ma < 0.5 || step_ma > 5.0) $fatal(1, "tb_crivreg: +step_ma=%g is outside 0.5 to 5", step_ma);
+    if (sample_ns <= 0.0 || stop_us <= 0.0 || freq_hz <= 0.0 || edge_us <= 0.0)
+      $fatal(1, "tb_crivreg: +sample_ns, +stop_us, +freq_hz and +edge_us must be positive");
+    drive(0.0);
     fout = $fopen(vout_file, "w");
     if (fout == 0) $fatal(1, "tb_crivreg: cannot write %s", vout_file);
 
@@ -141,6 +175,7 @@ module tb_crivreg;
     forever begin
       @(negedge clk);
       t = $realtime * 1e-12;
+      drive(t);
       if (vin_file != "") begin
         // answer each input line whose time has come
         while (t >= t1) begin

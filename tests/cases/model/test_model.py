@@ -4,6 +4,7 @@
 # usage (from the project root): python3 tests/cases/model/test_model.py OUTDIR [--no-verilator]
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -48,22 +49,31 @@ def close(got, want, rel, name):
 # ---- synthetic loop: known parameters, each node's equation solved ----
 
 KNOWN = {
-    "lo": dict(VIN_OP=1.1997, V1_OP=0.477, VG_OP=0.793, VOUT_OP=0.852, ILOAD_OP=0.5e-3,
+    "lo": dict(VIN_OP=1.1997, V1_OP=0.477, VG_OP=0.793, VOUT_OP=0.852, VREF_OP=0.3503, ILOAD_OP=0.5e-3,
                GM1=78e-6, TAU1=15e-9, G1=8e-9, C_V1=5.3e-12, CM1=5.0e-12,
                GIN1=32e-9, CIN1=0.15e-12, GB1A=0.3e-6, TAUB1A=0.2e-6, GB1B=-0.1e-6, TAUB1B=2e-6,
                GM2=25e-6, G2=1.3e-6, C_VG=1.6e-12, CM2=0.58e-12,
                GIN2=10e-9, CIN2=0.3e-12, GB2A=0.5e-6, TAUB2A=30e-9, GB2B=-3e-6, TAUB2B=0.25e-6,
-               GML=11e-3, GDS=0.55e-3, CGS=0.47e-12, CGD=0.35e-12, CDB=0.14e-12,
+               GDS=0.55e-3, CGS=0.47e-12, CGD=0.35e-12, CDB=0.14e-12,
                GMF=26e-6, GO=30e-6, C_VO=128e-12),
-    "hi": dict(VIN_OP=1.1975, V1_OP=0.470, VG_OP=0.652, VOUT_OP=0.852, ILOAD_OP=5e-3,
+    "hi": dict(VIN_OP=1.1975, V1_OP=0.470, VG_OP=0.652, VOUT_OP=0.852, VREF_OP=0.3503, ILOAD_OP=5e-3,
                GM1=78e-6, TAU1=15e-9, G1=8e-9, C_V1=5.3e-12, CM1=5.0e-12,
                GIN1=32e-9, CIN1=0.1e-12, GB1A=0.32e-6, TAUB1A=0.16e-6, GB1B=0.05e-6, TAUB1B=1e-6,
                GM2=25e-6, G2=1.26e-6, C_VG=1.7e-12, CM2=0.52e-12,
                GIN2=-0.14e-6, CIN2=0.35e-12, GB2A=0.4e-6, TAUB2A=40e-9, GB2B=-2.8e-6, TAUB2B=0.24e-6,
-               GML=58e-3, GDS=4.3e-3, CGS=0.53e-12, CGD=0.42e-12, CDB=0.14e-12,
+               GDS=4.3e-3, CGS=0.53e-12, CGD=0.42e-12, CDB=0.14e-12,
                GMF=25e-6, GO=90e-6, C_VO=140e-12),
 }
+# pass law and enables, the same at both loads; gmL is the law's at each operating point
+LAW = dict(VT_PASS=0.39, NUT_PASS=0.0307)
+ENABLES = dict(T_BIAS=0.25e-6, TAU_SS=2.1e-6, R_DIS=400.0)
+for _p in KNOWN.values():
+    _p.update(LAW, **ENABLES)
+    _p["GML"] = _p["ILOAD_OP"] * fit.gm_over_id(_p["VIN_OP"] - _p["VG_OP"], LAW["VT_PASS"], LAW["NUT_PASS"])
 FREQS = [10 * 10 ** (k / 10) for k in range(61)]      # as the block deck: dec 10, 10 Hz to 10 MHz
+# wake-up and power-down run: 5 ns samples; EN_BIAS, EN_REG and their fall between samples
+MODES = dict(step=5e-9, t_bias=1.0025e-6, t_reg=3.0025e-6, t_off=24.0025e-6, t_end=25e-6, vdd=1.2,
+             vout=0.852, iload=0.5e-3)
 
 
 def node_solution(p, f, kick):
@@ -100,12 +110,41 @@ def write_synthetic(folder):
                     fh.write(f"{f:.12e} " + " ".join(f"{z.real:.12e} {z.imag:.12e}" for z in vals) + "\n")
         ops.append(f"op {load} sane 1 iload {p['ILOAD_OP']} v1 {p['V1_OP']} vg {p['VG_OP']} "
                    f"vout {p['VOUT_OP']} vfb {fit.BETA * p['VOUT_OP']} vref 0.35 vin {p['VIN_OP']}")
-        passes.append(f"pass {load} vg {p['VG_OP']} id {p['ILOAD_OP']} gml {p['GML']} cgs {p['CGS']} "
-                      f"cgd {p['CGD']} gds {p['GDS']} cdb {p['CDB']}")
+        passes.append(f"pass {load} vin {p['VIN_OP']} vg {p['VG_OP']} id {p['ILOAD_OP']} gml {p['GML']} "
+                      f"cgs {p['CGS']} cgd {p['CGD']} gds {p['GDS']} cdb {p['CDB']}")
     with open(os.path.join(folder, "blocks.log"), "w") as fh:
         fh.write("\n".join(ops) + "\n")
     with open(os.path.join(folder, "pass.log"), "w") as fh:
         fh.write("\n".join(passes) + "\n")
+    write_modes(os.path.join(folder, "modes.dat"), KNOWN["lo"])
+
+
+def modes_rows(p):
+    """(t, vin, en_b, en_r, ok, vout, vref_ss, iload): soft start and loop as one
+    exponential, then the discharge C dV/dt = -V / R - I down to 0 V"""
+    m = MODES
+    rc, ir = p["R_DIS"] * p["C_VO"], m["iload"] * p["R_DIS"]
+    rows = []
+    for k in range(int(round(m["t_end"] / m["step"])) + 1):
+        t = k * m["step"]
+        en_b = m["vdd"] if m["t_bias"] < t < m["t_off"] else 0.0
+        en_r = m["vdd"] if m["t_reg"] < t < m["t_off"] else 0.0
+        ok = m["vdd"] if m["t_bias"] + p["T_BIAS"] < t < m["t_off"] else 0.0
+        rise = 1 - math.exp(-(t - m["t_reg"]) / p["TAU_SS"]) if t > m["t_reg"] else 0.0
+        vref = p["VREF_OP"] * rise if t < m["t_off"] else 0.0
+        vout = m["vout"] * rise
+        if t >= m["t_off"]:
+            top = m["vout"] * (1 - math.exp(-(m["t_off"] - m["t_reg"]) / p["TAU_SS"]))
+            vout = max(0.0, (top + ir) * math.exp(-(t - m["t_off"]) / rc) - ir)
+        rows.append((t, m["vdd"], en_b, en_r, ok, vout, vref, m["iload"]))
+    return rows
+
+
+def write_modes(path, p):
+    with open(path, "w") as fh:
+        fh.write(" ".join(("time",) + fit.MODES_COLUMNS) + "\n")
+        for r in modes_rows(p):
+            fh.write(" ".join(f"{x:.12e}" for x in r) + "\n")
 
 
 SYN = os.path.join(OUT, "synthetic")
@@ -167,6 +206,43 @@ def _():
     return refuses(lambda: measure.psrr_from_samples(rows, 100e3), measure.MeasureError)
 
 
+# ---- waveforms ----
+
+def rc_curve(n=1000, dt=1e-8, tau=1e-6):
+    ts = [k * dt for k in range(n)]
+    return ts, [1 - math.exp(-t / tau) for t in ts]
+
+
+@case("waveform: crossing, settling and integral of a known exponential")
+def _():
+    ts, ys = rc_curve()
+    got = measure.crossing(ts, ys, 0.5)
+    if abs(got - math.log(2) * 1e-6) > 1e-10:
+        return f"rising crossing {got:.6g} s, want {math.log(2) * 1e-6:.6g}"
+    falls = measure.crossing(ts, [1 - y for y in ys], 0.25, after=1e-7, rising=False)
+    if abs(falls - math.log(4) * 1e-6) > 1e-10:
+        return f"falling crossing {falls:.6g} s, want {math.log(4) * 1e-6:.6g}"
+    settled = measure.settle_time(ts, ys, 1.0, 0.01, 0.0, ts[-1])
+    if abs(settled - math.log(100) * 1e-6) > 1e-10:
+        return f"settled at {settled:.6g} s, want {math.log(100) * 1e-6:.6g}"
+    area = measure.integral(ts, ys, 0.123e-6, 5.0e-6)
+    want = (5.0e-6 - 0.123e-6) - 1e-6 * (math.exp(-0.123) - math.exp(-5.0))
+    why = close(area, want, 1e-5, "integral")
+    if why:
+        return why
+    wake, peak, final = measure.wake_up(ts, [0.85 * y for y in ys], 0.0, ts[-1], 1e-7)
+    return close(wake, math.log(100) * 1e-6, 2e-3, "wake-up") or close(final, 0.85, 1e-4, "final")
+
+
+@case("waveform: no crossing, not settled, integral outside the samples refused")
+def _():
+    ts, ys = rc_curve()
+    return (refuses(lambda: measure.crossing(ts, ys, 1.5), measure.MeasureError)
+            or refuses(lambda: measure.crossing(ts, ys, 0.5, rising=False), measure.MeasureError)
+            or refuses(lambda: measure.settle_time(ts, ys, 1.0, 1e-5, 0.0, ts[-1]), measure.MeasureError)
+            or refuses(lambda: measure.integral(ts, ys, 0.0, 2 * ts[-1]), measure.MeasureError))
+
+
 # ---- worst-of ----
 
 @case("worst: largest error picked in both orders")
@@ -225,6 +301,21 @@ def _():
             or refuses(lambda: measure.figures("a = 1.2.3\n", {"a"}), measure.MeasureError))
 
 
+@case("table: header, garbled, short and falling tables refused")
+def _():
+    head = "time a b\n"
+    good = "".join(f"{k * 1e-9:.6e} 1 2\n" for k in range(200))
+    if len(measure.read_table(write(os.path.join(OUT, "table_good.txt"), head + good), ("a", "b"))["b"]) != 200:
+        return "a good table not read whole"
+    for i, text in enumerate(("time a c\n" + good, head + good + "3e-7 1 x\n", head + good + "3e-7 1\n",
+                              head + good[:500], head + good + "1e-9 1 2\n")):
+        path = write(os.path.join(OUT, f"table_bad_{i}.txt"), text)
+        why = refuses(lambda: measure.read_table(path, ("a", "b")), measure.MeasureError)
+        if why:
+            return f"table {i}: {why}"
+    return ""
+
+
 # ---- fit ----
 
 @case("fit: synthetic loop's parameters recovered")
@@ -242,6 +333,20 @@ def _():
     return ""
 
 
+@case("fit: pass law through two points, and refused where no law fits")
+def _():
+    vt, nut = 0.42, 0.035
+    pts = [(v, 1e-3 * fit.pass_law(v, vt, nut), 1e-3 * fit.pass_law(v, vt, nut) * fit.gm_over_id(v, vt, nut))
+           for v in (0.40, 0.56)]
+    got = fit.fit_pass_law(pts)
+    why = close(got[0], vt, 1e-6, "VT") or close(got[1], nut, 1e-6, "nUT")
+    if why:
+        return why
+    # gm / I rising with current: no such law
+    bad = [(0.40, 0.5e-3, 5e-3), (0.56, 5e-3, 100e-3)]
+    return refuses(lambda: fit.fit_pass_law(bad), fit.FitError)
+
+
 @case("fit: gm1 twice as large moves the model's psrr by about 6 dB")
 def _():
     p = dict(KNOWN["lo"])
@@ -251,10 +356,10 @@ def _():
     return "" if 4.5 < step < 7.0 else f"psrr moved {step:.2f} dB"
 
 
-@case("fit: missing run, garbled header, garbled line, lost operating point refused")
+@case("fit: missing run, garbled header or line, lost operating point, pass line or modes run refused")
 def _():
     bad = os.path.join(OUT, "bad_fit")
-    for i, spoil in enumerate(("missing", "header", "line", "op", "pass")):
+    for i, spoil in enumerate(("missing", "header", "line", "op", "pass", "modes", "no_ok")):
         shutil.rmtree(bad, ignore_errors=True)
         write_synthetic(bad)
         path = os.path.join(bad, "blk_hi_vg.dat")
@@ -267,6 +372,13 @@ def _():
             lines = text.splitlines()
             lines[30] = lines[30].replace("e", "x", 3)
             write(path, "\n".join(lines) + "\n")
+        elif spoil == "modes":
+            os.remove(os.path.join(bad, "modes.dat"))
+        elif spoil == "no_ok":
+            # BIAS_OK never rises
+            rows = [r[:4] + (0.0,) + r[5:] for r in modes_rows(KNOWN["lo"])]
+            write(os.path.join(bad, "modes.dat"), " ".join(("time",) + fit.MODES_COLUMNS) + "\n"
+                  + "".join(" ".join(f"{x:.12e}" for x in r) + "\n" for r in rows))
         elif spoil == "op":
             log = os.path.join(bad, "blocks.log")
             write(log, "\n".join(open(log).read().splitlines()[:1]) + "\n")
@@ -408,6 +520,104 @@ def _():
             record(rec, lines)
         if tb_run(sim, [f"+vin_file={rec}", f"+vout_file={out}"], f"bad_{name}") == 0:
             return f"{name} record ran to the end"
+    return ""
+
+
+def wake_run(sim, label, extra=()):
+    """the wake-up and power-down run of the synthetic model: (rows, BIAS_OK lines, log)"""
+    m = MODES
+    out = os.path.join(OUT, f"{label}.txt")
+    if os.path.exists(out):
+        os.remove(out)
+    args = ["+iload_ma=0.5", "+amp_mv=0", f"+en_bias_us={1e6 * m['t_bias']}", f"+en_reg_us={1e6 * m['t_reg']}",
+            f"+off_us={1e6 * m['t_off']}", f"+stop_us={1e6 * m['t_end']}", "+sample_ns=5",
+            f"+vout_file={out}"] + list(extra)
+    if tb_run(sim, args, label) != 0:
+        raise RuntimeError(f"exit non-zero, see {label}.log")
+    log = open(os.path.join(OUT, f"{label}.log")).read()
+    edges = [(int(a), float(b)) for a, b in re.findall(r"^tb_crivreg: bias_ok (\d) at (\S+) s$", log, re.M)]
+    return measure.read_samples(out), edges, log
+
+
+def expected_wake(p):
+    """EN_BIAS to within 1 %: the soft start's own, from EN_REG"""
+    return MODES["t_reg"] - MODES["t_bias"] + p["TAU_SS"] * math.log(100)
+
+
+@case("enables: BIAS_OK after T_BIAS, soft start to within 1 %, discharge to 0 V; Icarus and Verilator alike")
+def _():
+    p, m = KNOWN["lo"], MODES
+    runs = {}
+    for name in ("icarus", "verilator"):
+        if name in SIMS:
+            runs[name] = wake_run(SIMS[name], f"wake_{name}")
+    if not runs:
+        return "no simulator was built"
+    rows, edges, _ = next(iter(runs.values()))
+    if [e for e, _ in edges] != [1, 0]:
+        return f"BIAS_OK edges {edges}, want one rise and one fall"
+    if abs(edges[0][1] - (m["t_bias"] + p["T_BIAS"])) > 0.2e-9:
+        return f"BIAS_OK rose at {edges[0][1]:.6g} s, want {m['t_bias'] + p['T_BIAS']:.6g}"
+    ts, vo = [r[0] for r in rows], [r[2] for r in rows]
+    before = max(v for t, v in zip(ts, vo) if t < m["t_reg"])
+    if before != 0.0:
+        return f"VOUT {before:.3g} V before EN_REG"
+    wake, peak, final = measure.wake_up(ts, vo, m["t_bias"], m["t_off"], 1e-6)
+    why = close(final, p["VOUT_OP"], 1e-3, "final VOUT")
+    if why:
+        return why
+    if abs(wake - expected_wake(p)) > 0.3e-6:
+        return f"wake-up {1e6 * wake:.3f} us, the soft start's {1e6 * expected_wake(p):.3f} us"
+    if peak > 1e-3:
+        return f"VOUT {1e3 * peak:.2f} mV over its final value"
+    # C dV/dt = -V / R - I from the final value: under 10 % after RC ln((V + IR) / (V / 10 + IR))
+    ir, rc = 0.5e-3 * p["R_DIS"], p["R_DIS"] * p["C_VO"]
+    want = rc * math.log((final + ir) / (0.1 * final + ir))
+    gone = measure.crossing(ts, vo, 0.1 * final, after=m["t_off"], rising=False) - m["t_off"]
+    if abs(gone - want) > 1e-9:
+        return f"VOUT under 10 % {1e9 * gone:.2f} ns after the enables fall, want {1e9 * want:.2f} ns"
+    if vo[-1] != 0.0:
+        return f"VOUT {vo[-1]:.3g} V at the end, not 0"
+    if len(runs) == 2:
+        a, b = (r[0] for r in runs.values())
+        diff = max(abs(x[2] - y[2]) for x, y in zip(a, b))
+        if len(a) != len(b) or diff > 1e-9:
+            return f"Icarus and Verilator differ by {diff:.3g} V"
+    return ""
+
+
+PARAMS = os.path.join(ROOT, "model", "params")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+
+
+def svh_value(path, name):
+    m = re.search(rf"^localparam real {name}\s*=\s*(\S+);", open(path).read(), re.M)
+    if not m:
+        raise RuntimeError(f"{path} has no {name}")
+    return float(m.group(1))
+
+
+@case("committed parameters: each corner's model wakes up to its operating point in Icarus")
+def _():
+    for corner in CORNERS:
+        folder = os.path.join(PARAMS, corner)
+        svh = os.path.join(folder, "crivreg_params.svh")
+        if not os.path.isfile(svh):
+            return f"no {os.path.relpath(svh, ROOT)}"
+        exe = os.path.join(OUT, f"params_{corner}.vvp")
+        run = subprocess.run(["iverilog", "-g2012", f"-I{folder}", "-s", "tb_crivreg", "-o", exe,
+                              os.path.join(ROOT, "model", "tb_crivreg.sv"), os.path.join(ROOT, "model", "crivreg.sv")],
+                             capture_output=True, text=True)
+        if run.returncode != 0 or run.stderr.strip():
+            return f"{corner}: iverilog: {(run.stdout + run.stderr).strip()[:300]}"
+        rows, edges, _ = wake_run(["vvp", "-n", exe], f"params_{corner}")
+        ts, vo = [r[0] for r in rows], [r[2] for r in rows]
+        wake, peak, final = measure.wake_up(ts, vo, MODES["t_bias"], MODES["t_off"], 1e-6)
+        why = close(final, svh_value(svh, "VOUT_OP_LO"), 0.01, f"{corner} final VOUT")
+        if why:
+            return why
+        if not [e for e, _ in edges] == [1, 0] or wake > 20e-6:
+            return f"{corner}: BIAS_OK edges {edges}, wake-up {1e6 * wake:.2f} us"
     return ""
 
 

@@ -1,0 +1,53 @@
+* ==========================================================================
+* modes.sp - wake-up and power-down at 0.5 mA for the enables' fit
+* ==========================================================================
+* model/run.py puts the header and netlist in place of the cell files.
+
+.include spice/crivreg_core.spice
+.include spice/crivreg.spice
+.include benches/fixture.spice
+
+.option method=gear reltol=1e-4
+
+* supply through grid resistance
+Vsup vsup 0 DC {vdd}
+Rgrid vsup vin 0.5
+
+* reference through its source impedance
+Vref vrefs 0 0.35
+XRref vrefs vref 0 rppd w=0.5u l=19.4u
+
+Xdut vin vref vout 0 en_b en_r ok crivreg
+
+* enables in sequence: EN_BIAS at tb, EN_REG at tr (16 cycles at 8 MHz
+* later), both falling at tpd; 2 ns edges to vdd through 1 kOhm
+.param tb=1u tr=3u tpd=24u
+Vb nb 0 PWL(0 0 {tb} 0 {tb + 2n} {vdd} {tpd} {vdd} {tpd + 2n} 0)
+Rb nb en_b 1k
+Vr nr 0 PWL(0 0 {tr} 0 {tr + 2n} {vdd} {tpd} {vdd} {tpd + 2n} 0)
+Rr nr en_r 1k
+* BIAS_OK loaded as a synchroniser's input
+Cok ok 0 5f
+
+* domain decoupling, 100 pF
+Xcl vout cload_100p
+
+* switched sink, 1:100, 0.5 mA
+Iref 0 nsc DC 5u
+Xsink nsnk nsc load_sink
+Vload vout nsnk 0
+
+.control
+set num_threads=1
+option sparse
+save v(vin) v(en_b) v(en_r) v(ok) v(vout) v(xdut.xcore.vref_ss) i(vload)
+* to 1 us after tpd; 5 ns steps at most: the discharge's time constant
+* is some 40 ns
+tran 5n 25u 0 5n
+linearize
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata modes.dat v(vin) v(en_b) v(en_r) v(ok) v(vout) v(xdut.xcore.vref_ss) i(vload)
+.endc
+.end
