@@ -244,7 +244,7 @@ pex: needs layout-gds
 	$(SIGNOFF) extract signoff/crivreg_core.toml crivreg_core -j $(JOBS) && \
 	$(SIGNOFF) sim $$config $(PEXBENCH) --corner $$corner -j $(JOBS) --out build/pex
 
-# model on the extracted core: block decks, fit, Verilator run, transistor psrr deck
+# model on the extracted core: open-loop block decks, fit, Verilator runs against transistor decks
 model: needs layout-gds
 	@$(ARGS); \
 	$(SIGNOFF) sim $$config model --corner $$corner -j $(JOBS) --out build/model
@@ -318,6 +318,8 @@ review-runs: needs
 	tests/cases/variant.sh tests/cases/dr2_no_gmf.patch ffwd --corner ss_hot,ff_hot -j $(JOBS)
 	tests/cases/variant.sh tests/cases/dr16_no_cm1.patch ffwd --corner ss_hot,ff_hot -j $(JOBS)
 	tests/cases/variant.sh tests/cases/dr16_no_cm1_no_gmf.patch ffwd --corner ss_hot,ff_hot -j $(JOBS)
+	$(SIGNOFF) sim $(CONFIG) model --schematic --corner tt --samples 0 -j $(JOBS) --out build/review/model
+	tests/cases/variant.sh tests/cases/dr14_stage2_half_gain.patch model --corner tt -j $(JOBS)
 
 # supply-noise records: gcd flow, gate-level activity, grid, VIN record, model, doc/records.rst
 records: needs

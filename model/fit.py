@@ -15,10 +15,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 LOADS = ("lo", "hi")                     # file labels: 0.5 and 5 mA
-RUNS = ("ref", "vin", "out", "v1", "vg")  # excitations of the block deck
+RUNS = ("fb", "vin", "out", "v1", "vg", "v1h")  # runs of the block deck, VFB and VOUT held
 COLUMNS = ("frequency", "e_re", "e_im", "in_re", "in_im", "v1_re", "v1_im",
-           "vg_re", "vg_im", "vo_re", "vo_im")
-KICK = {"out": "io", "v1": "i1", "vg": "i2"}   # current excitations, 1 A each
+           "vg_re", "vg_im", "vo_re", "vo_im", "io_re", "io_im")
+KICK = {"v1": "i1", "vg": "i2", "v1h": "i1"}   # current excitations, 1 A each; v1h: VG held
 BETA = 7.0 / 17.0
 TAU_FLOOR = 2e-9                         # s, the model's shortest time constant
 TAU_MIN, TAU_MAX = 10e-9, 20e-6          # lag time constants searched
@@ -124,8 +124,9 @@ def read_runs(folder, load):
             "v1": [complex(r[5], r[6]) for r in rows],
             "vg": [complex(r[7], r[8]) for r in rows],
             "vo": [complex(r[9], r[10]) for r in rows],
+            "io": [complex(r[11], r[12]) for r in rows],
         }
-        for cur in ("i1", "i2", "io"):
+        for cur in ("i1", "i2"):
             data[run][cur] = [complex(1.0 if cur == kick else 0.0)] * len(rows)
     if not any(abs(f - F_PSRR) < 1e-3 * F_PSRR for f in freqs):
         raise FitError(f"no block-deck point at {F_PSRR:g} Hz")
@@ -157,8 +158,9 @@ def read_keyed(path, tag, keys, what):
 
 
 def read_ops(path):
-    """{load: {iload, v1, vg, vout, vfb, vref, vin}} from the block deck's log"""
-    ops = read_keyed(path, "op", ("sane", "iload", "v1", "vg", "vout", "vfb", "vref", "vin"), "operating point")
+    """{load: {iload, v1, vg, vout, vfb, vref, vin, ihold}} from the block deck's log"""
+    ops = read_keyed(path, "op", ("sane", "iload", "v1", "vg", "vout", "vfb", "vref", "vin", "ihold"),
+                     "operating point")
     for label, op in ops.items():
         if op.pop("sane") < 1:
             raise FitError(f"{path}: operating point at {label} not sane")
@@ -281,21 +283,35 @@ def fit_enables(path, c_vo):
 # ---- node admittances, frequency by frequency ----
 
 def node_admittances(freqs, data):
-    """Each node's KCL as admittances, frequency by frequency:
-    Y11 v1 = gm1 BETA vout + Yin1 vin + Y1o vout + i1
-    Y22 vg = gm2 v1 + Yin2 vin + Y2o vout + i2
-    Y33 vo = Yog vg + Yo1 v1 + Yin3 vin + io
-    The loop's own terms by regression over the four runs that leave VIN
-    alone; each VIN path is what remains of its node's current in the VIN run,
-    so it takes in every way VIN reaches the node (the input pair's gates too)."""
-    quiet = [r for r in RUNS if r != "vin"]
+    """Each node's KCL as admittances, frequency by frequency, VFB and VOUT
+    held (e = VFB - VREF_SS):
+    Y11 v1 = gm1 e + Y1o vout + Yin1 vin + i1      (stage 1 into V1)
+    Y22 vg = gm2 v1 + Y2o vout + Yin2 vin + i2     (stage 2 into VG)
+    io = Yog vg + Yo1 v1 + Yin3 vin - Y33 vout     (current into the held VOUT)
+    The blocks' own terms by regression over the runs that leave VIN alone,
+    each run's equation scaled to its size: V1's and VG's over the four with
+    VG free, VOUT's over those and the one with VG held, in which V1 moves
+    alone (elsewhere VG follows V1 through stage 2). Each VIN path is what
+    remains of its node's current in the VIN run, so it takes in every way VIN
+    reaches the node. The model's reference has no VIN path, so VIN's reach
+    into VREF_SS is counted in Yin1."""
+    free = [r for r in RUNS if r not in ("vin", "v1h")]
+    held = free + ["v1h"]
     out = {k: [] for k in ("gm1", "yin1", "y1o", "y11", "gm2", "yin2", "y2o", "y22",
                            "yog", "yo1", "yin3", "y33")}
+
     for k in range(len(freqs)):
-        def solve(target, regs):
-            rows = [[data[r][x][k] for x in regs] for r in quiet]
-            return clstsq(rows, [data[r][target][k] for r in quiet])
-        d = {x: data["vin"][x][k] for x in ("vin", "v1", "vg", "vo")}
+        def solve(target, regs, runs=free):
+            rows, rhs = [], []
+            for r in runs:
+                row = [data[r][x][k] for x in regs]
+                size = max(abs(x) for x in row + [data[r][target][k]])
+                if size == 0:
+                    continue                 # a run that moves none of them tells nothing
+                rows.append([x / size for x in row])
+                rhs.append(data[r][target][k] / size)
+            return clstsq(rows, rhs)
+        d = {x: data["vin"][x][k] for x in ("vin", "v1", "vg", "vo", "io")}
         if d["vin"] == 0:
             raise FitError("the VIN run has no VIN")
         a, c, z = solve("v1", ("e", "vo", "i1"))
@@ -305,7 +321,7 @@ def node_admittances(freqs, data):
         out["y11"].append(y11)
         out["gm1"].append(gm1)
         out["y1o"].append(y1o)
-        out["yin1"].append((y11 * d["v1"] - (gm1 * BETA + y1o) * d["vo"]) / d["vin"])
+        out["yin1"].append((y11 * d["v1"] - y1o * d["vo"]) / d["vin"])
         a, c, z = solve("vg", ("v1", "vo", "i2"))
         if z == 0:
             raise FitError("VG shows no response to its own current")
@@ -314,14 +330,12 @@ def node_admittances(freqs, data):
         out["gm2"].append(gm2)
         out["y2o"].append(y2o)
         out["yin2"].append((y22 * d["vg"] - gm2 * d["v1"] - y2o * d["vo"]) / d["vin"])
-        a, b, z = solve("vo", ("vg", "v1", "io"))
-        if z == 0:
-            raise FitError("VOUT shows no response to its own current")
-        y33, yog, yo1 = 1 / z, a / z, b / z
-        out["y33"].append(y33)
+        yog, yo1, y33 = solve("io", ("vg", "v1", "vo"), held)
+        y33 = -y33
         out["yog"].append(yog)
         out["yo1"].append(yo1)
-        out["yin3"].append((y33 * d["vo"] - yog * d["vg"] - yo1 * d["v1"]) / d["vin"])
+        out["y33"].append(y33)
+        out["yin3"].append((d["io"] - yog * d["vg"] - yo1 * d["v1"] + y33 * d["vo"]) / d["vin"])
     return out
 
 
@@ -496,10 +510,10 @@ def fit_load(freqs, data, op, dev, law):
         "Y22": (p["G2"] + s * p["C_VG"], at_freq(freqs, y["y22"], F_PSRR)),
         "GmL": (complex(p["GML"]), -at_freq(freqs, y["yog"], 10)),
         "pass law": (complex(p["GML"]), complex(dev["gml"])),
+        "Y33": (p["GO"] + p["GDS"] + s * p["C_VO"], at_freq(freqs, y["y33"], F_PSRR)),
+        "Yin3": (p["GML"] + p["GDS"] + s * p["CDB"], at_freq(freqs, y["yin3"], F_PSRR)),
     }
     p["_checks"] = {k: abs(a / b - 1) for k, (a, b) in checks.items()}
-    p["_measured_psrr_db"] = -20 * math.log10(abs(at_freq(freqs, data["vin"]["vo"], F_PSRR)
-                                                 / at_freq(freqs, data["vin"]["vin"], F_PSRR)))
     return p
 
 
@@ -525,6 +539,11 @@ def vout_per_vin(p, f):
          [p["GMF"] - s * p["CM1"], p["GML"] - s * cmg, y33]]
     b = [yin1, yin2, p["GML"] + p["GDS"] + s * p["CDB"]]
     return csolve(a, b)[2]
+
+
+def stage2_gain_db(p):
+    """stage 2's DC gain, V1 to VG, as fitted"""
+    return 20 * math.log10(p["GM2"] / p["G2"])
 
 
 def psrr_db(p, f=F_PSRR):
@@ -595,8 +614,8 @@ def main(argv):
         return 1
     for load, p in zip(LOADS, sets):
         worst = max(p["_checks"].items(), key=lambda kv: kv[1])
-        print(f"fit {load}: model psrr at 100 kHz {psrr_db(p):.2f} dB, block deck "
-              f"{p['_measured_psrr_db']:.2f} dB; worst form error {worst[0]} {100 * worst[1]:.1f} %")
+        print(f"fit {load}: model psrr {psrr_db(p):.2f} dB at 100 kHz, {psrr_db(p, 1e6):.2f} dB at 1 MHz; "
+              f"worst form error {worst[0]} {100 * worst[1]:.1f} %")
     return 0
 
 

@@ -218,3 +218,12 @@ def wake_up(ts, vout, t_on, t_off, final_s):
     settled = settle_time(ts, vout, final, 0.01, t_on, t_off)
     peak = max(v for t, v in zip(ts, vout) if t_on <= t <= t_off)
     return settled - t_on, peak - final, final
+
+
+def undershoot(ts, vout, t_step, pre_s):
+    """VOUT's mean over pre_s before t_step less its least value after t_step"""
+    before = mean_between(ts, vout, t_step - pre_s, t_step)
+    after = [v for t, v in zip(ts, vout) if t >= t_step]
+    if len(after) < 2:
+        raise MeasureError(f"fewer than 2 samples after {t_step:g} s")
+    return before - min(after)

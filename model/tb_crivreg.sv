@@ -17,6 +17,8 @@
 //   +step_ma=X       load ramps to X mA, 0.5 to 5 [no step]
 //   +step_us=X       the ramp's start, us [20]
 //   +edge_us=X       the ramp's length, us [2]
+//   +iload_file=PATH load record, lines "time_s iload_A", 0 to 10 mA, read as
+//                    a VIN record is (below); in place of +iload_ma and +step_ma
 //   file mode:
 //   +vin_file=PATH   lines "time_s vin_V", times rising; blank lines and lines
 //                    starting with # are skipped. VIN is linear between lines,
@@ -54,14 +56,16 @@ module tb_crivreg;
   // ---- settings ----
   real   iload_ma, vin_v, amp_mv, freq_hz, stop_us, sample_ns;
   real   en_bias_us, en_reg_us, off_us, step_ma, step_us, edge_us;
-  string vin_file, vout_file;
-  integer fin, fout;
+  string vin_file, vout_file, iload_file;
+  integer fin, fout, fload;
 
-  // ---- VIN record: the two lines around the present time ----
+  // ---- VIN and load records: the two lines around the present time ----
   real    t0, v0, t1, v1;
   logic   more;
   integer lineno;
-  string  line;
+  real    lt0, li0, lt1, li1;
+  logic   lmore;
+  integer llineno;
 
   // one number filling the whole field; Verilator counts a field that
   // ends the string as -1, Icarus as 1, so the count is taken as non-zero
@@ -73,19 +77,20 @@ module tb_crivreg;
     ok = n != 0 && rest == "";
   endtask
 
-  // next "time vin" line into (t1, v1), the last one into (t0, v0);
-  // more = 0 at the end of the file
-  task automatic next_line();
+  // next "time value" line of a record into (tb, vb), the last one into
+  // (ta, va); more = 0 at the end of the file
+  task automatic next_pair(input integer fd, input string path, input string what, inout integer n,
+                           inout real ta, inout real va, inout real tb, inout real vb, output logic more);
     real    t, v;
     integer got;
-    string  a, b, c;
+    string  line, a, b, c;
     logic   ok_t, ok_v;
     more = 1'b0;
-    while (!$feof(fin)) begin
+    while (!$feof(fd)) begin
       line = "";
-      got = $fgets(line, fin);
+      got = $fgets(line, fd);
       if (got == 0) break;
-      lineno = lineno + 1;
+      n = n + 1;
       a = "";
       b = "";
       c = "";
@@ -95,16 +100,26 @@ module tb_crivreg;
       to_real(a, t, ok_t);
       to_real(b, v, ok_v);
       if (b == "" || c != "" || !ok_t || !ok_v)
-        $fatal(1, "tb_crivreg: %s line %0d is not 'time_s vin_V': %s", vin_file, lineno, line);
-      if (t <= t1)
-        $fatal(1, "tb_crivreg: %s line %0d: time %g does not rise", vin_file, lineno, t);
-      t0 = t1;
-      v0 = v1;
-      t1 = t;
-      v1 = v;
+        $fatal(1, "tb_crivreg: %s line %0d is not 'time_s %s': %s", path, n, what, line);
+      if (t <= tb)
+        $fatal(1, "tb_crivreg: %s line %0d: time %g does not rise", path, n, t);
+      ta = tb;
+      va = vb;
+      tb = t;
+      vb = v;
       more = 1'b1;
       break;
     end
+  endtask
+
+  task automatic next_line();
+    next_pair(fin, vin_file, "vin_V", lineno, t0, v0, t1, v1, more);
+  endtask
+
+  task automatic next_load();
+    next_pair(fload, iload_file, "iload_A", llineno, lt0, li0, lt1, li1, lmore);
+    if (lmore && (li1 < 0.0 || li1 > 10e-3))
+      $fatal(1, "tb_crivreg: %s line %0d: load %g A is outside 0 to 10 mA", iload_file, llineno, li1);
   endtask
 
   function automatic real sine_vin(input real t);
@@ -117,9 +132,16 @@ module tb_crivreg;
     t_us = 1e6 * t;
     en_bias = t_us >= en_bias_us && t_us < off_us;
     en_reg  = t_us >= en_reg_us && t_us < off_us;
-    x = (t_us - step_us) / edge_us;
-    x = x < 0.0 ? 0.0 : (x > 1.0 ? 1.0 : x);
-    iload = 1e-3 * (iload_ma + x * (step_ma - iload_ma));
+    if (iload_file != "") begin
+      while (lmore && t >= lt1) next_load();
+      if (t <= lt0) iload = li0;
+      else if (t >= lt1) iload = li1;
+      else iload = li0 + (li1 - li0) * (t - lt0) / (lt1 - lt0);
+    end else begin
+      x = (t_us - step_us) / edge_us;
+      x = x < 0.0 ? 0.0 : (x > 1.0 ? 1.0 : x);
+      iload = 1e-3 * (iload_ma + x * (step_ma - iload_ma));
+    end
   endtask
 
   always @(bias_ok)
@@ -140,10 +162,21 @@ module tb_crivreg;
     if (!$value$plusargs("step_ma=%f", step_ma)) step_ma = iload_ma;
     if (!$value$plusargs("step_us=%f", step_us)) step_us = 20.0;
     if (!$value$plusargs("edge_us=%f", edge_us)) edge_us = 2.0;
+    if (!$value$plusargs("iload_file=%s", iload_file)) iload_file = "";
     if (iload_ma < 0.5 || iload_ma > 5.0) $fatal(1, "tb_crivreg: +iload_ma=%g is outside 0.5 to 5", iload_ma);
     if (step_ma < 0.5 || step_ma > 5.0) $fatal(1, "tb_crivreg: +step_ma=%g is outside 0.5 to 5", step_ma);
     if (sample_ns <= 0.0 || stop_us <= 0.0 || freq_hz <= 0.0 || edge_us <= 0.0)
       $fatal(1, "tb_crivreg: +sample_ns, +stop_us, +freq_hz and +edge_us must be positive");
+    if (iload_file != "") begin
+      fload = $fopen(iload_file, "r");
+      if (fload == 0) $fatal(1, "tb_crivreg: cannot read %s", iload_file);
+      llineno = 0;
+      lt1 = -1.0e300;
+      next_load();
+      if (!lmore) $fatal(1, "tb_crivreg: %s holds no 'time_s iload_A' line", iload_file);
+      lt0 = lt1;
+      li0 = li1;
+    end
     drive(0.0);
     fout = $fopen(vout_file, "w");
     if (fout == 0) $fatal(1, "tb_crivreg: cannot write %s", vout_file);

@@ -11,7 +11,7 @@ while [ $# -gt 0 ] && [ "$1" != "--" ] && [ "${1#-}" = "$1" ]; do benches+=("$1"
 root=$(cd "$(dirname "$0")/../.." && pwd)
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
-cp -r "$root/spice" "$root/benches" "$root/signoff" "$work/"
+cp -r "$root/spice" "$root/benches" "$root/signoff" "$root/model" "$work/"
 cd "$work"
 patch -p1 --quiet < "$patch_file"
 # the variants change schematic cells: simulate those, not a drawn layout

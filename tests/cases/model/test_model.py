@@ -77,25 +77,26 @@ MODES = dict(step=5e-9, t_bias=1.0025e-6, t_reg=3.0025e-6, t_off=24.0025e-6, t_e
 
 
 def node_solution(p, f, kick):
-    """(e, vin, v1, vg, vo) of the node equations under one excitation"""
+    """(e, vin, v1, vg, vo, io) of the block deck's runs, VFB and VOUT held
+    (and VG in run v1h), from the model's node equations"""
     s = 2j * math.pi * f
     vin = 1.0 if kick == "vin" else 0.0
-    vref = 1.0 if kick == "ref" else 0.0
+    e = 1.0 if kick == "fb" else 0.0
+    vo = 1.0 if kick == "out" else 0.0
     i1 = 1.0 if kick == "v1" else 0.0
     i2 = 1.0 if kick == "vg" else 0.0
-    io = 1.0 if kick == "out" else 0.0
     gm1 = p["GM1"] / (1 + s * p["TAU1"])
-    yin1 = fit.vin_path(p, 1, s)
-    yin2 = fit.vin_path(p, 2, s) + s * p["CGS"]
     cmg = p["CM2"] + p["CGD"]
-    a = [[p["G1"] + s * p["C_V1"], 0, -(gm1 * fit.BETA + s * p["CM1"])],
-         [-p["GM2"], p["G2"] + s * p["C_VG"], -s * cmg],
-         [p["GMF"] - s * p["CM1"], p["GML"] - s * cmg, p["GO"] + p["GDS"] + s * p["C_VO"]]]
-    b = [yin1 * vin - gm1 * vref + i1,
-         yin2 * vin + i2,
-         (p["GML"] + p["GDS"] + s * p["CDB"]) * vin + io]
-    v1, vg, vo = fit.csolve(a, b)
-    return fit.BETA * vo - vref, vin, v1, vg, vo
+    if kick == "v1h":
+        i1 = 1.0
+    v1 = (gm1 * e + s * p["CM1"] * vo + fit.vin_path(p, 1, s) * vin + i1) / (p["G1"] + s * p["C_V1"])
+    vg = (p["GM2"] * v1 + s * cmg * vo + (fit.vin_path(p, 2, s) + s * p["CGS"]) * vin + i2) \
+        / (p["G2"] + s * p["C_VG"])
+    if kick == "v1h":
+        vg = 0.0                         # VG held
+    io = ((-p["GML"] + s * cmg) * vg + (-p["GMF"] + s * p["CM1"]) * v1
+          + (p["GML"] + p["GDS"] + s * p["CDB"]) * vin - (p["GO"] + p["GDS"] + s * p["C_VO"]) * vo)
+    return e, vin, v1, vg, vo, io
 
 
 def write_synthetic(folder):
@@ -109,7 +110,8 @@ def write_synthetic(folder):
                     vals = node_solution(p, f, run)
                     fh.write(f"{f:.12e} " + " ".join(f"{z.real:.12e} {z.imag:.12e}" for z in vals) + "\n")
         ops.append(f"op {load} sane 1 iload {p['ILOAD_OP']} v1 {p['V1_OP']} vg {p['VG_OP']} "
-                   f"vout {p['VOUT_OP']} vfb {fit.BETA * p['VOUT_OP']} vref 0.35 vin {p['VIN_OP']}")
+                   f"vout {p['VOUT_OP']} vfb {fit.BETA * p['VOUT_OP']} vref {p['VREF_OP']} vin {p['VIN_OP']} "
+                   f"ihold 1e-6")
         passes.append(f"pass {load} vin {p['VIN_OP']} vg {p['VG_OP']} id {p['ILOAD_OP']} gml {p['GML']} "
                       f"cgs {p['CGS']} cgd {p['CGD']} gds {p['GDS']} cdb {p['CDB']}")
     with open(os.path.join(folder, "blocks.log"), "w") as fh:
