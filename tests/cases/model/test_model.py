@@ -236,6 +236,15 @@ def _():
     return close(wake, math.log(100) * 1e-6, 2e-3, "wake-up") or close(final, 0.85, 1e-4, "final")
 
 
+@case("waveform: undershoot of a known dip against the mean before the step")
+def _():
+    ts = [k * 1e-8 for k in range(3000)]
+    vs = [0.85 + (1e-4 * math.sin(2 * math.pi * 1e6 * t) if t < 10e-6 else
+                  -7e-3 * math.exp(-(t - 10.5e-6) ** 2 / 1e-13)) for t in ts]
+    got = measure.undershoot(ts, vs, 10e-6, 2e-6)
+    return close(got, 7e-3, 1e-3, "undershoot")
+
+
 @case("waveform: no crossing, not settled, integral outside the samples refused")
 def _():
     ts, ys = rc_curve()
@@ -585,6 +594,35 @@ def _():
         diff = max(abs(x[2] - y[2]) for x, y in zip(a, b))
         if len(a) != len(b) or diff > 1e-9:
             return f"Icarus and Verilator differ by {diff:.3g} V"
+    return ""
+
+
+@case("load record: a 2 us ramp as a record runs as +step_ma does; a bad record stops the run")
+def _():
+    sim = SIMS.get("verilator") or SIMS.get("icarus")
+    if not sim:
+        return "no simulator was built"
+    rec = os.path.join(OUT, "load.txt")
+    write(rec, "# load\n\n0 0.5e-3\n5e-6 0.5e-3\n7e-6 5e-3\n")
+    outs = {}
+    for name, extra in (("record", [f"+iload_file={rec}"]),
+                        ("plusargs", ["+iload_ma=0.5", "+step_ma=5", "+step_us=5", "+edge_us=2"])):
+        out = os.path.join(OUT, f"load_{name}.txt")
+        if tb_run(sim, extra + ["+amp_mv=0", "+stop_us=12", "+sample_ns=5", f"+vout_file={out}"],
+                  f"load_{name}") != 0:
+            return f"{name} run: non-zero exit"
+        outs[name] = measure.read_samples(out)
+    a, b = outs["record"], outs["plusargs"]
+    diff = max(abs(x[2] - y[2]) for x, y in zip(a, b))
+    dip = max(r[2] for r in a) - min(r[2] for r in a)
+    if len(a) != len(b) or diff > 1e-6 or dip < 1e-3:
+        return f"record and plusargs differ by {diff:.3g} V; VOUT moved {dip:.3g} V"
+    for name, text in (("negative", "0 0.5e-3\n1e-6 -1e-3\n"), ("garbled", "0 0.5e-3\n1e-6 5e-3x\n"),
+                       ("falling", "0 0.5e-3\n1e-6 5e-3\n5e-7 5e-3\n"), ("empty", "# none\n")):
+        bad = write(os.path.join(OUT, f"load_bad_{name}.txt"), text)
+        if tb_run(sim, [f"+iload_file={bad}", "+amp_mv=0", "+stop_us=2",
+                        f"+vout_file={os.path.join(OUT, 'load_bad_out.txt')}"], f"load_bad_{name}") == 0:
+            return f"{name} load record ran to the end"
     return ""
 
 
