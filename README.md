@@ -129,40 +129,56 @@ The recorded runs below are not part of CI; each writes its generated document i
 
 ## Model
 
-model/ holds a timed real-number model of the loop (model/crivreg.sv, with its testbench
+model/ holds a timed real-number model of the regulator (model/crivreg.sv, with its testbench
 model/tb_crivreg.sv) that runs in Verilator and Icarus. Its three nodes V1, VG and VOUT are
-integrated by forward Euler at a fixed 100 ps step; each node is its stage's transconductance,
-conductance and capacitance, with Cm1, Cm2 and the pass device's Cgd between them, the pass current
-gmL·(VIN − VG) + gds·(VIN − VOUT), gmf, the divider (7/17), the 100 pF load and a load current. VIN
-reaches V1 and VG through a conductance, a capacitance and two lagging bias or mirror nodes each.
+integrated by forward Euler at a fixed 100 ps step; each stage is its transconductance, conductance
+and capacitance about the fitted operating point, with Cm1, Cm2 and the pass device's Cgd between
+the nodes, gmf, the divider (7/17), the 100 pF and a load current. VIN reaches V1 and VG through a
+conductance, a capacitance and two lagging bias or mirror nodes each. The pass device alone is
+large-signal: I = IS·ln²(1 + e^((VSG − VT)/2nUT))·(1 + λ·ΔVSD), through its two measured points
+(0.5 and 5 mA), so that VOUT can start from 0 V and a load step moves its gm. Its ports add EN_BIAS,
+EN_REG and BIAS_OK: BIAS_OK rises T_BIAS after EN_BIAS; EN_REG low clamps VG to VIN, holds the
+soft-start reference at 0 V and discharges VOUT through R_DIS (a current load stops it at 0 V);
+EN_REG high with the bias on lets the reference rise as VREF·(1 − e^(−t/TAU_SS)) and the loop follow.
+
 The bench `model` (model/run.py, `make model`) does, at the corner it runs at:
 
-- model/blocks.sp: the closed loop under five excitations (VREF, VIN, and unit currents into VOUT,
-  V1 and VG) at 0.5 and 5 mA, from the same header and netlist as the sign-off, with the enables
-  held high; stage 1's input is taken between VFB and the soft-started reference VREF_SS;
+- model/blocks.sp: the blocks with the loop open, VFB and VOUT held by sources, at 0.5 and 5 mA:
+  stage 1 drives V1 into stage 2 and Cm1, stage 2 drives VG into the pass gate and Cm2, and the pass
+  device, load, divider and 100 pF return their current to the VOUT source; six AC runs (VFB, VIN,
+  VOUT, a current into V1, a current into VG, and a current into V1 with VG held). The operating
+  point is the held VOUT at which the blocks drive no current into it, found by DC sweeps and
+  operating points; no run closes the loop;
 - model/pass.sp: the pass device's gmL, gds, Cgs, Cgd and Cdb at 0.5 and 5 mA;
-- model/fit.py: each node's admittances by regression over the four runs that leave VIN alone, each
-  VIN path as what remains of its node's current in the VIN run, then the fitted forms from 10 Hz to
-  1 or 3 MHz, into crivreg_params.svh;
-- one Verilator build of the model in the run folder (15 to 20 s), and a 10 mV, 100 kHz sine on VIN
-  at 0.5 and 5 mA, against benches/psrr.sp run in the same command.
+- model/modes.sp: a wake-up (EN_BIAS at 1 us, EN_REG at 3 us) and power-down (both at 24 us) on
+  transistors at 0.5 mA, for T_BIAS (BIAS_OK), TAU_SS (VREF_SS) and R_DIS (VOUT's decay);
+- model/fit.py: each node's admittances by regression over the runs that leave VIN alone, each VIN
+  path as what remains of its node's current in the VIN run, then the fitted forms, into
+  crivreg_params.svh;
+- one Verilator build, then the model against transistor runs its fit never reads: a 10 mV sine on
+  VIN at 100 kHz and 1 MHz at both loads against benches/psrr.sp, the 0.5 to 5 mA step with a 2 us
+  edge against benches/load_step.sp (the model driven by the load current the transistors drew),
+  and the wake-up against model/modes.sp.
 
-Since each VIN path is fitted as the rest of its node's current in the VIN run, the agreement at
-100 kHz (at most 0.043 dB in the sign-off run of ee2483f) mostly checks the fitted forms and the
-fixed-step integration against an independent psrr run (design review DR14; listed in
-signoff/pending as model_fit). The model has no enables yet. In design runs on the extracted core the model followed the transistors within
-0.1 dB up to 316 kHz and 0.4 dB at 1 MHz, and read 1 to 1.5 dB high (optimistic) from 3 to 10 MHz;
-an earlier fit by plain regression of every term was up to 1.06 dB off at 100 kHz (ff_hot, 0.5 mA),
-because VIN also reaches stage 1's input pair.
+It prints the fitted stage-2 gain, T_BIAS, TAU_SS and R_DIS, the model's own PSRR at 100 kHz, and
+psrr_100k_err_db, model_psrr_1m_err_db (both loads), model_undershoot_err_pct and model_wake_err_us
+for the rows model_psrr_100k (locked), model_psrr_1m, model_undershoot and model_wake. In
+`make model-params` of 25ea7fc (four corners, extracted core, crivreg_pass schematic) the model
+followed the transistors within 0.088 dB at 100 kHz and 0.31 dB at 1 MHz, the undershoot within
+3.2 % and the wake-up within 0.038 us. `make model-params` writes each corner's fit to
+model/params/CORNER/crivreg_params.svh (committed, with the commit it came from), so that the model
+runs without the kit: build with -Imodel/params/CORNER. In `make review-runs`, stage 2 loaded by
+0.75 MOhm more (tests/cases/dr14_stage2_half_gain.patch, tt, schematic) refits its gain from 25.5
+to 19.1 dB, and the model still follows the transistors' PSRR as it falls by 1.3 dB at 100 kHz.
 
-It prints the model's own PSRR at both loads and `psrr_100k_err_db` twice, and stops on any failed
-simulation, fit or build. The testbench also reads VIN from a file of `time_s vin_V` lines
-(`+vin_file=`) and writes `time_s vin_V vout_V` lines (`+vout_file=`); its plusargs are listed at the
-top of model/tb_crivreg.sv. tests/cases/model/run.sh holds the bench's known-answer tests (`make
-test`). The planted fault tests/cases/fault_model_boost_open.patch opens one stage-1 boost loop
-(XMC1's gate on PCB instead of GL, in the schematic and the layout script): the model's PSRR at
-100 kHz falls to 20.6 to 21.7 dB (5.6 dB at ss_hot) against 40 to 44 dB, and its own rows refuse
-it.
+The testbench also reads VIN from a file of `time_s vin_V` lines (`+vin_file=`), the load from
+`time_s iload_A` lines (`+iload_file=`), and writes `time_s vin_V vout_V` lines (`+vout_file=`);
+its plusargs are listed at the top of model/tb_crivreg.sv. tests/cases/model/run.sh holds the
+bench's known-answer tests (`make test`), among them a wake-up of each committed parameter set in
+Icarus and one run compared between Icarus and Verilator. The planted fault
+tests/cases/fault_model_boost_open.patch opens one stage-1 boost loop (XMC1's gate on PCB instead of
+GL, in the schematic and the layout script): the model's PSRR at 100 kHz falls to 21.8 dB at both
+loads (tt, extracted core) against 42 to 43 dB, and its own rows refuse it.
 
 ## Set-up
 
