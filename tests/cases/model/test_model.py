@@ -77,25 +77,26 @@ MODES = dict(step=5e-9, t_bias=1.0025e-6, t_reg=3.0025e-6, t_off=24.0025e-6, t_e
 
 
 def node_solution(p, f, kick):
-    """(e, vin, v1, vg, vo) of the node equations under one excitation"""
+    """(e, vin, v1, vg, vo, io) of the block deck's runs, VFB and VOUT held
+    (and VG in run v1h), from the model's node equations"""
     s = 2j * math.pi * f
     vin = 1.0 if kick == "vin" else 0.0
-    vref = 1.0 if kick == "ref" else 0.0
+    e = 1.0 if kick == "fb" else 0.0
+    vo = 1.0 if kick == "out" else 0.0
     i1 = 1.0 if kick == "v1" else 0.0
     i2 = 1.0 if kick == "vg" else 0.0
-    io = 1.0 if kick == "out" else 0.0
     gm1 = p["GM1"] / (1 + s * p["TAU1"])
-    yin1 = fit.vin_path(p, 1, s)
-    yin2 = fit.vin_path(p, 2, s) + s * p["CGS"]
     cmg = p["CM2"] + p["CGD"]
-    a = [[p["G1"] + s * p["C_V1"], 0, -(gm1 * fit.BETA + s * p["CM1"])],
-         [-p["GM2"], p["G2"] + s * p["C_VG"], -s * cmg],
-         [p["GMF"] - s * p["CM1"], p["GML"] - s * cmg, p["GO"] + p["GDS"] + s * p["C_VO"]]]
-    b = [yin1 * vin - gm1 * vref + i1,
-         yin2 * vin + i2,
-         (p["GML"] + p["GDS"] + s * p["CDB"]) * vin + io]
-    v1, vg, vo = fit.csolve(a, b)
-    return fit.BETA * vo - vref, vin, v1, vg, vo
+    if kick == "v1h":
+        i1 = 1.0
+    v1 = (gm1 * e + s * p["CM1"] * vo + fit.vin_path(p, 1, s) * vin + i1) / (p["G1"] + s * p["C_V1"])
+    vg = (p["GM2"] * v1 + s * cmg * vo + (fit.vin_path(p, 2, s) + s * p["CGS"]) * vin + i2) \
+        / (p["G2"] + s * p["C_VG"])
+    if kick == "v1h":
+        vg = 0.0                         # VG held
+    io = ((-p["GML"] + s * cmg) * vg + (-p["GMF"] + s * p["CM1"]) * v1
+          + (p["GML"] + p["GDS"] + s * p["CDB"]) * vin - (p["GO"] + p["GDS"] + s * p["C_VO"]) * vo)
+    return e, vin, v1, vg, vo, io
 
 
 def write_synthetic(folder):
@@ -109,7 +110,8 @@ def write_synthetic(folder):
                     vals = node_solution(p, f, run)
                     fh.write(f"{f:.12e} " + " ".join(f"{z.real:.12e} {z.imag:.12e}" for z in vals) + "\n")
         ops.append(f"op {load} sane 1 iload {p['ILOAD_OP']} v1 {p['V1_OP']} vg {p['VG_OP']} "
-                   f"vout {p['VOUT_OP']} vfb {fit.BETA * p['VOUT_OP']} vref 0.35 vin {p['VIN_OP']}")
+                   f"vout {p['VOUT_OP']} vfb {fit.BETA * p['VOUT_OP']} vref {p['VREF_OP']} vin {p['VIN_OP']} "
+                   f"ihold 1e-6")
         passes.append(f"pass {load} vin {p['VIN_OP']} vg {p['VG_OP']} id {p['ILOAD_OP']} gml {p['GML']} "
                       f"cgs {p['CGS']} cgd {p['CGD']} gds {p['GDS']} cdb {p['CDB']}")
     with open(os.path.join(folder, "blocks.log"), "w") as fh:
@@ -232,6 +234,15 @@ def _():
         return why
     wake, peak, final = measure.wake_up(ts, [0.85 * y for y in ys], 0.0, ts[-1], 1e-7)
     return close(wake, math.log(100) * 1e-6, 2e-3, "wake-up") or close(final, 0.85, 1e-4, "final")
+
+
+@case("waveform: undershoot of a known dip against the mean before the step")
+def _():
+    ts = [k * 1e-8 for k in range(3000)]
+    vs = [0.85 + (1e-4 * math.sin(2 * math.pi * 1e6 * t) if t < 10e-6 else
+                  -7e-3 * math.exp(-(t - 10.5e-6) ** 2 / 1e-13)) for t in ts]
+    got = measure.undershoot(ts, vs, 10e-6, 2e-6)
+    return close(got, 7e-3, 1e-3, "undershoot")
 
 
 @case("waveform: no crossing, not settled, integral outside the samples refused")
@@ -583,6 +594,35 @@ def _():
         diff = max(abs(x[2] - y[2]) for x, y in zip(a, b))
         if len(a) != len(b) or diff > 1e-9:
             return f"Icarus and Verilator differ by {diff:.3g} V"
+    return ""
+
+
+@case("load record: a 2 us ramp as a record runs as +step_ma does; a bad record stops the run")
+def _():
+    sim = SIMS.get("verilator") or SIMS.get("icarus")
+    if not sim:
+        return "no simulator was built"
+    rec = os.path.join(OUT, "load.txt")
+    write(rec, "# load\n\n0 0.5e-3\n5e-6 0.5e-3\n7e-6 5e-3\n")
+    outs = {}
+    for name, extra in (("record", [f"+iload_file={rec}"]),
+                        ("plusargs", ["+iload_ma=0.5", "+step_ma=5", "+step_us=5", "+edge_us=2"])):
+        out = os.path.join(OUT, f"load_{name}.txt")
+        if tb_run(sim, extra + ["+amp_mv=0", "+stop_us=12", "+sample_ns=5", f"+vout_file={out}"],
+                  f"load_{name}") != 0:
+            return f"{name} run: non-zero exit"
+        outs[name] = measure.read_samples(out)
+    a, b = outs["record"], outs["plusargs"]
+    diff = max(abs(x[2] - y[2]) for x, y in zip(a, b))
+    dip = max(r[2] for r in a) - min(r[2] for r in a)
+    if len(a) != len(b) or diff > 1e-6 or dip < 1e-3:
+        return f"record and plusargs differ by {diff:.3g} V; VOUT moved {dip:.3g} V"
+    for name, text in (("negative", "0 0.5e-3\n1e-6 -1e-3\n"), ("garbled", "0 0.5e-3\n1e-6 5e-3x\n"),
+                       ("falling", "0 0.5e-3\n1e-6 5e-3\n5e-7 5e-3\n"), ("empty", "# none\n")):
+        bad = write(os.path.join(OUT, f"load_bad_{name}.txt"), text)
+        if tb_run(sim, [f"+iload_file={bad}", "+amp_mv=0", "+stop_us=2",
+                        f"+vout_file={os.path.join(OUT, 'load_bad_out.txt')}"], f"load_bad_{name}") == 0:
+            return f"{name} load record ran to the end"
     return ""
 
 
