@@ -9,12 +9,16 @@ export PYTHON_EXE := $(PYTHON)
 LIMITS    := signoff/crivreg.limits.toml
 CONFIG    := signoff/crivreg.toml
 SCHCONFIG := signoff/crivreg_schematic.toml
-BENCHES   := function psrr loop load_step dc iq pass noise ea1 ea2 boost wake pd modes
+BENCHES   := function psrr loop load_step dc iq pass noise ea1 ea2 boost wake pd modes ready
 SCHBENCH  := istart sat
 PEXBENCH  := loop psrr load_step
 CROSSINGS := ss_cold_hi,ff_hot_lo,ff_cold,ss_hot_slowpass,ff_hot_slowpass
 CROSSNETS := dc ea1 ea2 pass loop psrr boost wake pd
 CLOADS    := 0.1p,20p,50p,100p,150p,160p,200p,500p,2n
+# sequencer in ngspice: the flow's gate-level netlist, compiled for d_cosim
+SEQ_V     := build/seq/crivreg_seq.v
+SEQ_VVP   := build/seq/crivreg_seq.vvp
+CELLS_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 # Cores for every signoff command: the machine is shared, so at most two
 # simulations run at once; JOBS=N where the machine is one's own.
 JOBS      ?= 2
@@ -22,7 +26,7 @@ CORNER    ?= tt
 comma     := ,
 
 .PHONY: help setup needs spice pex model crossings test slow-ramp review-runs layout layout-gds layout-png \
-	records datasheet cload-sweep
+	records datasheet cload-sweep cosim
 
 help:
 	@echo "make setup        install what the targets need (Debian packages, Python modules), check the rest"
@@ -31,6 +35,7 @@ help:
 	@echo "make pex   [same arguments]  extract the core, rerun loop, psrr, load_step on it"
 	@echo "make model [same arguments]  fit the model at one corner, Verilator against the transistor PSRR"
 	@echo "make layout       draw the core, DRC in Magic and KLayout, LVS, own rule script"
+	@echo "make cosim        the sequencer's netlist compiled by Icarus for ngspice's d_cosim"
 	@echo "make layout-png   layout picture into doc/"
 	@echo "make test         layout, rule-script and model tests, signoff run on each configuration, pending list"
 	@echo "make crossings    shortest benches at the corner crossings, into doc/crossings.rst"
@@ -47,7 +52,8 @@ help:
 # change (a generated document names its commit); any other word: a command on PATH.
 # python3 itself runs the command benches (boost, model).
 NEED_layout-gds  := kit magic py:klayout.db
-NEED_spice       := kit signoff ngspice python3 py:tomllib
+NEED_cosim       := kit iverilog
+NEED_spice       := kit signoff ngspice python3 py:tomllib iverilog
 NEED_pex         := $(NEED_layout-gds) $(NEED_spice)
 NEED_model       := $(NEED_layout-gds) $(NEED_spice) verilator c++ make
 NEED_layout      := $(NEED_layout-gds) signoff klayout netgen
@@ -204,12 +210,24 @@ ARGS = vars=$$($(call corner,$@)) || exit $$?; eval "$$vars"
 
 # every bench on the schematic; signoff sim exits 1 on a missed row or a failed run, and 2 on a
 # configuration it cannot read: the device benches run after the first two
-spice: needs
+spice: needs cosim
 	@$(ARGS); \
 	$(SIGNOFF) sim $$config $(BENCHES) --schematic --corner $$corner -j $(JOBS) --out build/spice/nets; \
 	nets=$$?; [ $$nets -le 1 ] || exit $$nets; \
 	$(SIGNOFF) sim $$schconfig $(SCHBENCH) --corner $$corner -j $(JOBS) --out build/spice/devices; \
 	devices=$$?; exit $$(( nets > devices ? nets : devices ))
+
+# sequencer for d_cosim: the netlist in a two-vector wrapper with the kit's cell models; Icarus's
+# "sorry: ifnone" notes on the cells' specify paths go to the log, anything else is shown
+cosim: needs
+	@test -f $(SEQ_V) || { echo "make cosim: $(SEQ_V), the flow's netlist of crivreg_seq, is missing (make seq)" >&2; exit 1; }
+	@rm -f $(SEQ_VVP)
+	@iverilog -g2012 -s crivreg_seq_cosim -o $(SEQ_VVP) benches/crivreg_seq_cosim.sv $(SEQ_V) \
+	  $(CELLS_V)/sg13g2_stdcell.v $(CELLS_V)/sg13g2_udp.v > build/seq/cosim.log 2>&1; \
+	  status=$$?; grep -v "sorry: ifnone with an edge-sensitive path" build/seq/cosim.log >&2; \
+	  if [ $$status -ne 0 ] || [ ! -s $(SEQ_VVP) ]; then \
+	    echo "make cosim: Icarus did not compile $(SEQ_V) (build/seq/cosim.log)" >&2; rm -f $(SEQ_VVP); exit 1; fi
+	@echo "make cosim: $(SEQ_VVP) from $(SEQ_V), $$(grep -c '^ *sg13g2_' $(SEQ_V)) cell instances"
 
 # core drawn by Magic, its DRC count, then rppd's EXTBlock and body pSD, which Magic leaves out of
 # the GDS (pSD fills the guard ring, so that EXTBlock keeps its distance to no pSD edge)
@@ -250,7 +268,7 @@ model: needs layout-gds
 # shortest bench of each block at the crossings; every figure into doc/
 # signoff sim exits 1 on a missed row as on a failed run: the misses go into the document, and
 # figures.py stops on a void run, a run with no figure, or one that disagrees with values.csv
-crossings: needs layout-gds
+crossings: needs layout-gds cosim
 	rm -rf build/crossings
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSNETS) --corner $(CROSSINGS) \
 	  --samples 0 -j $(JOBS) --out build/crossings/nets; test $$? -le 1
@@ -260,7 +278,7 @@ crossings: needs layout-gds
 	  benches/crossings.toml build/crossings/nets benches/crossings_devices.toml build/crossings/devices
 
 # CI: layout built, rule script and its tests, model and records tests, every configuration, pending list
-test: needs layout-gds
+test: needs layout-gds cosim
 	@status=0; \
 	echo "== rule script: known-answer tests"; \
 	bash tests/cases/rules/run.sh || status=1; \
@@ -279,7 +297,7 @@ test: needs layout-gds
 	exit $$status
 
 # start-up from a 1 ms ramp; the start-up rows' misses are expected here
-slow-ramp: needs
+slow-ramp: needs cosim
 	$(SIGNOFF) sim $(CONFIG) function --schematic --corner ss_cold,ff_hot --at tramp=1m --samples 0 -j $(JOBS) \
 	  --out build/slow-ramp; test $$? -le 1
 
@@ -308,6 +326,6 @@ cload-sweep: needs layout-gds
 
 # datasheet from its own runs; exits non-zero while a part (model, records) is missing,
 # and with REQUIRE=1 stops before any run in that case
-datasheet: needs layout-gds
+datasheet: needs layout-gds cosim
 	rm -rf build/datasheet
 	$(PYTHON) doc/datasheet.py -j $(JOBS) $(if $(REQUIRE),--require)

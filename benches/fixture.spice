@@ -43,3 +43,10 @@ Vr nr 0 PWL(0 0 {tr} 0 {tr + 2n} {vdd})
 Rr nr EN_REG 1k
 Cok BIAS_OK 0 5f
 .ends enables_seq
+
+* SoC control at VIN's level: a 0-to-1 pattern scaled by VIN, through
+* 1 kOhm; the pattern's sources give the edges
+.subckt soc_drive VIN OUT PAT
+Bd nd 0 V = v(PAT) * v(VIN)
+Rd nd OUT 1k
+.ends soc_drive

@@ -1,10 +1,12 @@
 * ==========================================================================
-* wake.sp - wake-up from power-down, 8 MHz sequence timing
+* wake.sp - wake-up from power-down through the sequencer, 8 MHz
 * ==========================================================================
 
 .include spice/crivreg_core.spice
 .include spice/crivreg.spice
+.include spice/crivreg_macro.spice
 .include benches/fixture.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .option method=gear reltol=1e-4
 
@@ -16,15 +18,20 @@ Rgrid vsup vin 0.5
 Vref vrefs 0 0.35
 XRref vrefs vref 0 rppd w=0.5u l=19.4u
 
-* enables: power-down until EN_BIAS at 2 us, EN_REG 16 cycles later (8 MHz)
+Xdut vin vref vout 0 en clk rst_n ready crivreg_macro
+
+* SoC controls, 2 ns edges through 1 kOhm: RST_N released at 0.5 us, EN
+* high at 2 us, between clock edges (8 MHz, rising at half cycles)
 .param tcyc=125n
-.param tbias=2u
-.param treg={tbias + 16 * tcyc}
-Xdut vin vref vout 0 en_b en_r ok crivreg
-Xen en_b en_r ok enables_seq tb={tbias} tr={treg}
-* times read by the control section; BIAS_OK deadline two cycles before EN_REG
-Vtb ntb 0 {tbias}
-Vtok ntok 0 {treg - 2 * tcyc}
+.param ten=2u
+Vpclk pclk 0 PULSE(0 1 {tcyc / 2} 2n 2n {tcyc / 2 - 2n} {tcyc})
+Vprst prst 0 PWL(0 0 0.5u 0 {0.5u + 2n} 1)
+Vpen pen 0 PWL(0 0 {ten} 0 {ten + 2n} 1)
+Xclk vin clk pclk soc_drive
+Xrst vin rst_n prst soc_drive
+Xen vin en pen soc_drive
+* time read by the control section
+Vten nten 0 {ten}
 
 * domain decoupling, 100 pF
 Xcl vout cload_100p
@@ -37,34 +44,43 @@ Vload vout nsnk 0
 .control
 set num_threads=1
 option sparse
-save v(vout) v(vin) v(vref) v(ok) v(en_b) v(en_r)
+save v(vout) v(vin) v(vref) v(ready) v(xdut.bias_ok) v(xdut.en_bias) v(xdut.en_reg)
 tran 10n 34u 0 20n
 linearize
 let t = time
 let vo = v(vout)
-let tb = @vtb[dc]
+let te = @vten[dc]
 * curve for the datasheet, into the run folder
 set wr_singlescale
 set wr_vecnames
-let en_bias_v = v(en_b)
-let en_reg_v = v(en_r)
-let bias_ok_v = v(ok)
+let en_bias_v = v(xdut.en_bias)
+let en_reg_v = v(xdut.en_reg)
+let bias_ok_v = v(xdut.bias_ok)
+let ready_v = v(ready)
 let vout_v = vo
 let vref_v = v(vref)
-wrdata wake.dat en_bias_v en_reg_v bias_ok_v vout_v vref_v
-* BIAS_OK: first time above VIN/2
-let okt = vecmin(t + 1 - (v(ok) gt 0.5 * v(vin)) * (v(vin) gt 0.5))
+wrdata wake.dat en_bias_v en_reg_v bias_ok_v vout_v vref_v ready_v
+* first time above VIN/2, else 1 s
+let hi = v(vin) gt 0.5
+let tbias = vecmin(t + 1 - (v(xdut.en_bias) gt 0.5 * v(vin)) * hi)
+let treg = vecmin(t + 1 - (v(xdut.en_reg) gt 0.5 * v(vin)) * hi)
+let trdy = vecmin(t + 1 - (v(ready) gt 0.5 * v(vin)) * hi)
+let okt = vecmin(t + 1 - (v(xdut.bias_ok) gt 0.5 * v(vin)) * hi)
 let wfin = (t ge 32u) * (t le 34u)
-let wake = t ge tb
-if (mean(wfin) gt 0) & (okt lt 1)
-  let bias_start_us = 1e6 * (okt - tb)
+let wake = t ge tbias
+* the sequencer acted: EN_BIAS, EN_REG and READY rose after EN
+if (tbias gt te) & (treg gt tbias) & (trdy lt 1) & (okt lt 1) & (mean(wfin) gt 0)
+  let bias_us = 1e6 * (tbias - te)
+  let reg_us = 1e6 * (treg - te)
+  let ready_us = 1e6 * (trdy - te)
+  echo "from EN: EN_BIAS $&bias_us us, EN_REG $&reg_us us, READY $&ready_us us"
+  let bias_start_us = 1e6 * (okt - tbias)
   echo "bias_start_us = $&bias_start_us"
   let vfin = mean(vo * wfin) / mean(wfin)
   echo "final VOUT $&vfin V"
-  * the sequence as driven holds only if BIAS_OK came in time
-  if (abs(vfin - 0.85) lt 0.085) & (okt le @vtok[dc])
-    let out = (abs(vo - vfin) gt 0.01 * vfin) * wake
-    let wake_time_us = 1e6 * (vecmax(t * out) - tb)
+  if abs(vfin - 0.85) lt 0.085
+    let out = (abs(vo - vfin) gt 0.01 * vfin) * (t ge te)
+    let wake_time_us = 1e6 * (vecmax(t * out) - te)
     echo "wake_time_us = $&wake_time_us"
     let wake_peak_mv = 1e3 * vecmax(vo)
     echo "wake_peak_mv = $&wake_peak_mv"
@@ -72,6 +88,8 @@ if (mean(wfin) gt 0) & (okt lt 1)
     let wake_vref_dip_mv = 1e3 * (0.35 - vecmin(v(vref) * wake + (1 - wake)))
     echo "wake_vref_dip_mv = $&wake_vref_dip_mv"
   end
+else
+  echo "the sequencer did not run its wake-up: no figure"
 end
 .endc
 .end
