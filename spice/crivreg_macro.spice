@@ -26,6 +26,7 @@ AOUT [deb der drdy] [neb ner nrdy] seq_out
 BAEB aeb  VSS V = v(neb) * v(VIN, VSS)
 BAER aer  VSS V = v(ner) * v(VIN, VSS)
 BARY ardy VSS V = v(nrdy) * v(VIN, VSS)
+* buf_2: sub-ns edges into about 40 fF of gates and wire
 XBEB EN_BIAS aeb  VIN VSS sg13g2_buf_2
 XBER EN_REG  aer  VIN VSS sg13g2_buf_2
 XBRY READY   ardy VIN VSS sg13g2_buf_2
@@ -39,10 +40,11 @@ XCW5 EN      VSS cparasitic c=10f
 XCW6 RST_N   VSS cparasitic c=10f
 XCW7 READY   VSS cparasitic c=10f
 
-* Bridge delays of 10 ps: the default 1 ns would shift every edge.
+* XSPICE's default delays of 1 ns each would shift every edge: inputs
+* 10 ps; the sequencer's outputs 0.2 ns, its flops' clock to output
+* (typical Liberty, light load); edges of 0.1 ns into the buffers
 .model seq_in adc_bridge in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p
-* clock to output of the cells' flops, about 0.1 ns
-.model seq_cosim d_cosim simulation="ivlng" delay=100p
+.model seq_cosim d_cosim simulation="ivlng" delay=200p
 + sim_args=["$ROOT/build/seq/crivreg_seq.vvp"]
 .model seq_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
 .ends crivreg_macro
