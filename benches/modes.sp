@@ -79,7 +79,7 @@ let wr = t ge t4 + 100n
 let w20 = t ge t4 + 20u
 let wref = (t ge t3 - 2u) * (t lt t3)
 * the sequence as planned: RAMP at the abort (EN_REG high, READY low),
-* OFF after it, ON again before CLK stops
+* OFF 6 to 10 cycles after it, ON again before CLK stops
 let wab0 = (t ge t2 - 100n) * (t lt t2)
 let wab1 = (t ge t2 + 600n) * (t lt t2 + 1u)
 let ramp = vecmin(rh * (1 - yh) * wab0 + (1 - wab0)) * (mean(wab0) gt 0)
@@ -95,10 +95,10 @@ if (ramp gt 0) & (off gt 0) & (on gt 0) & (mean(wc) gt 0) & (mean(w20) gt 0)
   let abort_peak_mv = 1e3 * vecmax(vo * wa)
   echo "abort_peak_mv = $&abort_peak_mv"
   * CLK held in ON: VOUT against its value before
-  let vref = mean(vo * wref) / mean(wref)
+  let von = mean(vo * wref) / mean(wref)
   let held = vecmin(bh * rh * yh * wc + (1 - wc))
-  echo "VOUT before CLK stops $&vref V; enables and READY held high: $&held"
-  let clk_stop_dev_pct = 100 * vecmax(abs(vo - vref) * wc) / vref
+  echo "VOUT before CLK stops $&von V; enables and READY held high: $&held"
+  let clk_stop_dev_pct = 100 * vecmax(abs(vo - von) * wc) / von
   echo "clk_stop_dev_pct = $&clk_stop_dev_pct"
   * RST_N low with CLK held: enables and READY low, VOUT from 20 us on
   let dn = vecmin(bl * rl * yl * wr + (1 - wr))

@@ -64,8 +64,8 @@ let w20 = t ge tp + 20u
 * VIN current from 22 us to 32 us after power-down
 let wi = (t ge tp + 22u) * (t le tp + 32u)
 if (on gt 0) & (sane gt 0) & (tp lt 1) & (mean(wreg) gt 0) & (mean(w20) gt 0) & (mean(wi) gt 0)
-  let lat = (tp - ten) / 100n
-  echo "enables low $&lat cycles after EN"
+  let lat_ns = 1e9 * (tp - ten)
+  echo "enables low $&lat_ns ns after EN"
   let vreg = mean(vo * wreg) / mean(wreg)
   echo "VOUT before power-down $&vreg V"
   * enables held low to the end
