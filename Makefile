@@ -9,12 +9,16 @@ export PYTHON_EXE := $(PYTHON)
 LIMITS    := signoff/crivreg.limits.toml
 CONFIG    := signoff/crivreg.toml
 SCHCONFIG := signoff/crivreg_schematic.toml
-BENCHES   := function psrr loop load_step dc iq pass noise ea1 ea2 boost wake pd modes
+BENCHES   := function psrr loop load_step dc iq pass noise ea1 ea2 boost wake pd modes ready
 SCHBENCH  := istart sat
 PEXBENCH  := loop psrr load_step
 CROSSINGS := ss_cold_hi,ff_hot_lo,ff_cold,ss_hot_slowpass,ff_hot_slowpass
 CROSSNETS := dc ea1 ea2 pass loop psrr boost wake pd
 CLOADS    := 0.1p,20p,50p,100p,150p,160p,200p,500p,2n
+# sequencer in ngspice: the flow's gate-level netlist, compiled for d_cosim
+SEQ_V     := build/seq/crivreg_seq.v
+SEQ_VVP   := build/seq/crivreg_seq.vvp
+CELLS_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 # Cores for every signoff command: the machine is shared, so at most two
 # simulations run at once; JOBS=N where the machine is one's own.
 JOBS      ?= 2
@@ -22,7 +26,7 @@ CORNER    ?= tt
 comma     := ,
 
 .PHONY: help setup needs spice pex model model-params crossings test slow-ramp review-runs layout layout-gds \
-	layout-png records datasheet cload-sweep seq
+	layout-png records datasheet cload-sweep seq cosim
 
 help:
 	@echo "make setup        install what the targets need (Debian packages, Python modules), check the rest"
@@ -32,6 +36,7 @@ help:
 	@echo "make model [same arguments]  fit the model at one corner, Verilator against the transistor runs"
 	@echo "make model-params model parameters at the four locked corners, into model/params/ (committed)"
 	@echo "make layout       draw the core, DRC in Magic and KLayout, LVS, own rule script"
+	@echo "make cosim        the sequencer's netlist compiled by Icarus for ngspice's d_cosim"
 	@echo "make layout-png   layout picture into doc/"
 	@echo "make seq          sequencer through the stock flow into build/seq: netlist, GDS, LEF, figures"
 	@echo "make test         layout, rule-script and model tests, signoff run on each configuration, pending list"
@@ -49,13 +54,14 @@ help:
 # change (a generated document names its commit); any other word: a command on PATH.
 # python3 itself runs the command benches (boost, model).
 NEED_layout-gds  := kit magic py:klayout.db
-NEED_spice       := kit signoff ngspice python3 py:tomllib
+NEED_spice       := kit signoff ngspice python3 py:tomllib iverilog
 NEED_pex         := $(NEED_layout-gds) $(NEED_spice)
 NEED_model       := $(NEED_layout-gds) $(NEED_spice) verilator c++ make
 NEED_model-params := $(NEED_model) clean
 NEED_layout      := $(NEED_layout-gds) signoff klayout netgen
 NEED_layout-png  := $(NEED_layout-gds) py:klayout.lay py:matplotlib py:PIL
 NEED_seq         := flow make openroad yosys klayout iverilog vvp awk
+NEED_cosim       := kit iverilog $(NEED_seq)
 NEED_crossings   := $(NEED_layout-gds) $(NEED_spice) clean
 NEED_slow-ramp   := $(NEED_spice)
 NEED_review-runs := $(NEED_spice) patch
@@ -208,12 +214,23 @@ ARGS = vars=$$($(call corner,$@)) || exit $$?; eval "$$vars"
 
 # every bench on the schematic; signoff sim exits 1 on a missed row or a failed run, and 2 on a
 # configuration it cannot read: the device benches run after the first two
-spice: needs
+spice: needs cosim
 	@$(ARGS); \
 	$(SIGNOFF) sim $$config $(BENCHES) --schematic --corner $$corner -j $(JOBS) --out build/spice/nets; \
 	nets=$$?; [ $$nets -le 1 ] || exit $$nets; \
 	$(SIGNOFF) sim $$schconfig $(SCHBENCH) --corner $$corner -j $(JOBS) --out build/spice/devices; \
 	devices=$$?; exit $$(( nets > devices ? nets : devices ))
+
+# sequencer for d_cosim: the netlist in a two-vector wrapper with the kit's cell models; Icarus's
+# "sorry: ifnone" notes on the cells' specify paths go to the log, anything else is shown
+cosim: needs $(SEQ_V)
+	@rm -f $(SEQ_VVP)
+	@iverilog -g2012 -s crivreg_seq_cosim -o $(SEQ_VVP) benches/crivreg_seq_cosim.sv $(SEQ_V) \
+	  $(CELLS_V)/sg13g2_stdcell.v $(CELLS_V)/sg13g2_udp.v > build/seq/cosim.log 2>&1; \
+	  status=$$?; grep -v "sorry: ifnone with an edge-sensitive path" build/seq/cosim.log >&2; \
+	  if [ $$status -ne 0 ] || [ ! -s $(SEQ_VVP) ]; then \
+	    echo "make cosim: Icarus did not compile $(SEQ_V) (build/seq/cosim.log)" >&2; rm -f $(SEQ_VVP); exit 1; fi
+	@echo "make cosim: $(SEQ_VVP) from $(SEQ_V), $$(grep -c '^ *sg13g2_' $(SEQ_V)) cell instances"
 
 # core drawn by Magic, its DRC count, then rppd's EXTBlock and body pSD, which Magic leaves out of
 # the GDS (pSD fills the guard ring, so that EXTBlock keeps its distance to no pSD edge)
@@ -277,7 +294,7 @@ model-params: needs layout-gds
 # shortest bench of each block at the crossings; every figure into doc/
 # signoff sim exits 1 on a missed row as on a failed run: the misses go into the document, and
 # figures.py stops on a void run, a run with no figure, or one that disagrees with values.csv
-crossings: needs layout-gds
+crossings: needs layout-gds cosim
 	rm -rf build/crossings
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSNETS) --corner $(CROSSINGS) \
 	  --samples 0 -j $(JOBS) --out build/crossings/nets; test $$? -le 1
@@ -286,12 +303,17 @@ crossings: needs layout-gds
 	$(PYTHON) benches/figures.py doc/crossings.rst "crivreg corner crossings" "make crossings" \
 	  benches/crossings.toml build/crossings/nets benches/crossings_devices.toml build/crossings/devices
 
-# sequencer routed by the stock flow; build/seq/crivreg_seq.v is the co-simulation's netlist
+# sequencer routed by the stock flow; build/seq/crivreg_seq.v is the co-simulation's netlist,
+# routed again whenever a file the flow reads is newer
+SEQ_SRC := $(wildcard rtl/*.sv rtl/*.sdc rtl/*.tcl) rtl/config.mk rtl/flow.sh benches/seq_activity.sv
 seq: needs
 	bash rtl/flow.sh build/seq
 
+$(SEQ_V): $(SEQ_SRC)
+	bash rtl/flow.sh build/seq
+
 # CI: layout and sequencer built, rule script and its tests, model and records tests, every configuration, pending list
-test: needs layout-gds seq
+test: needs layout-gds cosim
 	@status=0; \
 	echo "== rule script: known-answer tests"; \
 	bash tests/cases/rules/run.sh || status=1; \
@@ -310,7 +332,7 @@ test: needs layout-gds seq
 	exit $$status
 
 # start-up from a 1 ms ramp; the start-up rows' misses are expected here
-slow-ramp: needs
+slow-ramp: needs cosim
 	$(SIGNOFF) sim $(CONFIG) function --schematic --corner ss_cold,ff_hot --at tramp=1m --samples 0 -j $(JOBS) \
 	  --out build/slow-ramp; test $$? -le 1
 
@@ -341,6 +363,6 @@ cload-sweep: needs layout-gds
 
 # datasheet from its own runs; exits non-zero while a part (model, records) is missing,
 # and with REQUIRE=1 stops before any run in that case
-datasheet: needs layout-gds
+datasheet: needs layout-gds cosim
 	rm -rf build/datasheet
 	$(PYTHON) doc/datasheet.py -j $(JOBS) $(if $(REQUIRE),--require)
