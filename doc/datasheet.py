@@ -59,19 +59,34 @@ OTHER = [("nets", "loop", "fu_mhz", "loop unity-gain frequency, 0.5 to 5 mA", "M
          ("core", "ea1", "gain_100k_db", "stage 1 gain at 100 kHz, in the closed loop", "dB"),
          ("core", "ea1", "vin_inj_db", "stage 1 VIN-to-V1 injection at 100 kHz", "dB")]
 
-PINS = {"VIN": ("supply", "input supply, 1.15 to 1.32 V; feeds the bias, both stages, the pass device and the "
-                          "control inverters"),
+# command benches of the logic: what they simulate or read
+LOGIC_SRC = {"seq": "logic: RTL with the model's committed parameters",
+             "seq_reset": "logic: RTL and the flow's routed netlist",
+             "seq_flow": "logic: the flow's routed netlist"}
+
+PINS = {"VIN": ("supply", "input supply, 1.15 to 1.32 V; feeds the bias, both stages, the pass device, the "
+                          "sequencer and its buffers"),
         "VREF": ("input", "0.35 V reference, through its source impedance; reaches stage 1's PMOS input pair "
                           "through the soft start's 830 kΩ and 2.4 pF, and draws at most 0.42 uA"),
         "VOUT": ("output", "0.85 V regulated output, 0.5 to 5 mA, with the domain's 100 pF; pulled to VSS through "
-                           "0.35 to 0.47 kΩ while EN_REG is low"),
-        "VSS": ("ground", "ground; the divider's lower leg and every NMOS source"),
-        "EN_BIAS": ("input, CMOS from VIN", "high: bias and both stages on, start-up armed; low: every branch of "
+                           "0.35 to 0.47 kΩ in power-down"),
+        "VSS": ("ground", "ground; the divider's lower leg, every NMOS source and the logic's ground"),
+        "EN": ("input, CMOS from VIN, asynchronous", "high: regulate; low: power-down; acted on after three equal "
+                                                     "samples (section 6)"),
+        "CLK": ("input, CMOS from VIN", "8 to 12 MHz, always on; needed only to change state: stopped, the state "
+                                        "and the regulation hold"),
+        "RST_N": ("input, CMOS from VIN, asynchronous", "low: both enables low at once and the sequencer in OFF; "
+                                                        "released through two flops; must be low while VIN ramps"),
+        "READY": ("output, CMOS from VIN", "high in ON, the wake-up timer expired, at least 2 us after VOUT is "
+                                           "within 1 %: a sequence flag, not a VOUT monitor")}
+
+# nets between the sequencer and the analog top crivreg
+INNER = {"EN_BIAS": ("sequencer to analog", "high: bias and both stages on, start-up armed; low: every branch of "
                                             "the bias and both stages cut"),
-        "EN_REG": ("input, CMOS from VIN", "high (only with EN_BIAS high): loop released, soft start runs; low: "
+         "EN_REG": ("sequencer to analog", "high (only with EN_BIAS high): loop released, soft start runs; low: "
                                            "VG at VIN, VOUT discharged, soft-start capacitor held low"),
-        "BIAS_OK": ("output, CMOS from VIN", "high once the bias runs: the start-up's sense level through two "
-                                             "inverters")}
+         "BIAS_OK": ("analog to sequencer", "high once the bias runs: the start-up's sense level through two "
+                                            "inverters")}
 
 
 def fail(msg):
@@ -422,13 +437,52 @@ def cload_plot(points, issues):
 # power-down and wake-up
 def power_part(nets, pd_runs, netlist, issues):
     """lines of section 6"""
-    out = ["The benches drive the sequence that the sequencer will: both enables low while VIN ramps, until "
-           "VIN has passed 1.1 V (the SoC's power-on reset); EN_BIAS high; EN_REG high at least 16 clock "
-           "cycles later and not before BIAS_OK has passed two synchronising flops; VOUT then follows the soft "
-           "start. Power-down takes both enables low. EN_REG must not be high while EN_BIAS is low. The "
-           "sequencer is not built yet (section 11): the benches drive the enables from sources with 2 ns "
-           "edges through 1 kΩ, at 8 MHz timing for the wake bench and 10 MHz for the VIN-ramp benches, and "
-           "a bench prints no figure where BIAS_OK came later than that timing assumes.", ""]
+    out = ["The sequencer crivreg_seq (rtl/crivreg_seq.sv, synthesised and routed by the kit's stock "
+           "OpenROAD flow, supplied from VIN) runs the wake-up. OFF: both enables low. EN seen high on three "
+           "samples in a row: BIAS, EN_BIAS high. At least 16 cycles later, and once BIAS_OK has passed two "
+           "synchronising flops: RAMP, EN_REG high, and VOUT follows the soft start. 192 cycles later: ON, "
+           "READY high. EN seen low on three samples in a row, in any state: OFF, both enables low on the "
+           "same edge; a wake-up aborted in BIAS or RAMP starts again from OFF. EN_REG is never high while "
+           "EN_BIAS is low. The RAMP count is sized at 12 MHz against the slowest soft start, so READY "
+           "follows VOUT by at least 2 us at every clock from 8 to 12 MHz.", "",
+           "The controls, CMOS levels referred to VIN (low at most 0.3·VIN, high at least 0.7·VIN), with "
+           "their rules in clock cycles (by design of rtl/crivreg_seq.sv; the bounds are checked by the "
+           "sequencer bench, row seq_failures, and through the transistors by the modes bench):", ""]
+    out += list_table(["signal", "levels and timing", "rule", "latency"], [
+        ["EN", "asynchronous; two synchronising flops, then two more samples",
+         "a pulse, high or low, under 2 cycles is never acted on; one of 3 cycles or more always is",
+         "EN rising to EN_BIAS rising: 4 to 5 cycles; EN falling to both enables low: at most 5 cycles"],
+        ["CLK", "8 to 12 MHz (10 MHz ± 20 %), always on",
+         "needed only to change state; stopped, the state holds and VOUT stays regulated (row clk_stop_hold)",
+         "—"],
+        ["RST_N", "asynchronous, active low",
+         "low: both enables and READY low at once, with no clock edge; released through two flops, then EN "
+         "is sampled anew",
+         "release to first EN sample: 2 cycles"],
+        ["READY", "output, from a flop through the kit's sg13g2_buf_2",
+         "high only in ON; a sequence flag, not a VOUT monitor",
+         "EN_REG rising to READY: 192 cycles (16 us at 12 MHz); at least 2 us after VOUT is within 1 % "
+         "(row ready_margin)"]], [10, 25, 35, 30])
+    out += ["Power-up: the flops run from VIN and have no reset of their own supply, so RST_N must be low "
+            "while VIN ramps and until VIN has passed 1.1 V (the SoC's always-on power-on reset); with RST_N "
+            "low both enables stay low. The benches that ramp VIN (function, iq) release RST_N from such a "
+            "bench power-on reset through 1 kΩ with 2 ns edges, and row powerup_peak holds the peak.", ""]
+    # ground and logic current
+    ig = printed(nets, "iq", "ignd_ua", "tt")
+    il = printed(nets, "seq_flow", "logic_current_ua", "tt")
+    if len(ig) != 1 or len(il) != 1:
+        fail("R1: iq.ignd_ua or seq_flow.logic_current_ua not printed once at tt")
+    out += ["Current from VIN in regulation at 0.5 mA, tt: the analog blocks and the sequencer's buffers as "
+            "simulated (row ground_current), and the sequencer's flops and gates from the flow's power report "
+            "on its routed netlist at the typical Liberty corner, CLK 10 MHz, state ON, activity from a "
+            f"gate-level run of that netlist (row logic_current); run R1, {netlist('R1', 'iq')} and "
+            f"{netlist('R1', 'seq_flow')}:", ""]
+    out += figures.table(["part", "current (uA)"], [["ground_current (bench iq)", fmt(ig[0])],
+                                                     ["logic_current (bench seq_flow)", fmt(il[0])],
+                                                     ["sum", fmt(ig[0] + il[0])]])
+    out += ["Only the EN sampler is clocked in OFF and ON (a latch clock gate stops the rest), so the "
+            "logic's share is about the same in power-down, where it adds to the pd_current figures below, "
+            "which the ngspice benches take without it.", ""]
     body = []
     for c in CORNERS:
         row = [c]
@@ -439,7 +493,8 @@ def power_part(nets, pd_runs, netlist, issues):
                 fail(f"R4: pd.pd_current_ua at {c}, {t} °C: {len(v)} values")
             row.append(fmt(v[0]))
         body.append(row)
-    out += ["VIN current in power-down, in uA (bench pd: both enables taken low from regulation, load removed, "
+    out += ["VIN current in power-down, in uA (bench pd: EN taken low from ON, the sequencer taking both enables "
+            "low, CLK held from 1 us later, load removed, "
             "mean from 22 to 32 us later), at each corner's process, VIN and passives, over temperature; run "
             f"R4, {netlist('R4', 'pd')}:", ""]
     out += figures.table(["corner"] + [f"{t} °C" for t in PD_TEMPS], body)
@@ -467,6 +522,7 @@ def power_part(nets, pd_runs, netlist, issues):
         t = 1e6 * d[:, 0]
         ax.plot(t, d[:, 1], label="EN_BIAS")
         ax.plot(t, d[:, 2], "--", label="EN_REG")
+        ax.plot(t, d[:, 6], ":", label="READY")
         ax.plot(t, d[:, 4], label="VOUT")
         ax.set_ylabel(f"{c}: voltage (V)")
         a2 = ax.twinx()
@@ -479,14 +535,16 @@ def power_part(nets, pd_runs, netlist, issues):
     fig.tight_layout()
     png = save(fig, "datasheet_wake.png", issues)
     where = "; ".join(f"{r['corner']}: {rel(os.path.dirname(r['dir']))}/{r['folder']}" for r in used)
-    out += ["Wake-up from power-down with a 0.5 mA load (bench wake): EN_BIAS at 2 us, EN_REG 16 cycles of "
-            "8 MHz later. The rows bias_start, wake_time, wake_peak and wake_vref_dip (section 4) hold its "
-            "figures at every corner, and ramp_drop_peak, reg_drop_peak and reg_off_vout those of EN_REG taken "
-            "low during the ramp and in regulation (bench modes):", "",
+    out += ["Wake-up from power-down with a 0.5 mA load, run by the sequencer (bench wake: crivreg_macro, "
+            "the flow's netlist in d_cosim, CLK 8 MHz, RST_N released at 0.5 us, EN high at 2 us). The rows "
+            "bias_start, wake_time, wake_peak and wake_vref_dip (section 4) hold its figures at every corner; "
+            "ready_margin holds READY's lead over VOUT at 12 MHz (bench ready), and en_pulse_ignored, "
+            "abort_peak, clk_stop_hold and rst_power_down the mode changes through the logic (bench modes):",
+            "",
             f".. figure:: {png}", "   :width: 600px", "",
-            f"   Figure 6.1: EN_BIAS, EN_REG, VOUT and the VREF pin (right axis) during wake-up at "
-            f"{' and '.join(WAKE_CORNERS)}, extracted core ({netlist('R1', 'wake')}); run R1, bench wake, "
-            f"{where}.", ""]
+            f"   Figure 6.1: EN_BIAS, EN_REG, READY, VOUT and the VREF pin (right axis) during a wake-up by "
+            f"the sequencer at {' and '.join(WAKE_CORNERS)}, extracted core ({netlist('R1', 'wake')}); run R1, "
+            f"bench wake, {where}.", ""]
     return out
 
 
@@ -610,12 +668,13 @@ def readme_diagram():
     return m.group(1).rstrip("\n").split("\n")
 
 
-def top_ports():
-    with open(os.path.join(ROOT, "spice/crivreg.spice")) as fh:
+def ports_of(cell):
+    path = os.path.join(ROOT, f"spice/{cell}.spice")
+    with open(path) as fh:
         for ln in fh:
-            if ln.lower().startswith(".subckt crivreg "):
+            if ln.lower().startswith(f".subckt {cell} "):
                 return ln.split()[2:]
-    fail("spice/crivreg.spice has no .subckt crivreg")
+    fail(f"{rel(path)} has no .subckt {cell}")
 
 
 # main
@@ -688,6 +747,8 @@ def main():
         ea1_pass = ".include spice/crivreg_pass.spice" in fh.read()
 
     def netlist(label, bench):
+        if bench in LOGIC_SRC:
+            return LOGIC_SRC[bench]
         n = next(iter(net_of[(label, bench)]))
         if label == "R3" and bench == "ea1" and ea1_pass:
             n += "; schematic: crivreg_pass, from the deck's own include"
@@ -709,12 +770,13 @@ def main():
              "constant-gm bias, so the loop's bandwidth does not move with the load; Cm2 closes an inner "
              "loop around the pass device that carries fast load steps. A self-biased beta-multiplier with "
              "a level-sensing start-up biases both stages.", "",
-             "Two enables, CMOS levels from VIN, give a power-down state with a defined wake-up. EN_BIAS "
-             "low cuts every branch of the bias and both stages and disarms the start-up; BIAS_OK reports "
-             "the bias running. EN_REG low clamps the pass device's gate to VIN, discharges VOUT and holds "
-             "the soft-start capacitor low; EN_REG high releases the loop, and stage 1's reference rises "
-             "from VREF through the soft start's RC (about 2 us), so that VOUT rises without overshoot. "
-             "Section 6 gives the sequence and its figures.", "",
+             "A power-up sequencer in logic gives a power-down state with a defined wake-up. It drives two "
+             "enables, CMOS levels from VIN: EN_BIAS low cuts every branch of the bias and both stages and "
+             "disarms the start-up, and BIAS_OK reports the bias running; EN_REG low clamps the pass device's "
+             "gate to VIN, discharges VOUT and holds the soft-start capacitor low, and EN_REG high releases "
+             "the loop, so that stage 1's reference rises from VREF through the soft start's RC (about 2 us) "
+             "and VOUT rises without overshoot. The macro crivreg_macro is the regulator with its sequencer, "
+             "whose pins are EN, CLK, RST_N and READY. ""Section 6 gives the sequence and its figures.", "",
              "The block diagram (as in the project's README):", "", "::", ""]
     text += ["   " + ln for ln in readme_diagram()] + [""]
     text += ["The drawn core (crivreg_core) holds the bias with its enable and BIAS_OK, the soft start, both "
@@ -722,13 +784,19 @@ def main():
              "(crivreg_pass) are not drawn yet and stay schematic in every figure below.", ""]
 
     # 2
-    ports = top_ports()
-    missing = [p for p in ports if p not in PINS]
-    if missing or set(PINS) - set(ports):
-        fail(f"the top cell's ports {ports} do not match the pin table {list(PINS)}")
+    ports = ports_of("crivreg_macro")
+    if set(PINS) != set(ports):
+        fail(f"crivreg_macro's ports {ports} do not match the pin table {list(PINS)}")
+    inner = ports_of("crivreg")
+    if set(inner) != set(PINS) - {"EN", "CLK", "RST_N", "READY"} | set(INNER):
+        fail(f"crivreg's ports {inner} do not match the pin tables")
     text += section("Pins", 2)
-    text += [f"The top cell is ``crivreg {' '.join(ports)}`` (spice/crivreg.spice); its pins:", ""]
+    text += [f"The macro is ``crivreg_macro {' '.join(ports)}`` (spice/crivreg_macro.spice): the analog top "
+             "crivreg with its power-up sequencer crivreg_seq. Its pins:", ""]
     text += figures.table(["pin", "kind", "function"], [[p, *PINS[p]] for p in ports])
+    text += [f"Inside it, ``crivreg {' '.join(inner)}`` (spice/crivreg.spice) meets the sequencer on three "
+             "nets, driven by the kit's sg13g2_buf_2 from VIN:", ""]
+    text += figures.table(["net", "direction", "function"], [[p, *INNER[p]] for p in INNER])
 
     # 3
     cn = cfg["corners"]
@@ -792,7 +860,7 @@ def main():
             src = "extracted (drawn layout)"
         else:
             nl = netlist(label, bench)
-            src = "model" if bench == "model" else source_of(nl)
+            src = "model" if bench == "model" else "logic" if bench in LOGIC_SRC else source_of(nl)
             if src == "extracted" and "schematic" in nl:
                 src = "extracted core; " + nl.split("schematic: ", 1)[1].replace(", from the deck's own include", "") \
                     + " schematic"
@@ -905,12 +973,17 @@ def main():
                                  f"{fmt(v - tr[0])}" if tr else ""])
             text += list_table(["corner", "figure (model)", "value", "transistors, same load", "model − transistors"],
                                body, [12, 40, 12, 20, 16])
-            text += ["How it is fitted: model/fit.py takes each node's admittances from the block runs that "
-                     "leave VIN alone and each VIN path as the rest of its node's current in the VIN run, so "
-                     "the agreement at 100 kHz mostly checks the fitted forms and the fixed-step integration "
-                     "against an independent psrr run. In design runs on the extracted core the model followed "
-                     "the transistors within 0.1 dB up to 316 kHz and 0.4 dB at 1 MHz, and read 1 to 1.5 dB "
-                     "high from 3 to 10 MHz (README, Model).", ""]
+            text += ["How it is fitted: model/fit.py takes every parameter from open-loop block runs "
+                     "(model/blocks.sp: VFB and VOUT held by sources, each stage loaded by the next, six AC "
+                     "excitations) at the operating point where the blocks drive no current into the held "
+                     "VOUT; no fitted run closes the loop, which is closed in the model alone. The bias "
+                     "delay, soft start and discharge come from one transistor wake-up and power-down "
+                     "(model/modes.sp). The rows compare the model with transistor runs the fit never reads: "
+                     "PSRR at 100 kHz and 1 MHz (psrr deck) and the 2 us load step's undershoot (load_step "
+                     "deck, the model driven by the load current the transistors drew), and the wake-up time "
+                     "(model_wake). The parameters of the four corners are committed in model/params/, "
+                     "generated by ``make model-params``, so that the model runs without the kit, in "
+                     "Verilator or Icarus.", ""]
             if "model_psrr_100k" in rows:
                 lo, typ, hi, verdict, _ = summarise(allrows["model_psrr_100k"], rows["model_psrr_100k"])
                 text += [f"Row model_psrr_100k ({limit_of(allrows['model_psrr_100k'])}): greatest "
