@@ -202,7 +202,31 @@ The whole circuit at typical, then a first look at the four corners.
     (0.5, 2, 3.5, 5 mA) as one DC analysis, each point starting from the last; 120 extracted
     samples, no fallback.
 
-7. Open observations
+7. Sequencer, macro and the model's repair
+------------------------------------------
+
+32. **Logic current 12.2 uA against the 5 uA budget.** Cause: all 19 flops of the first sequencer
+    were clocked every cycle, about 0.63 uW each at 10 MHz, plus 2.6 uW in the clock tree (flow's
+    power report, typical Liberty, routed netlist). Fix: one latch clock gate; only the four flops of
+    the EN sampler are clocked in OFF and ON. The first gated run read 15.6 uA, since the report took
+    every pin as held at 1 and so the gated clock as running: the activity now comes from a
+    gate-level Icarus run of the routed netlist in ON. That run read 5.49 uA, a third of it in three
+    delay buffers and a dummy load with which the clock tree balanced the ungated flops against the
+    gated ones; the tree is now built without insertion delay or dummy loads. 3.45 uA (``make seq``).
+33. **Ill-conditioned output-node fit with the loop open.** The open-loop block runs (VFB and VOUT
+    held) could not tell gmf and Cm1 from the pass gate's path into VOUT. Fix: a sixth excitation, a
+    current into V1 with VG held by 1 F.
+34. **Bistable block deck.** With VOUT held, the 0.5 Ω grid drop from VIN closed a loop of its own
+    and the operating point had two solutions. Fix: the block deck drives VIN at the pin, so VIN_OP
+    is the corner's supply; the closed-loop comparisons keep the grid.
+35. **Model undershoot 23 % off with an ideal ramp.** Cause: the transistor bench's sink lags its
+    2 us ramp at its start, so the model, driven by the ideal ramp, saw a faster step. Fix: the model
+    is driven by the load current the transistors drew; 0.3 to 3.2 % at the four corners.
+36. **Sequencer flops held X in ngspice.** The first analog-to-digital bridge read EN, CLK and RST_N
+    with a band from 0.3 to 0.7 of VIN, inside which it passes X; the kit's zero-delay cell models
+    then held X in the flops. Fix: one threshold at half of VIN, computed from VIN by a B-source.
+
+8. Open observations
 --------------------
 
 No locked limit is missed by these.

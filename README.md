@@ -9,6 +9,10 @@ from a constant-gm bias, so the loop's bandwidth does not move with the load, an
 Miller loop around the pass device that carries fast load steps.
 
 ```
+ EN, CLK, RST_N ──▶┌──────────────────────────────────────┐──▶ READY
+ (CMOS from VIN)   │ crivreg_seq: EN sampler, reset sync, │──▶ EN_BIAS, EN_REG to the blocks below
+                   │ BIAS/RAMP timer, state; std cells    │◀── BIAS_OK from the bias
+                   └──────────────────────────────────────┘
  VIN 1.15-1.32 V ──┬──────────────┬────────────────┬─────────────────┐
                    │              │                │                 │
              ┌─────┴─────┐  ┌─────┴──────┐  ┌──────┴──────┐   ┌──────┴──────┐
@@ -21,21 +25,28 @@ Miller loop around the pass device that carries fast load steps.
                                        └── VFB ── R2 (7 rppd units) to VSS, R1 (10 units) to VOUT, Cff
  EN_REG low: VG clamped to VIN, VOUT discharged, soft-start capacitor held low
  drawn core crivreg_core = bias + soft start + stage 1 + stage 2 + gmf + Cm1 + Cm2; crivreg_pass
- (pass device, divider, Cff, VG clamp, discharge) stays schematic
+ (pass device, divider, Cff, VG clamp, discharge) stays schematic; macro crivreg_macro = crivreg
+ + crivreg_seq (not drawn yet)
 ```
 
-Top cell `crivreg VIN VREF VOUT VSS EN_BIAS EN_REG BIAS_OK` (spice/crivreg.spice); one subcircuit a
-file under spice/, each device with the reason for its size beside it; benches under benches/.
+Macro `crivreg_macro VIN VREF VOUT VSS EN CLK RST_N READY` (spice/crivreg_macro.spice): the analog
+top `crivreg VIN VREF VOUT VSS EN_BIAS EN_REG BIAS_OK` (spice/crivreg.spice) with its power-up
+sequencer crivreg_seq (rtl/crivreg_seq.sv). One subcircuit a file under spice/, each device with the
+reason for its size beside it; synthesisable SystemVerilog under rtl/; benches under benches/.
 
-EN_BIAS, EN_REG and BIAS_OK are CMOS levels referred to VIN. EN_BIAS low cuts every branch of the
-bias and both stages and disarms the start-up; BIAS_OK rises once the bias runs. EN_REG low clamps
-the pass device's gate to VIN, discharges VOUT through 0.35 to 0.47 kΩ and holds the soft-start
-capacitor low; EN_REG high releases the loop, and stage 1's reference rises from VREF through the
-soft start (about 2 us), so that VOUT follows without overshoot. The sequence, until the sequencer
-exists: both enables low while VIN ramps, until VIN has passed 1.1 V (the SoC's power-on reset);
-EN_BIAS high; EN_REG high at least 16 clock cycles later and not before BIAS_OK has passed two
-synchronising flops. EN_REG must not be high while EN_BIAS is low. The benches drive the enables
-from sources with 2 ns edges through 1 kΩ, timed so.
+EN, CLK, RST_N and READY are CMOS levels referred to VIN (low at most 0.3·VIN, high at least
+0.7·VIN); the sequencer's standard cells run from VIN. EN high, seen on three samples in a row, starts
+the wake-up: EN_BIAS high (bias and both stages on); at least 16 cycles later, and once BIAS_OK has
+passed two synchronising flops, EN_REG high (the loop is released and stage 1's reference rises from
+VREF through the soft start, about 2 us, so that VOUT follows without overshoot); 192 cycles later,
+READY high. EN seen low on three samples takes both enables low on one edge, within 5 cycles: the
+pass device's gate is clamped to VIN, VOUT discharged through 0.35 to 0.47 kΩ and the soft-start
+capacitor held low. A pulse on EN under 2 cycles is never acted on, one of 3 cycles or more always
+is; a wake-up aborted in BIAS or RAMP starts again from OFF. RST_N low takes both enables low at once
+and is released through two flops; it must be low while VIN ramps, until VIN has passed 1.1 V (the
+SoC's always-on power-on reset). CLK (8 to 12 MHz) is needed only to change state: stopped, the state
+and the regulation hold. READY is a sequence flag, not a VOUT monitor: it comes at least 2 us after
+VOUT is within 1 % at 12 MHz, and later at slower clocks.
 
 ## Results
 
@@ -180,6 +191,52 @@ tests/cases/fault_model_boost_open.patch opens one stage-1 boost loop (XMC1's ga
 GL, in the schematic and the layout script): the model's PSRR at 100 kHz falls to 21.8 dB at both
 loads (tt, extracted core) against 42 to 43 dB, and its own rows refuse it.
 
+## Sequencer
+
+rtl/crivreg_seq.sv is the power-up sequencer, synthesisable SystemVerilog: a reset synchroniser (two
+flops, asserted at once, released on the clock), the EN sampler (two synchronising flops and two more
+samples; three equal samples act), BIAS_OK's two synchronising flops, the state (OFF, BIAS, RAMP,
+ON, whose three flops are EN_BIAS, EN_REG and READY themselves, so no output glitches) and an 8-bit
+count. A latch clock gate stops every flop but the EN sampler's in OFF and ON, where nothing changes
+until EN does: clocked every cycle, its 19 flops drew 12.2 uA at 10 MHz against the 5 uA budget.
+
+`make seq` (rtl/flow.sh, with rtl/config.mk and rtl/crivreg_seq.sdc) runs the kit's stock
+OpenROAD-flow-scripts ($FLOW_HOME, platform ihp-sg13g2) from synthesis to the routed GDS and a LEF
+abstract, with CORNERS slow and fast, a 5 % derate (early 0.95, late 1.05), a 0.1 ns hold margin, the
+clock tree clustered by 8 and not balanced across the clock gate, the tracks at 0.48 and 0.42 um and
+fillers without decaps. It leaves build/seq/crivreg_seq.v (the flow's final netlist), .gds and .lef,
+and prints the detailed router's violation count, the worst setup and hold slack with only the slow
+or only the fast Liberty loaded, and the logic current: OpenROAD's power report on the routed netlist
+at the typical Liberty corner (1.20 V, 25 °C), CLK 10 MHz, in ON, with the activity of a gate-level
+Icarus run of that netlist (benches/seq_activity.sv), so that the clock gate counts as it switches.
+
+Its benches, each a command bench with no corners in signoff/crivreg.toml:
+
+- seq_flow (rtl/flow.sh): rows seq_violations, seq_setup_slow, seq_setup_fast, seq_hold_slow,
+  seq_hold_fast and logic_current;
+- seq (benches/seq.sh, benches/tb_seq.sv): the RTL around the model, built in Verilator once for each
+  corner's committed model parameters, self-checking with a fixed seed: wake-up and power-down at 8,
+  10 and 12 MHz, EN pulses of 1, 2 and 3 cycles high and low at seeded phases, BIAS_OK held late, an
+  abort in BIAS and in RAMP, RST_N in each state, CLK stopped in BIAS, RAMP and ON, and READY at
+  least 2 us after the model's VOUT is within 1 %; row seq_failures. The planted fault
+  tests/cases/fault_seq_en_one_sample.patch acts on EN after one sample and fails it;
+- seq_reset (benches/seq_reset.sh, benches/seq_reset.sv): Icarus on the RTL and on the netlist the
+  flow routes in the same run, reset with every input unknown; row reset_unknown counts X or Z
+  outputs at every clock from reset on.
+
+In ngspice the sequencer is the flow's netlist co-simulated by d_cosim: `make cosim` compiles it with
+the kit's Verilog cell models in Icarus (build/seq/crivreg_seq.vvp, in the two-vector wrapper
+benches/crivreg_seq_cosim.sv), and crivreg_macro reads it through $ROOT. Its inputs are read at half
+of VIN; its outputs drive the analog blocks through the kit's sg13g2_buf_2 as transistors from VIN.
+The function, iq, wake, pd, modes and ready benches run crivreg_macro with CLK, EN and RST_N from
+sources with 2 ns edges through 1 kΩ; the VIN-ramp benches release RST_N from a bench power-on reset
+once VIN has passed 1.1 V. In the function bench CLK runs from 1 us before RST_N is released until
+35 us, after READY, and is held low from then on: in reset and in ON an edge changes no flop, and at
+tt the same run with CLK on throughout gave the same figures (2.1129 against 2.113 mV, 21.16 us
+both), at a third of the run time. The AC and DC benches drive EN_BIAS and EN_REG high from sources,
+since an operating point cannot settle flip-flops. signoff labels these runs with "Schematic of
+sg13g2_buf_2": the kit's SPICE netlist of its buffer cell.
+
 ## Set-up
 
     make setup                               # installs what can be installed, checks the rest
@@ -196,9 +253,9 @@ numpy, matplotlib, pillow). It then stops, naming each one, on what it cannot in
 | Magic | layout and every target on the extracted core | the tool image |
 | netgen, the `klayout` command | layout, test, datasheet (LVS, the kit's DRC deck) | the tool image |
 | Python 3.11 or newer (tomllib) as PYTHON_EXE, `python3` on PATH | every target; python3 runs the command benches | the system |
-| FLOW_HOME, with ihp-sg13g2 and its gcd design; yosys, openroad | records only | OpenROAD-flow-scripts, with the tool image |
+| FLOW_HOME, with ihp-sg13g2 and its gcd design; yosys, openroad | seq, cosim, test, the targets that run the macro's benches, records | OpenROAD-flow-scripts, with the tool image |
 
-The last row does not stop `make setup`, which lists it when it is missing. Each target checks what it
+Each target checks what it
 needs before it deletes or runs anything, and stops with the list of what is missing.
 
 `signoff` judges the runs: only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
@@ -209,6 +266,9 @@ means that all that failed is on the pending list, which is not a sign-off.
     make spice CORNER=ff VIN=1.32 TEMP=-40   # the same at a process, input and temperature: corner ff_1v32_m40c
     make pex   CORNER=ff VIN=1.32 TEMP=125   # the core drawn and extracted, then loop, psrr, load_step on it
     make model CORNER=ss VIN=1.15 TEMP=125   # block decks, fit and Verilator model against the transistor PSRR
+    make seq                                 # sequencer through the stock flow into build/seq, with its figures
+    make cosim                               # the flow's netlist compiled in Icarus for ngspice's d_cosim
+    make model-params                        # the model fitted at the four corners, into model/params/ (committed)
     make layout                              # core drawn by Magic, DRC in Magic and KLayout, LVS in netgen, rule script
     make layout-png                          # the layout picture, doc/crivreg_core_layout.png
     make crossings                           # benches at five corner crossings, into doc/crossings.rst
