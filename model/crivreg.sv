@@ -135,31 +135,27 @@ module crivreg #(
     // pass current: its law at VSG, scaled to the operating point, and VSD
     i_pass = iload_op * pass_law(vin - vg) / f_op
            * (1.0 + gds / iload_op * ((vin - vout) - (vin_op - vout_op)));
-    if (rst) begin
+    if (rst || !on) begin
+      // stages at rest, bias and mirror nodes at VIN
       v1       <= v1_op;
+      i1       <= 0.0;
+      vb1a     <= vin;
+      vb1b     <= vin;
+      vb2a     <= vin;
+      vb2b     <= vin;
+      vin_last <= vin;
+    end
+    if (rst) begin
       vg       <= (en_bias && en_reg) ? vg_op : vin;
       vout     <= (en_bias && en_reg) ? vout_op : 0.0;
       vref_ss  <= en_reg ? vref_op : 0.0;
-      i1       <= 0.0;
-      vb1a     <= vin;
-      vb1b     <= vin;
-      vb2a     <= vin;
-      vb2b     <= vin;
-      vin_last <= vin;
     end else if (!on) begin
-      // stages at rest, pass gate at VIN (VG follows it a step late)
+      // pass gate at VIN (VG follows it a step late)
       i_vo = i_pass - iload - (en_reg ? 0.0 : vout / R_DIS);
       vo_next = vout + DT * i_vo / c_vo;
-      v1       <= v1_op;
       vg       <= vin;
       vout     <= vo_next > 0.0 ? vo_next : 0.0;
       vref_ss  <= en_reg ? vref_ss + DT * dvref : 0.0;
-      i1       <= 0.0;
-      vb1a     <= vin;
-      vb1b     <= vin;
-      vb2a     <= vin;
-      vb2b     <= vin;
-      vin_last <= vin;
     end else begin
       dvin = (vin - vin_last) / DT;
       cmg  = cm2 + cgd;                  // Cm2 and the pass gate-drain, VG to VOUT
