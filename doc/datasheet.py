@@ -147,7 +147,8 @@ def read_runs(run_dir, cfg, tolerate=()):
     spec = os.path.join(ROOT, run_dir, "spec")
     if not os.path.isdir(spec):
         fail(f"{run_dir}/spec is missing")
-    kinds = figures.netlist_kinds(os.path.join(ROOT, run_dir))
+    benches = [b for b in sorted(os.listdir(spec)) if os.path.isdir(os.path.join(spec, b))]
+    kinds = {} if all(b in LOGIC_SRC for b in benches) else figures.netlist_kinds(os.path.join(ROOT, run_dir))
     runs = []
     for bench in sorted(os.listdir(spec)):
         bdir = os.path.join(spec, bench)
@@ -168,6 +169,10 @@ def read_runs(run_dir, cfg, tolerate=()):
                 entry["void"] = str(err)
             if entry["void"] and bench not in tolerate:
                 fail(f"{rel(log)}: {entry['void']}")
+            if bench in LOGIC_SRC:
+                entry["netlist"] = LOGIC_SRC[bench]
+                runs.append(entry)
+                continue
             try:
                 entry["netlist"] = figures.netlist_of(where, kinds)
             except SystemExit as err:
@@ -435,7 +440,7 @@ def cload_plot(points, issues):
 
 
 # power-down and wake-up
-def power_part(nets, pd_runs, netlist, issues):
+def power_part(nets, pd_runs, logic_runs, netlist, issues):
     """lines of section 6"""
     out = ["The sequencer crivreg_seq (rtl/crivreg_seq.sv, synthesised and routed by the kit's stock "
            "OpenROAD flow, supplied from VIN) runs the wake-up. OFF: both enables low. EN seen high on three "
@@ -469,14 +474,14 @@ def power_part(nets, pd_runs, netlist, issues):
             "bench power-on reset through 1 kΩ with 2 ns edges, and row powerup_peak holds the peak.", ""]
     # ground and logic current
     ig = printed(nets, "iq", "ignd_ua", "tt")
-    il = printed(nets, "seq_flow", "logic_current_ua", "tt")
+    il = printed(logic_runs, "seq_flow", "logic_current_ua", "tt")
     if len(ig) != 1 or len(il) != 1:
-        fail("R1: iq.ignd_ua or seq_flow.logic_current_ua not printed once at tt")
+        fail("R1 or R5: iq.ignd_ua or seq_flow.logic_current_ua not printed once at tt")
     out += ["Current from VIN in regulation at 0.5 mA, tt: the analog blocks and the sequencer's buffers as "
             "simulated (row ground_current), and the sequencer's flops and gates from the flow's power report "
             "on its routed netlist at the typical Liberty corner, CLK 10 MHz, state ON, activity from a "
-            f"gate-level run of that netlist (row logic_current); run R1, {netlist('R1', 'iq')} and "
-            f"{netlist('R1', 'seq_flow')}:", ""]
+            f"gate-level run of that netlist (row logic_current); run R1, {netlist('R1', 'iq')}, and run R5, "
+            f"{netlist('R5', 'seq_flow')}:", ""]
     out += figures.table(["part", "current (uA)"], [["ground_current (bench iq)", fmt(ig[0])],
                                                      ["logic_current (bench seq_flow)", fmt(il[0])],
                                                      ["sum", fmt(ig[0] + il[0])]])
@@ -526,7 +531,7 @@ def power_part(nets, pd_runs, netlist, issues):
         ax.plot(t, d[:, 4], label="VOUT")
         ax.set_ylabel(f"{c}: voltage (V)")
         a2 = ax.twinx()
-        a2.plot(t, 1e3 * d[:, 5], color="C3", lw=0.9, label="VREF pin")
+        a2.plot(t, 1e3 * d[:, 5], color="C4", lw=0.9, label="VREF pin")
         a2.set_ylabel("VREF pin (mV)")
         a2.grid(False)
         lines = ax.get_lines() + a2.get_lines()
@@ -703,7 +708,9 @@ def main():
 
     # the benches that print a row's figure
     row_benches = {r["figure"].split(".", 1)[0] for r in cfg["rows"].values()}
-    nets_benches = [b for b in cfg["benches"] if b in row_benches]
+    nets_benches = [b for b in cfg["benches"] if b in row_benches and b not in LOGIC_SRC]
+    # the logic's command benches have no corners: once, at tt
+    logic_benches = [b for b in cfg["benches"] if b in row_benches and b in LOGIC_SRC]
     sch_benches = [b for b in sch["benches"] if b in {r["figure"].split(".", 1)[0] for r in sch["rows"].values()}]
     corners = ",".join(CORNERS)
     j = str(args.j)
@@ -717,6 +724,8 @@ def main():
         "R4": ("pdtemp", ["signoff", "sim", CONFIG, "pd", "--corner", corners, "--at",
                           "temp=" + ",".join(str(t) for t in PD_TEMPS), "--samples", "0", "-j", j,
                           "--out", f"{BUILD}/pdtemp"], (0, 1)),
+        "R5": ("logic", ["signoff", "sim", CONFIG] + logic_benches + ["--corner", "tt", "--samples", "0",
+                                                                       "-j", j, "--out", f"{BUILD}/logic"], (0, 1)),
     }
     took = {}
     for label, (name, cmd, ok) in cmds.items():
@@ -727,17 +736,19 @@ def main():
     devs = read_runs(f"{BUILD}/devices", sch)
     core_runs = read_runs(f"{BUILD}/core", core)
     pd_runs = read_runs(f"{BUILD}/pdtemp", cfg)
+    logic_runs = read_runs(f"{BUILD}/logic", cfg)
     with open(os.path.join(ROOT, BUILD, "core", "report.json")) as fh:
         core_report = json.load(fh)
     rows = {}
     rows.update(gather_rows("R1", cfg, values_csv(f"{BUILD}/nets"), nets))
     rows.update(gather_rows("R2", sch, values_csv(f"{BUILD}/devices"), devs))
     rows.update(gather_rows("R3", core, values_csv(f"{BUILD}/core"), core_runs, core_report))
+    rows.update(gather_rows("R5", cfg, values_csv(f"{BUILD}/logic"), logic_runs))
     allrows = {**cfg["rows"], **sch["rows"], **core["rows"]}
 
     # netlists
     net_of = {}
-    for label, rs in (("R1", nets), ("R2", devs), ("R3", core_runs), ("R4", pd_runs)):
+    for label, rs in (("R1", nets), ("R2", devs), ("R3", core_runs), ("R4", pd_runs), ("R5", logic_runs)):
         for r in rs:
             net_of.setdefault((label, r["bench"]), set()).add(r["netlist"])
     for key, kinds in net_of.items():
@@ -825,7 +836,7 @@ def main():
              "\"schematic\" a cell's SPICE netlist:", ""]
     run_body = []
     for label, (name, cmd, _) in cmds.items():
-        rs = {"R1": nets, "R2": devs, "R3": core_runs, "R4": pd_runs}[label]
+        rs = {"R1": nets, "R2": devs, "R3": core_runs, "R4": pd_runs, "R5": logic_runs}[label]
         groups = {}
         for b in dict.fromkeys(r["bench"] for r in rs):
             groups.setdefault(netlist(label, b), []).append(b)
@@ -912,7 +923,7 @@ def main():
 
     # 6
     text += section("Power-down and wake-up", 6)
-    text += power_part(nets, pd_runs, netlist, issues)
+    text += power_part(nets, pd_runs, logic_runs, netlist, issues)
 
     # 7
     text += section("Layout", 7)
