@@ -22,11 +22,18 @@ The runs named in the tables below, with the netlist each simulates:
        clone of commit ee2483f, 2026-12-25
      - crivreg.toml: core extracted (capacitance only), crivreg_pass schematic;
        crivreg_schematic.toml: schematic; crivreg_core.toml: core extracted
+   * - datasheet run
+     - ``make datasheet`` on a clean clone of 1b0c6d4, 2026-12-25: every row bench at the four
+       corners (R1), the logic's command benches once (R5); mismatch rows by ``signoff sim
+       signoff/crivreg.toml function wake dc`` on the same clone
+     - core extracted; crivreg_pass and sg13g2_buf_2 schematic; the sequencer as the flow's routed
+       netlist in d_cosim
    * - review variants
-     - ``make review-runs``: a patch from tests/cases on a copy, one bench
+     - ``make review-runs``: a patch from tests/cases on a copy, one bench; recorded on a clean clone
+       of 4d43404
      - schematic (``--schematic``)
    * - crossings
-     - ``make crossings`` on a clean clone of b7b90ff, figures in the crivreg corner crossings
+     - ``make crossings`` on a clean clone of 0939dc7, figures in the crivreg corner crossings
        document
      - core extracted; istart and sat on the schematic
    * - design runs
@@ -264,10 +271,17 @@ datasheet), with its severity as given there:
      - the model's agreement is close to true by construction: it is fitted from closed-loop runs at
        the psrr deck's own conditions
      - high
-     - not fixed yet: the open-loop fit, the loop closed in the model alone and the rows on
-       conditions the fit never reads come with the model's modes and the sequencer
-     - none yet
-     - open; listed in signoff/pending (model_fit)
+     - every parameter from open-loop block runs (VFB and VOUT held, each stage loaded by the next,
+       six AC excitations); the loop is closed in the model alone; rows model_psrr_1m (PSRR at 1 MHz
+       within 3 dB, both loads) and model_undershoot (the 2 us load step's undershoot within 25 %),
+       on transistor runs the fit never reads; the enables' timing fitted from a transistor wake-up
+       (row model_wake)
+     - model bench, every corner (datasheet run, extracted core); recorded run ``make review-runs``
+       with tests/cases/dr14_stage2_half_gain.patch (stage 2 loaded by 0.75 MΩ more), tt, schematic
+     - at most 0.088 dB at 100 kHz (ff_hot), 0.31 dB at 1 MHz (ss_cold), 3.2 % on the undershoot
+       (ss_cold), 0.038 us on the wake-up time (ss_cold); review run (tt, schematic): the fitted stage-2
+       gain falls from 25.47 to 19.07 dB and the model's PSRR at 100 kHz from 43.03 to 41.77 dB
+       (0.5 mA) with the transistors', to within 0.056 and 0.035 dB
    * - DR15
      - supply ripple amplified from about 3 to 15 MHz, stated nowhere
      - medium
@@ -383,8 +397,8 @@ circuit), magnitude and phase at 100 MHz and 1 GHz:
 8. Review of the later-work plan
 --------------------------------
 
-Each finding of the review of the later-work plan (crivreg design review, fourth table). The plan's
-analog half is built in this work; the sequencer and the current limit are not:
+Each finding of the review of the later-work plan (crivreg design review, fourth table). The
+power-down state is built, its analog half and its sequencer; the current limit is not:
 
 .. list-table::
    :header-rows: 1
@@ -401,8 +415,12 @@ analog half is built in this work; the sequencer and the current limit are not:
      - high
      - in the plan: CLK 8 to 12 MHz, BIAS ends on BIAS_OK and 16 cycles, RAMP 192 cycles; the soft
        start is built (tau about 2 us) and sets the time READY must wait for
-     - wake bench at 8 MHz timing, every corner; ready_margin comes with the sequencer
-     - wake_time at most 13.7 us at ss_cold (extracted): VOUT within 1 % 11.7 us after EN_REG, so at 12 MHz (RAMP 16 us) READY would follow by about 4.3 us; ready_margin is not built (signoff/pending, power_down)
+     - ready bench at 12 MHz and wake bench at 8 MHz through the sequencer (crivreg_macro), every
+       corner, datasheet run (extracted core); sequencer bench (row seq_failures) at 8, 10 and 12 MHz
+       on each corner's model parameters
+     - ready_margin at least 4.54 us (ss_cold; 6.24 us at tt); wake_time at most 14.29 us from EN
+       (ss_cold, 8 MHz); in the sequencer bench READY follows the model's VOUT by at least 4.32 us
+       (ss_cold parameters, 12 MHz)
    * - DR22
      - the current limit could not meet both its window and the short-circuit bound
      - high
@@ -416,24 +434,37 @@ analog half is built in this work; the sequencer and the current limit are not:
        EN_REG; the switches on sensitive nets return to buffered enables (design log, item 23);
        rows pd_current_tt, pd_current, pd_vout
      - pd bench, every corner; sign-off
-     - pd_current 0.054 uA at tt, at most 10.9 uA (ff_hot); pd_vout at most 3.4 mV (ff_hot), extracted core; 10.8 uA at ff_hot_slowpass over the crossings; the flops' share is not built yet
+     - pd_current 0.054 uA at tt, at most 11.0 uA (ff_hot); pd_vout at most 3.4 mV (ff_hot), extracted core (datasheet run, through the sequencer with CLK held); the logic's share, not simulated in ngspice, is the EN sampler's: about logic_current, 3.45 uA at tt with CLK running
    * - DR24
      - the EN rules contradicted each other
      - medium
-     - in the plan; the sequencer is not built
-     - none yet
-     - open; listed in signoff/pending (power_down)
+     - rules in samples, built in rtl/crivreg_seq.sv: two synchronising flops and two more samples,
+       three equal samples act; both enables fall on the fifth edge at most after EN falls; RST_N
+       asynchronous with a synchronised release
+     - sequencer bench (row seq_failures): pulses of 1, 2 and 3 cycles, high from OFF and low from ON,
+       8 seeded phases each, latency counted in every case, at each corner's model parameters; modes
+       bench through the transistors (row en_pulse_ignored); planted fault
+       tests/cases/fault_seq_en_one_sample.patch
+     - 0 misses; no 1-cycle pulse acted on and every 3-cycle pulse acted on; en_pulse_ignored 1 at
+       every corner (datasheet run); the planted fault gives 64 misses (16 at each parameter set)
    * - DR25
      - the flops have no reset on their own supply
      - medium
-     - the benches that ramp VIN hold both enables low until VIN has passed 1.1 V, as the SoC's
-       power-on reset would; BIAS_OK stays low while VIN ramps (design log, item 26)
-     - function bench, every corner, 10 us and 100 ns ramps; row powerup_peak; ``make slow-ramp``
-     - powerup_peak 850.9 to 852.7 mV at the four corners, extracted core; BIAS_OK first rises after EN_BIAS at every corner (function bench, schematic design run); ``make slow-ramp``: 852.8 mV at ss_cold
+     - RST_N must be low while VIN ramps, stated in the datasheet (section 6) and the README; the
+       benches that ramp VIN (function, iq) release RST_N from a bench power-on reset once VIN has
+       passed 1.1 V, through the sequencer; every flop is cleared by RST_N
+     - function bench through crivreg_macro, every corner, 10 us and 100 ns ramps; row powerup_peak;
+       reset test in Icarus on the RTL and the flow's routed netlist (row reset_unknown)
+     - powerup_peak 850.9 to 852.7 mV at the four corners (datasheet run, extracted core); reset_unknown
+       0 in 533 samples of each view
    * - DR27
      - the whole sequencer as transistors in every power-up run
      - high
-     - in the plan: the sequencer in d_cosim with standard-cell buffers as transistors; until it is
-       built the benches drive the enables from sources with 2 ns edges through 1 kΩ
-     - none yet
-     - open; listed in signoff/pending (power_down)
+     - in ngspice the sequencer is the flow's routed netlist in d_cosim (Icarus, the kit's cell
+       models), its outputs through the kit's sg13g2_buf_2 as transistors from VIN; its supply current
+       from the flow's power report (row logic_current)
+     - function, iq, wake, pd, modes and ready benches through crivreg_macro, every corner
+       (datasheet run, extracted core); seq_flow bench
+     - every row of those benches met, with no "timestep too small" and no transient fallback; a
+       clocked stretch costs about 0.45 s of CPU a simulated us on the schematic and 0.75 s extracted
+       (design runs), against 30 to 45 s for the sequencer as transistors; logic_current 3.45 uA

@@ -51,71 +51,86 @@ VOUT is within 1 % at 12 MHz, and later at slower clocks.
 ## Results
 
 Every locked row and the project's own rows, worst over the four locked corners (tt, ss_cold, ss_hot,
-ff_hot), from two runs of commit ee2483f on a clean clone, 2026-12-25 (later commits change the
-cells' comments, the documents and their generators, not a device):
+ff_hot), from runs of commit 1b0c6d4 on a clean clone, 2026-12-25 (later commits change documents
+only), with the drawn core extracted by Magic (capacitance only), crivreg_pass (pass device, divider,
+Cff, VG clamp, discharge) and the kit's sg13g2_buf_2 from their schematics, and the sequencer in
+d_cosim as the flow's routed netlist:
 
-- **extracted**: `.ci/run` (`make test`), the sign-off run of each configuration: signoff/crivreg.toml
-  with the drawn core extracted by Magic (capacitance only) and crivreg_pass (pass device, divider,
-  Cff, VG clamp, discharge) from its schematic with estimated wire loads, mismatch rows in 30
-  fixed-seed samples a corner; all three configurations end SIGNOFF PASS;
-- **schematic**: `signoff sim signoff/crivreg.toml function psrr loop load_step dc iq pass noise boost
-  model wake pd modes --schematic`, every cell from its SPICE netlist, mismatch rows included.
+- `make datasheet`: every row bench at the four corners (run R1), the logic's command benches once
+  (R5), the devices' rows on the schematic (R2) and the drawn core's own configuration (R3);
+- mismatch rows: `signoff sim signoff/crivreg.toml function wake dc` and `signoff sim
+  signoff/crivreg_schematic.toml sat`, 30 fixed-seed samples a corner where the row asks for them.
 
-The rows that probe devices run on the schematic alone in signoff/crivreg_schematic.toml (`make
-test`), since the extraction renumbers devices and leaves the DC point as drawn. The enables are
-driven from sources, timed as the sequence (section above); the sequencer is not built.
+The sign-off run of each configuration (`.ci/run`, `make test`) judges the same rows, mismatch
+samples included, and CI passes only when each ends SIGNOFF PASS. The rows that probe devices run on the
+schematic alone in signoff/crivreg_schematic.toml, since the extraction renumbers devices and leaves
+the DC point as drawn. This issue's commits were not run with every cell from its schematic; the
+schematic figures of ee2483f, before the sequencer, are in that commit's README.
 
-| row | limit | schematic | extracted |
-|---|---|---|---|
-| regulates_tt: \|VOUT − 0.85 V\| after power-up, 0.5 and 5 mA, tt | ≤ 30 mV | 2.11 mV | 2.09 mV |
-| regulates: the same at every corner | ≤ 30 mV | 2.84 mV (ss_cold) | 2.84 mV (ss_cold) |
-| starts: from a 10 us VIN ramp, enables from VIN ≥ 1.1 V | ≤ 50 us | 23.1 us (ss_cold) | 23.2 us (ss_cold) |
-| psrr_dc_5ma | ≥ 50 dB | 57.3 dB (ss_hot) | 57.4 dB (ss_hot) |
-| psrr_100k_0p5ma (stretch 30 dB) | ≥ 25 dB | 40.5 dB (ss_hot) | 40.3 dB (ss_hot) |
-| psrr_100k_5ma (stretch 30 dB) | ≥ 25 dB | 40.0 dB (ss_hot) | 39.7 dB (ss_hot) |
-| phase_margin, 0.5 to 5 mA | ≥ 45° | 67.5° (ff_hot, 0.5 mA) | 66.5° (ff_hot, 0.5 mA) |
-| gain_margin, 0.5 to 5 mA | ≥ 10 dB | 14.2 dB (ff_hot, 0.5 mA) | 13.8 dB (ff_hot, 0.5 mA) |
-| undershoot, 0.5 → 5 mA in 2 us | ≤ 200 mV | 9.0 mV (ss_hot) | 9.3 mV (ss_hot) |
-| recovery to within 1 % | ≤ 5 us | 0 us | 0 us |
-| vout_accuracy, VIN 1.15 to 1.32 V, 0.5 to 5 mA | ≤ 30 mV | 2.76 mV (ss_cold) | 2.75 mV (ss_cold) |
-| vout_accuracy_mismatch, 30 samples a corner | ≤ 30 mV | 9.2 mV (ss_cold, sample 28) | 8.6 mV (ss_cold, sample 29) |
-| ground_current at 0.5 mA, tt (stretch 60 uA) | ≤ 100 uA | 39.4 uA | 39.3 uA |
-| pass_gm at 0.5 mA | ≥ 6 mS | 8.8 mS (ff_hot) | 8.8 mS (ff_hot; pass device schematic) |
-| model_psrr_100k: model against transistors, 0.5 and 5 mA | ≤ 3 dB | 0.032 dB (ss_cold) | 0.043 dB (ss_cold) |
-| output_noise, 10 Hz to 10 MHz (gates nothing) | none | 424 uVrms (largest) | 423 uVrms (largest) |
-| own: starts_seeded, 30 samples at ss_cold and ff_hot | ≤ 50 us | 23.1 us (ss_cold, sample 6) | 23.2 us (ss_cold, sample 3) |
-| own: starts_fast_ramp, 100 ns ramp | ≤ 50 us | 13.6 us (ss_cold) | 13.7 us (ss_cold) |
-| own: boost_phase_margin, 0.5 and 5 mA | ≥ 45° | 78.9° (ff_hot) | 83.4° (ss_hot) |
-| own: model_psrr_100k_0p5ma, the model's own PSRR | ≥ 25 dB | 40.5 dB (ss_hot) | 40.3 dB (ss_hot) |
-| own: model_psrr_100k_5ma, the same at 5 mA | ≥ 25 dB | 40.0 dB (ss_hot) | 39.7 dB (ss_hot) |
-| own: powerup_peak, 10 us VIN ramp | ≤ 892.5 mV | 852.8 mV (ss_cold) | 852.7 mV (ss_cold) |
-| own: psrr_min_1_20mhz (stretch) | ≥ 0 dB | −1.26 dB (ff_hot), missed | −1.25 dB (ff_hot), missed |
-| own: pd_current_tt, VIN current in power-down | ≤ 1 uA | 0.054 uA | 0.054 uA |
-| own: pd_current, every corner | ≤ 15 uA | 10.9 uA (ff_hot) | 10.9 uA (ff_hot) |
-| own: pd_vout, 20 us after power-down, no load | ≤ 50 mV | 3.36 mV (ff_hot) | 3.36 mV (ff_hot) |
-| own: wake_time, EN_BIAS to VOUT within 1 %, 8 MHz | ≤ 20 us | 13.7 us (ss_cold) | 13.7 us (ss_cold) |
-| own: wake_time_seeded, 30 samples at ss_cold and ff_hot | ≤ 20 us | 13.7 us (ss_cold, sample 22) | 13.8 us (ss_cold, sample 3) |
-| own: bias_start, EN_BIAS to BIAS_OK | ≤ 4 us | 0.05 us (ss_cold) | 0.08 us (ss_hot) |
-| own: bias_start_seeded, 30 samples at ss_cold | ≤ 4 us | 0.05 us | 0.07 us |
-| own: wake_peak | ≤ 892.5 mV | 852.8 mV (ss_cold) | 852.7 mV (ss_cold) |
-| own: wake_vref_dip, VREF pin through 10 kΩ | ≤ 10 mV | 4.40 mV (ff_hot) | 4.39 mV (ff_hot) |
-| own: ramp_drop_peak, EN_REG low 1 us in the ramp | ≤ 892.5 mV | 852.7 mV (ss_cold) | 852.7 mV (ss_cold) |
-| own: reg_drop_peak, EN_REG low 1 us in regulation | ≤ 892.5 mV | 852.7 mV (ss_cold) | 852.7 mV (ss_cold) |
-| own: reg_off_vout, EN_REG low in regulation, no load | ≤ 50 mV | 3.65 mV (ff_hot) | 3.65 mV (ff_hot) |
-| own: stage1_gain, crivreg_core.toml | ≥ 60 dB | — | 72.7 dB (ss_hot) |
-| own: core_area, crivreg_core.toml | ≤ 30,000 um² | — | 28,776 um² (drawn) |
-| own: sat_margin, stages 1 and 2 and the pass device | ≥ 25 mV | 41.3 mV (ff_hot) | — |
-| own: sat_margin_mismatch, 30 samples a corner | ≥ 25 mV | 32.2 mV (ss_hot, sample 6) | — |
-| own: startup_off, start-up branch once running | ≤ 1 % | 0.036 % (ff_hot) | — |
+| row | limit | figure |
+|---|---|---|
+| regulates_tt: \|VOUT − 0.85 V\| after power-up, 0.5 and 5 mA, tt | ≤ 30 mV | 2.09 mV |
+| regulates: the same at every corner | ≤ 30 mV | 2.84 mV (ss_cold) |
+| starts: from a 10 us VIN ramp, RST_N from VIN ≥ 1.1 V | ≤ 50 us | 23.5 us (ss_cold) |
+| psrr_dc_5ma | ≥ 50 dB | 57.4 dB (ss_hot) |
+| psrr_100k_0p5ma (stretch 30 dB) | ≥ 25 dB | 40.3 dB (ss_hot) |
+| psrr_100k_5ma (stretch 30 dB) | ≥ 25 dB | 39.7 dB (ss_hot) |
+| phase_margin, 0.5 to 5 mA | ≥ 45° | 66.5° (ff_hot) |
+| gain_margin, 0.5 to 5 mA | ≥ 10 dB | 13.8 dB (ff_hot) |
+| undershoot, 0.5 → 5 mA in 2 us | ≤ 200 mV | 9.31 mV (ss_hot) |
+| recovery to within 1 % | ≤ 5 us | 0 us |
+| vout_accuracy, VIN 1.15 to 1.32 V, 0.5 to 5 mA | ≤ 30 mV | 2.75 mV (ss_cold) |
+| vout_accuracy_mismatch, 30 samples a corner | ≤ 30 mV | 8.61 mV (ss_cold, sample 29) |
+| ground_current at 0.5 mA, tt (stretch 60 uA), with the sequencer's buffers | ≤ 100 uA | 39.3 uA |
+| pass_gm at 0.5 mA (pass device schematic) | ≥ 6 mS | 8.80 mS (ff_hot) |
+| model_psrr_100k: model against transistors, 0.5 and 5 mA | ≤ 3 dB | 0.088 dB (ff_hot) |
+| output_noise, 10 Hz to 10 MHz (gates nothing) | none | 423.5 uVrms (ff_hot) |
+| own: starts_seeded, 30 samples at ss_cold and ff_hot | ≤ 50 us | 23.6 us (ss_cold, sample 26) |
+| own: starts_fast_ramp, 100 ns ramp | ≤ 50 us | 14.1 us (ss_cold) |
+| own: boost_phase_margin, 0.5 and 5 mA | ≥ 45° | 83.4° (ss_hot) |
+| own: model_psrr_100k_0p5ma, the model's own PSRR | ≥ 25 dB | 40.2 dB (ss_hot) |
+| own: model_psrr_100k_5ma, the same at 5 mA | ≥ 25 dB | 39.7 dB (ss_hot) |
+| own: model_psrr_1m, model against transistors at 1 MHz, both loads | ≤ 3 dB | 0.31 dB (ss_cold) |
+| own: model_undershoot, model against transistors, 2 us load step | ≤ 25 % | 3.15 % (ss_cold) |
+| own: model_wake, model against transistors, EN_BIAS to VOUT within 1 % | ≤ 0.5 us | 0.038 us (ss_cold) |
+| own: powerup_peak, 10 us VIN ramp | ≤ 892.5 mV | 852.7 mV (ss_cold) |
+| own: psrr_min_1_20mhz (stretch) | ≥ 0 dB | -1.25 dB (ff_hot) |
+| own: pd_current_tt, VIN current in power-down | ≤ 1 uA | 0.054 uA |
+| own: pd_current, every corner | ≤ 15 uA | 11.0 uA (ff_hot) |
+| own: pd_vout, 20 us after power-down, no load | ≤ 50 mV | 3.36 mV (ff_hot) |
+| own: wake_time, EN to VOUT within 1 %, 8 MHz | ≤ 20 us | 14.3 us (ss_cold) |
+| own: wake_time_seeded, 30 samples at ss_cold and ff_hot | ≤ 20 us | 14.3 us (ss_cold, sample 3) |
+| own: bias_start, EN_BIAS to BIAS_OK | ≤ 4 us | 0.070 us (ss_hot) |
+| own: bias_start_seeded, 30 samples at ss_cold | ≤ 4 us | 0.060 us (ss_cold, sample 1) |
+| own: wake_peak | ≤ 892.5 mV | 852.7 mV (ss_cold) |
+| own: wake_vref_dip, VREF pin through 10 kΩ | ≤ 10 mV | 4.41 mV (ff_hot) |
+| own: ready_margin, READY after VOUT within 1 %, 12 MHz | ≥ 2 us | 4.54 us (ss_cold) |
+| own: en_pulse_ignored, a 1-cycle EN pulse changes nothing | ≥ 1 | 1 at every corner |
+| own: abort_peak, EN low 10 cycles in RAMP | ≤ 892.5 mV | 852.6 mV (ss_cold) |
+| own: clk_stop_hold, VOUT with CLK held 10 us in ON | ≤ 1 % | 0.026 % (ss_cold) |
+| own: rst_power_down, VOUT 20 us after RST_N low in ON | ≤ 50 mV | 3.36 mV (ff_hot) |
+| own: seq_violations, routed sequencer's DRC count | 0 | 0 |
+| own: seq_setup_slow, 12 MHz, 5 % derate | ≥ 0 ns | 19.6 ns |
+| own: seq_setup_fast | ≥ 0 ns | 19.9 ns |
+| own: seq_hold_slow | ≥ 0 ns | 0.43 ns |
+| own: seq_hold_fast | ≥ 0 ns | 0.12 ns |
+| own: logic_current, typical, 10 MHz, ON | ≤ 5 uA | 3.45 uA |
+| own: seq_failures, sequencer bench | 0 | 0 |
+| own: reset_unknown, X or Z outputs after reset | 0 | 0 |
+| own: stage1_gain, crivreg_core.toml | ≥ 60 dB | 72.7 dB (ss_hot) |
+| own: core_area, crivreg_core.toml | ≤ 30,000 um² | 28,776 um² (drawn) |
+| own: sat_margin, stages 1 and 2 and the pass device (schematic) | ≥ 25 mV | 41.3 mV (ff_hot) |
+| own: sat_margin_mismatch, 30 samples a corner (schematic) | ≥ 25 mV | 32.2 mV (ss_hot, sample 6) |
+| own: startup_off, start-up branch once running (schematic) | ≤ 1 % | 0.036 % (ff_hot) |
 
 The drawn core passes the kit's KLayout DRC deck, Magic's DRC (zero errors) and LVS in netgen
 (`make layout`; signoff/crivreg_core.toml ends SIGNOFF PASS); the own rule script finds no LU.b or
 wide-metal spacing violation on it. Its matched pairs (VFB and VREF_SS, GL and GR, FL and FR, SBL and
 SBR) lie within 2 % of each other in wiring capacitance (layout/pairs.py on the extraction of the same
-run). signoff/crivreg.toml ends SIGNOFF PASS with the model bench and both circuit faults, and no run
-of it needed ngspice's transient fallback. What is not met or not built stands in signoff/pending,
+run). signoff/crivreg.toml ends SIGNOFF PASS in the sign-off run with the model bench, both circuit
+faults and the logic fault, and no run of it needed ngspice's transient fallback. What is not met or not built stands in signoff/pending,
 which CI prints. `make crossings` records the same benches at five crossings of the corners
-(doc/crossings.rst, generated from a clean clone of b7b90ff): every judged figure passes but the
+(doc/crossings.rst, generated from a clean clone of 0939dc7): every judged figure passes but the
 stretch row psrr_min_1_20mhz. doc/design_review.rst gives the run behind each review finding;
 doc/design_log.rst, each design failure met and its fix. doc/crivreg_core_layout.png is the drawn
 core, generated by layout/png.py (`make layout-png`).
@@ -173,12 +188,13 @@ The bench `model` (model/run.py, `make model`) does, at the corner it runs at:
 
 It prints the fitted stage-2 gain, T_BIAS, TAU_SS and R_DIS, the model's own PSRR at 100 kHz, and
 psrr_100k_err_db, model_psrr_1m_err_db (both loads), model_undershoot_err_pct and model_wake_err_us
-for the rows model_psrr_100k (locked), model_psrr_1m, model_undershoot and model_wake. In
-`make model-params` of 25ea7fc (four corners, extracted core, crivreg_pass schematic) the model
-followed the transistors within 0.088 dB at 100 kHz and 0.31 dB at 1 MHz, the undershoot within
+for the rows model_psrr_100k (locked), model_psrr_1m, model_undershoot and model_wake. In the
+datasheet run of 1b0c6d4 (four corners, extracted core, crivreg_pass schematic) the model followed the transistors within 0.088 dB at 100 kHz and 0.31 dB at 1 MHz, the undershoot within
 3.2 % and the wake-up within 0.038 us. `make model-params` writes each corner's fit to
-model/params/CORNER/crivreg_params.svh (committed, with the commit it came from), so that the model
-runs without the kit: build with -Imodel/params/CORNER. In `make review-runs`, stage 2 loaded by
+model/params/CORNER/crivreg_params.svh (committed from a clean clone of 25eeb51, each file naming
+it), so that the model
+runs without the kit: build with -Imodel/params/CORNER. In `make review-runs` (a clean clone of
+4d43404), stage 2 loaded by
 0.75 MOhm more (tests/cases/dr14_stage2_half_gain.patch, tt, schematic) refits its gain from 25.5
 to 19.1 dB, and the model still follows the transistors' PSRR as it falls by 1.3 dB at 100 kHz.
 
