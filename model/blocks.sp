@@ -90,13 +90,15 @@ foreach iref 5u 50u
   * about the sweeps' point (widened four times over, up to +-2 mV, while
   * it holds no sign change or when a finer sweep found none), halved until
   * the current is under 2 % of the load (at most 24 times); the point of
-  * least current is kept.
+  * least current is kept. With no sign change within +-10 mV (a stage 1
+  * of low gain), the first sweep is made once more over +-80 mV.
   set oa = -0.01
   set ob = 0.01
   set found = 1
   set levels = 0
-  foreach level 1 2 3
-    if $found = 1
+  set wide = 0
+  foreach level 1 2 3 4
+    if ($found = 1) & ($levels lt 3)
       let st = ($ob - $oa) / 100
       set st = "$&st"
       dc voff $oa $ob $st
@@ -112,9 +114,16 @@ foreach iref 5u 50u
         let k = k + 1
       end
       set found = 0
+      if (hit lt 1) & ($levels = 0) & ($wide = 0)
+        set wide = 1
+        set found = 1
+        set oa = -0.08
+        set ob = 0.08
+      end
       if hit gt 0
         set found = 1
-        set levels = $level
+        let nlev = $levels + 1
+        set levels = "$&nlev"
         let a = vo[hit - 1]
         let b = vo[hit]
         set oa = "$&a"

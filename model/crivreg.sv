@@ -122,7 +122,8 @@ module crivreg #(
   // deviation from the fitted operating point. The pass device alone is
   // large-signal, so that VOUT can start from 0 V. Otherwise the stages
   // rest at the operating point, VG is clamped to VIN, and with EN_REG low
-  // the soft start is held at 0 V and VOUT discharged through R_DIS.
+  // the soft start is held at 0 V and VOUT discharged through R_DIS into
+  // C_OFF, the node's own capacitance with the loop off.
   always @(posedge clk) begin : step
     logic on;
     real dvin, cmg, e, vo_next;
@@ -152,7 +153,7 @@ module crivreg #(
     end else if (!on) begin
       // pass gate at VIN (VG follows it a step late)
       i_vo = i_pass - iload - (en_reg ? 0.0 : vout / R_DIS);
-      vo_next = vout + DT * i_vo / c_vo;
+      vo_next = vout + DT * i_vo / C_OFF;
       vg       <= vin;
       vout     <= vo_next > 0.0 ? vo_next : 0.0;
       vref_ss  <= en_reg ? vref_ss + DT * dvref : 0.0;

@@ -233,9 +233,27 @@ def fit_pass_law(points):
 
 # ---- enables: bias start, soft start, discharge ----
 
-def fit_enables(path, c_vo):
+def read_coff(path):
+    """VOUT's capacitance in power-down, the line "coff VALUE" of the modes deck's log"""
+    if not os.path.isfile(path):
+        raise FitError(f"missing {path}")
+    with open(path) as fh:
+        vals = [ln.split()[1] for ln in fh if ln.startswith("coff ") and len(ln.split()) == 2]
+    if len(vals) != 1:
+        raise FitError(f"{path}: {len(vals)} lines 'coff VALUE', want one")
+    try:
+        c_off = float(vals[0])
+    except ValueError:
+        raise FitError(f"{path}: unparsed capacitance '{vals[0]}'") from None
+    if not (math.isfinite(c_off) and c_off > 0):
+        raise FitError(f"{path}: capacitance {c_off:g} F")
+    return c_off
+
+
+def fit_enables(path, c_off):
     """T_BIAS, TAU_SS and R_DIS from the wake-up and power-down run, and the
-    run's timing and wake-up for the model's own run; c_vo: VOUT's capacitance"""
+    run's timing and wake-up for the model's own run; c_off: VOUT's own
+    capacitance in power-down, with the loop off"""
     try:
         w = measure.read_table(path, MODES_COLUMNS)
         t, vin = w["time"], w["v(vin)"]
@@ -270,10 +288,10 @@ def fit_enables(path, c_vo):
         q_i = measure.integral(t, w["i(vload)"], t_a, t_b)
     except measure.MeasureError as err:
         raise FitError(f"power-down: {err}") from None
-    q_c = c_vo * (DIS_BAND[0] - DIS_BAND[1]) * vout_f
+    q_c = c_off * (DIS_BAND[0] - DIS_BAND[1]) * vout_f
     if q_c <= q_i or q_v <= 0:
         raise FitError(f"power-down: the load alone discharges VOUT (C dV {q_c:.3g} C, load {q_i:.3g} C)")
-    return {"T_BIAS": t_ok - t_bias, "TAU_SS": tau_ss, "R_DIS": q_v / (q_c - q_i),
+    return {"T_BIAS": t_ok - t_bias, "TAU_SS": tau_ss, "R_DIS": q_v / (q_c - q_i), "C_OFF": c_off,
             "_run": {"t_bias": t_bias, "t_reg": t_reg, "t_off": t_off, "t_end": t[-1],
                      "vin": measure.mean_between(t, vin, t_off - FINAL_S, t_off),
                      "iload": measure.mean_between(t, w["i(vload)"], t_off - FINAL_S, t_off),
@@ -557,10 +575,10 @@ ORDER = ("VIN_OP", "V1_OP", "VG_OP", "VOUT_OP", "VREF_OP", "ILOAD_OP",
          "GIN1", "CIN1", "GB1A", "TAUB1A", "GB1B", "TAUB1B",
          "GM2", "G2", "C_VG", "CM2", "GIN2", "CIN2", "GB2A", "TAUB2A", "GB2B", "TAUB2B",
          "GML", "GDS", "CGS", "CGD", "CDB", "GMF", "GO", "C_VO")
-SCALARS = ("VT_PASS", "NUT_PASS", "T_BIAS", "TAU_SS", "R_DIS")
+SCALARS = ("VT_PASS", "NUT_PASS", "T_BIAS", "TAU_SS", "R_DIS", "C_OFF")
 UNITS = {"VIN_OP": "V", "V1_OP": "V", "VG_OP": "V", "VOUT_OP": "V", "VREF_OP": "V", "ILOAD_OP": "A",
          "TAU1": "s", "TAUB1A": "s", "TAUB1B": "s", "TAUB2A": "s", "TAUB2B": "s",
-         "VT_PASS": "V", "NUT_PASS": "V", "T_BIAS": "s", "TAU_SS": "s", "R_DIS": "Ohm"}
+         "VT_PASS": "V", "NUT_PASS": "V", "T_BIAS": "s", "TAU_SS": "s", "R_DIS": "Ohm", "C_OFF": "F"}
 
 
 def write_svh(path, corner, lo, hi, made_by="model/fit.py"):
@@ -595,7 +613,7 @@ def fit_folder(folder, corner):
     runs = [read_runs(folder, load) for load in LOADS]
     sets = [fit_load(freqs, data, ops[load], dev[load], law) for load, (freqs, data) in zip(LOADS, runs)]
     # the enables, from the run at 0.5 mA
-    enables = fit_enables(os.path.join(folder, "modes.dat"), sets[0]["C_VO"])
+    enables = fit_enables(os.path.join(folder, "modes.dat"), read_coff(os.path.join(folder, "modes.log")))
     for p in sets:
         p.update(enables)
     write_svh(os.path.join(folder, "crivreg_params.svh"), corner, *sets)

@@ -37,6 +37,9 @@ Iref 0 nsc DC 5u
 Xsink nsnk nsc load_sink
 Vload vout nsnk 0
 
+* AC probe into VOUT, for the node's capacitance in power-down
+Iac 0 vout DC 0 AC 1
+
 .control
 set num_threads=1
 option sparse
@@ -49,5 +52,11 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata modes.dat v(vin) v(en_b) v(en_r) v(ok) v(vout) v(xdut.xcore.vref_ss) i(vload)
+* VOUT's own capacitance in power-down (the enables' sources at their
+* t = 0 value, low), for the discharge: at 1 MHz the discharge device's
+* conductance is the real part
+ac lin 1 1meg 1meg
+let coff = imag(1 / v(vout)) / (2 * pi * 1e6)
+echo "coff $&coff"
 .endc
 .end

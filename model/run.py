@@ -11,7 +11,7 @@
 # and once:
 #   model_undershoot_err_pct   |model - transistors| / transistors, 0.5 to 5 mA in 2 us
 #   model_stage2_gain_db       stage 2's fitted DC gain, gm2 / g2, at 0.5 mA
-#   model_bias_start_us, model_tau_ss_us, model_rdis_kohm  the enables' fit
+#   model_bias_start_us, model_tau_ss_us, model_rdis_kohm, model_coff_pf  the enables' fit
 #   model_wake_err_us          |model - transistors|, EN_BIAS to VOUT within 1 %
 # An error figure is left out when its transistor deck gave no figure.
 # Exits non-zero when a simulation, the fit, the build or a measurement fails.
@@ -282,6 +282,7 @@ def main():
     print(f"model_bias_start_us = {1e6 * sets[0]['T_BIAS']:.4f}")
     print(f"model_tau_ss_us = {1e6 * sets[0]['TAU_SS']:.4f}")
     print(f"model_rdis_kohm = {1e-3 * sets[0]['R_DIS']:.4f}")
+    print(f"model_coff_pf = {1e12 * sets[0]['C_OFF']:.2f}")
     print(f"model_wake_err_us = {1e6 * abs(m_wake - t_wake):.4f}")
     for label, ma, _ in LOADS:
         print(f"model_psrr_100k_{label}_db = {own['100k', label]:.4f}")

@@ -66,7 +66,7 @@ KNOWN = {
 }
 # pass law and enables, the same at both loads; gmL is the law's at each operating point
 LAW = dict(VT_PASS=0.39, NUT_PASS=0.0307)
-ENABLES = dict(T_BIAS=0.25e-6, TAU_SS=2.1e-6, R_DIS=400.0)
+ENABLES = dict(T_BIAS=0.25e-6, TAU_SS=2.1e-6, R_DIS=400.0, C_OFF=105e-12)
 for _p in KNOWN.values():
     _p.update(LAW, **ENABLES)
     _p["GML"] = _p["ILOAD_OP"] * fit.gm_over_id(_p["VIN_OP"] - _p["VG_OP"], LAW["VT_PASS"], LAW["NUT_PASS"])
@@ -119,13 +119,15 @@ def write_synthetic(folder):
     with open(os.path.join(folder, "pass.log"), "w") as fh:
         fh.write("\n".join(passes) + "\n")
     write_modes(os.path.join(folder, "modes.dat"), KNOWN["lo"])
+    with open(os.path.join(folder, "modes.log"), "w") as fh:
+        fh.write(f"coff {KNOWN['lo']['C_OFF']:.12e}\n")
 
 
 def modes_rows(p):
     """(t, vin, en_b, en_r, ok, vout, vref_ss, iload): soft start and loop as one
     exponential, then the discharge C dV/dt = -V / R - I down to 0 V"""
     m = MODES
-    rc, ir = p["R_DIS"] * p["C_VO"], m["iload"] * p["R_DIS"]
+    rc, ir = p["R_DIS"] * p["C_OFF"], m["iload"] * p["R_DIS"]
     rows = []
     for k in range(int(round(m["t_end"] / m["step"])) + 1):
         t = k * m["step"]
@@ -582,7 +584,7 @@ def _():
     if peak > 1e-3:
         return f"VOUT {1e3 * peak:.2f} mV over its final value"
     # C dV/dt = -V / R - I from the final value: under 10 % after RC ln((V + IR) / (V / 10 + IR))
-    ir, rc = 0.5e-3 * p["R_DIS"], p["R_DIS"] * p["C_VO"]
+    ir, rc = 0.5e-3 * p["R_DIS"], p["R_DIS"] * p["C_OFF"]
     want = rc * math.log((final + ir) / (0.1 * final + ir))
     gone = measure.crossing(ts, vo, 0.1 * final, after=m["t_off"], rising=False) - m["t_off"]
     if abs(gone - want) > 1e-9:
