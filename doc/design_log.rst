@@ -226,6 +226,17 @@ The whole circuit at typical, then a first look at the four corners.
     with a band from 0.3 to 0.7 of VIN, inside which it passes X; the kit's zero-delay cell models
     then held X in the flops. Fix: one threshold at half of VIN, computed from VIN by a B-source.
 
+37. **Planted model fault no longer caught at every corner.** With the open-loop fit, the planted
+    stage-1 boost fault first stopped the model bench at three corners: the block deck's
+    operating-point search (within 10 mV of VOUT's target) found no sign change with stage 1's gain
+    gone, and the discharge fit, which took the loop fit's VOUT capacitance, found it at 1.7 pF.
+    Fixes: the search is made once more over 80 mV when 10 mV holds none, and the discharge is fitted
+    against VOUT's own capacitance in power-down, from an AC probe in the modes deck (98 to 121 pF at
+    the four corners; R_DIS 0.42 to 0.67 kOhm). The fault is now caught at tt, ss_cold and ss_hot.
+    At ff_hot the faulty circuit's block fit itself gives the output node 1.7 pF (form error 27 %)
+    and the fixed-step model then holds no settled sine, so no figure is printed there and signoff
+    counts the fault as not caught; it stays in signoff/pending.
+
 8. Open observations
 --------------------
 

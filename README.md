@@ -164,7 +164,8 @@ conductance, a capacitance and two lagging bias or mirror nodes each. The pass d
 large-signal: I = IS·ln²(1 + e^((VSG − VT)/2nUT))·(1 + λ·ΔVSD), through its two measured points
 (0.5 and 5 mA), so that VOUT can start from 0 V and a load step moves its gm. Its ports add EN_BIAS,
 EN_REG and BIAS_OK: BIAS_OK rises T_BIAS after EN_BIAS; EN_REG low clamps VG to VIN, holds the
-soft-start reference at 0 V and discharges VOUT through R_DIS (a current load stops it at 0 V);
+soft-start reference at 0 V and discharges VOUT, with its own capacitance C_OFF, through R_DIS (a
+current load stops it at 0 V);
 EN_REG high with the bias on lets the reference rise as VREF·(1 − e^(−t/TAU_SS)) and the loop follow.
 
 The bench `model` (model/run.py, `make model`) does, at the corner it runs at:
@@ -177,7 +178,8 @@ The bench `model` (model/run.py, `make model`) does, at the corner it runs at:
   operating points; no run closes the loop;
 - model/pass.sp: the pass device's gmL, gds, Cgs, Cgd and Cdb at 0.5 and 5 mA;
 - model/modes.sp: a wake-up (EN_BIAS at 1 us, EN_REG at 3 us) and power-down (both at 24 us) on
-  transistors at 0.5 mA, for T_BIAS (BIAS_OK), TAU_SS (VREF_SS) and R_DIS (VOUT's decay);
+  transistors at 0.5 mA, for T_BIAS (BIAS_OK), TAU_SS (VREF_SS) and R_DIS (VOUT's decay), and an AC
+  probe at VOUT in power-down for C_OFF;
 - model/fit.py: each node's admittances by regression over the runs that leave VIN alone, each VIN
   path as what remains of its node's current in the VIN run, then the fitted forms, into
   crivreg_params.svh;
@@ -191,7 +193,7 @@ psrr_100k_err_db, model_psrr_1m_err_db (both loads), model_undershoot_err_pct an
 for the rows model_psrr_100k (locked), model_psrr_1m, model_undershoot and model_wake. In the
 datasheet run of 1b0c6d4 (four corners, extracted core, crivreg_pass schematic) the model followed the transistors within 0.088 dB at 100 kHz and 0.31 dB at 1 MHz, the undershoot within
 3.2 % and the wake-up within 0.038 us. `make model-params` writes each corner's fit to
-model/params/CORNER/crivreg_params.svh (committed from a clean clone of 25eeb51, each file naming
+model/params/CORNER/crivreg_params.svh (committed from a clean clone of 759cd28, each file naming
 it), so that the model
 runs without the kit: build with -Imodel/params/CORNER. In `make review-runs` (a clean clone of
 4d43404), stage 2 loaded by
@@ -205,7 +207,9 @@ bench's known-answer tests (`make test`), among them a wake-up of each committed
 Icarus and one run compared between Icarus and Verilator. The planted fault
 tests/cases/fault_model_boost_open.patch opens one stage-1 boost loop (XMC1's gate on PCB instead of
 GL, in the schematic and the layout script): the model's PSRR at 100 kHz falls to 21.8 dB at both
-loads (tt, extracted core) against 42 to 43 dB, and its own rows refuse it.
+loads at tt, 21.7 dB at ss_cold and 5.8 dB at ss_hot (extracted core) against 40 to 44 dB, and its
+own rows refuse it; at ff_hot the block fit of the faulty circuit gives no model that settles, so
+the fault stays in signoff/pending (design log, item 37).
 
 ## Sequencer
 
