@@ -281,7 +281,9 @@ datasheet), with its severity as given there:
      - at most 0.088 dB at 100 kHz (ff_hot), 0.31 dB at 1 MHz (ss_cold), 3.2 % on the undershoot
        (ss_cold), 0.038 us on the wake-up time (ss_cold); review run (tt, schematic): the fitted stage-2
        gain falls from 25.47 to 19.07 dB and the model's PSRR at 100 kHz from 43.03 to 41.77 dB
-       (0.5 mA) with the transistors', to within 0.056 and 0.035 dB
+       (0.5 mA) with the transistors', to within 0.056 and 0.035 dB; the planted stage-1 boost fault is
+       caught at tt, ss_cold and ss_hot but leaves no model that settles at ff_hot (signoff/pending;
+       design log, item 37)
    * - DR15
      - supply ripple amplified from about 3 to 15 MHz, stated nowhere
      - medium
