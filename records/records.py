@@ -787,10 +787,11 @@ def cmd_doc(settings, summary, out):
                    ["VOUT over VIN noise, peak-to-peak", s["vout_vin_pp_dB"], "dB"]],
                   ["figure", "value", "unit"]),
             "",
-            "The model is fitted at tt on the extracted core at the record's mean load, and was "
-            "held to the transistors from 10 Hz to about 1 MHz (within 0.4 dB) and at 3 to 10 MHz "
-            "(1 to 1.5 dB optimistic); most of this record's noise lies above 10 MHz (section 5), "
-            "where the model's response is its fitted forms carried beyond that range.",
+            "The model is fitted at tt on the extracted core from open-loop block runs, at the "
+            "record's mean load; its rows hold it to the transistors' PSRR at 100 kHz and 1 MHz "
+            "(within 3 dB; the model bench's figures are in the datasheet) and to the 2 us load "
+            "step's undershoot. Most of this record's noise lies above 10 MHz (section 5), where "
+            "the model's response is its fitted forms carried beyond the range it was held to.",
             "",
         ]
     else:
