@@ -23,9 +23,10 @@ The runs named in the tables below, with the netlist each simulates:
      - crivreg.toml: core extracted (capacitance only), crivreg_pass schematic;
        crivreg_schematic.toml: schematic; crivreg_core.toml: core extracted
    * - datasheet run
-     - ``make datasheet`` on a clean clone of 1b0c6d4, 2026-12-25: every row bench at the four
+     - ``make datasheet`` on a clean clone of e411654, 2026-12-25: every row bench at the four
        corners (R1), the logic's command benches once (R5); mismatch rows by ``signoff sim
-       signoff/crivreg.toml function wake dc`` on the same clone
+       signoff/crivreg.toml function wake dc`` on a clean clone of 1b0c6d4, whose circuits and
+       benches are the same
      - core extracted; crivreg_pass and sg13g2_buf_2 schematic; the sequencer as the flow's routed
        netlist in d_cosim
    * - review variants

@@ -51,15 +51,17 @@ VOUT is within 1 % at 12 MHz, and later at slower clocks.
 ## Results
 
 Every locked row and the project's own rows, worst over the four locked corners (tt, ss_cold, ss_hot,
-ff_hot), from runs of commit 1b0c6d4 on a clean clone, 2026-12-25 (later commits change documents
-only), with the drawn core extracted by Magic (capacitance only), crivreg_pass (pass device, divider,
-Cff, VG clamp, discharge) and the kit's sg13g2_buf_2 from their schematics, and the sequencer in
-d_cosim as the flow's routed netlist:
+ff_hot), from runs on clean clones, 2026-12-25, with the drawn core extracted by Magic (capacitance
+only), crivreg_pass (pass device, divider, Cff, VG clamp, discharge) and the kit's sg13g2_buf_2 from
+their schematics, and the sequencer in d_cosim as the flow's routed netlist:
 
-- `make datasheet`: every row bench at the four corners (run R1), the logic's command benches once
-  (R5), the devices' rows on the schematic (R2) and the drawn core's own configuration (R3);
+- `make datasheet` of e411654: every row bench at the four corners (run R1), the logic's command
+  benches once (R5), the devices' rows on the schematic (R2) and the drawn core's own configuration
+  (R3);
 - mismatch rows: `signoff sim signoff/crivreg.toml function wake dc` and `signoff sim
-  signoff/crivreg_schematic.toml sat`, 30 fixed-seed samples a corner where the row asks for them.
+  signoff/crivreg_schematic.toml sat` of 1b0c6d4, 30 fixed-seed samples a corner where the row asks
+  for them; the circuits and these benches are the same at e411654 (later commits changed the model's
+  discharge fit and documents).
 
 The sign-off run of each configuration (`.ci/run`, `make test`) judges the same rows, mismatch
 samples included, and CI passes only when each ends SIGNOFF PASS. The rows that probe devices run on the
@@ -188,17 +190,17 @@ The bench `model` (model/run.py, `make model`) does, at the corner it runs at:
   edge against benches/load_step.sp (the model driven by the load current the transistors drew),
   and the wake-up against model/modes.sp.
 
-It prints the fitted stage-2 gain, T_BIAS, TAU_SS and R_DIS, the model's own PSRR at 100 kHz, and
-psrr_100k_err_db, model_psrr_1m_err_db (both loads), model_undershoot_err_pct and model_wake_err_us
-for the rows model_psrr_100k (locked), model_psrr_1m, model_undershoot and model_wake. In the
-datasheet run of 1b0c6d4 (four corners, extracted core, crivreg_pass schematic) the model followed the transistors within 0.088 dB at 100 kHz and 0.31 dB at 1 MHz, the undershoot within
-3.2 % and the wake-up within 0.038 us. `make model-params` writes each corner's fit to
+It prints the fitted stage-2 gain, T_BIAS, TAU_SS, R_DIS and C_OFF, the model's own PSRR at 100 kHz,
+and psrr_100k_err_db, model_psrr_1m_err_db (both loads), model_undershoot_err_pct and
+model_wake_err_us for the rows model_psrr_100k (locked), model_psrr_1m, model_undershoot and
+model_wake. In the datasheet run of e411654 (four corners, extracted core, crivreg_pass schematic)
+the model followed the transistors within 0.088 dB at 100 kHz and 0.31 dB at 1 MHz, the undershoot
+within 3.2 % and the wake-up within 0.038 us. `make model-params` writes each corner's fit to
 model/params/CORNER/crivreg_params.svh (committed from a clean clone of 759cd28, each file naming
-it), so that the model
-runs without the kit: build with -Imodel/params/CORNER. In `make review-runs` (a clean clone of
-4d43404), stage 2 loaded by
-0.75 MOhm more (tests/cases/dr14_stage2_half_gain.patch, tt, schematic) refits its gain from 25.5
-to 19.1 dB, and the model still follows the transistors' PSRR as it falls by 1.3 dB at 100 kHz.
+it), so that the model runs without the kit: build with -Imodel/params/CORNER. In `make review-runs`
+(a clean clone of 4d43404), stage 2 loaded by 0.75 MOhm more
+(tests/cases/dr14_stage2_half_gain.patch, tt, schematic) refits its gain from 25.5 to 19.1 dB, and
+the model still follows the transistors' PSRR as it falls by 1.3 dB at 100 kHz.
 
 The testbench also reads VIN from a file of `time_s vin_V` lines (`+vin_file=`), the load from
 `time_s iload_A` lines (`+iload_file=`), and writes `time_s vin_V vout_V` lines (`+vout_file=`);
