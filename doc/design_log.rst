@@ -242,6 +242,12 @@ The whole circuit at typical, then a first look at the four corners.
 
 No locked limit is missed by these.
 
+- **Transient fallback in the model's block deck.** In the sign-off run of a770613 some AC runs of
+  model/blocks.sp (VOUT and VFB held) reached their operating point through ngspice's transient
+  fallback: 21 at tt, 28 at ss_cold, 2 at ff_hot, none at ss_hot. The operating point the deck
+  prints, from which the fit takes its values, is checked (bias running, VOUT near its target, held
+  current within 10 % of the load), and the fitted model follows the transistors within 0.088 dB at
+  100 kHz; the AC runs' own points are not checked one by one.
 - **Pass device gm at ff_hot.** 8.8 mS at 0.5 mA (row: at least 6 mS), under the architecture's own
   target of 9 mS at the hot corners; the loop's margins at ff_hot on the extracted core (PM 64.1°,
   GM 12.4 dB) meet the architecture's targets all the same.

@@ -64,7 +64,7 @@ their schematics, and the sequencer in d_cosim as the flow's routed netlist:
   discharge fit and documents).
 
 The sign-off run of each configuration (`.ci/run`, `make test`) judges the same rows, mismatch
-samples included, and CI passes only when each ends SIGNOFF PASS. The rows that probe devices run on the
+samples included; CI passes when each ends SIGNOFF PASS, or SIGNOFF OPEN on pending rows alone. The rows that probe devices run on the
 schematic alone in signoff/crivreg_schematic.toml, since the extraction renumbers devices and leaves
 the DC point as drawn. This issue's commits were not run with every cell from its schematic; the
 schematic figures of ee2483f, before the sequencer, are in that commit's README.
@@ -129,8 +129,12 @@ The drawn core passes the kit's KLayout DRC deck, Magic's DRC (zero errors) and 
 (`make layout`; signoff/crivreg_core.toml ends SIGNOFF PASS); the own rule script finds no LU.b or
 wide-metal spacing violation on it. Its matched pairs (VFB and VREF_SS, GL and GR, FL and FR, SBL and
 SBR) lie within 2 % of each other in wiring capacitance (layout/pairs.py on the extraction of the same
-run). signoff/crivreg.toml ends SIGNOFF PASS in the sign-off run with the model bench, both circuit
-faults and the logic fault, and no run of it needed ngspice's transient fallback. What is not met or not built stands in signoff/pending,
+run). In the sign-off run of a770613 signoff/crivreg.toml ends SIGNOFF OPEN: every row is met and the
+divider and logic faults are caught, but the planted model fault is not caught at ff_hot (its pending
+row). No deck's run needed ngspice's transient fallback; the model's open-loop block deck reached the
+operating points of some of its AC runs through it (at tt, ss_cold and ff_hot), after the point it
+prints had passed its check (bias running, VOUT near its target, held current within 10 % of the
+load). What is not met or not built stands in signoff/pending,
 which CI prints. `make crossings` records the same benches at five crossings of the corners
 (doc/crossings.rst, generated from a clean clone of 0939dc7): every judged figure passes but the
 stretch row psrr_min_1_20mhz. doc/design_review.rst gives the run behind each review finding;
