@@ -3,9 +3,8 @@
 # seq_reset.sh - reset test on the RTL and the flow's netlist
 # ==========================================================================
 # usage (from the project root): bash benches/seq_reset.sh OUT
-# The gate-level netlist is the flow's own, routed in OUT/seq by rtl/flow.sh
-# in this run: benches share no results, and a separate synthesis would
-# test another netlist than the one the macro and the co-simulation use.
+# The gate-level netlist is the flow's own, build/seq/crivreg_seq.v from
+# make seq: the one the macro's co-simulation runs.
 set -u
 fail() { echo "benches/seq_reset.sh: $*" >&2; exit 1; }
 [ $# -eq 1 ] && [ -n "$1" ] || fail "usage: bash benches/seq_reset.sh OUT"
@@ -20,15 +19,12 @@ cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 for f in sg13g2_stdcell.v sg13g2_udp.v; do
     [ -f "$cells/$f" ] || fail "the kit lacks $cells/$f"
 done
-for f in benches/seq_reset.sv rtl/crivreg_seq.sv rtl/flow.sh; do
+for f in benches/seq_reset.sv rtl/crivreg_seq.sv; do
     [ -f "$f" ] || fail "$f is missing (run from the project root)"
 done
+netlist=build/seq/crivreg_seq.v
+[ -s "$netlist" ] || fail "$netlist, the flow's netlist, is missing (make seq)"
 mkdir -p "$out" || fail "cannot make $out"
-
-# ---- the flow's netlist ----
-bash rtl/flow.sh "$out/seq" > "$out/seq_flow.log" 2>&1 \
-    || { tail -5 "$out/seq_flow.log" >&2; fail "the flow stopped (log: $out/seq_flow.log)"; }
-[ -s "$out/seq/crivreg_seq.v" ] || fail "the flow wrote no $out/seq/crivreg_seq.v"
 
 # ---- RTL, then gates ----
 # Icarus says "sorry" for the cells' edge-sensitive ifnone paths and goes on;
@@ -37,7 +33,7 @@ total=0
 for view in rtl gates; do
     case $view in
         rtl)   src="rtl/crivreg_seq.sv" ;;
-        gates) src="$out/seq/crivreg_seq.v $cells/sg13g2_stdcell.v $cells/sg13g2_udp.v" ;;
+        gates) src="$netlist $cells/sg13g2_stdcell.v $cells/sg13g2_udp.v" ;;
     esac
     iverilog -g2012 -o "$out/$view.vvp" benches/seq_reset.sv $src > "$out/${view}_compile.log" 2>&1 \
         || { tail -5 "$out/${view}_compile.log" >&2; fail "Icarus did not compile the $view view"; }

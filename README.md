@@ -246,8 +246,8 @@ Its benches, each a command bench with no corners in signoff/crivreg.toml:
   abort in BIAS and in RAMP, RST_N in each state, CLK stopped in BIAS, RAMP and ON, and READY at
   least 2 us after the model's VOUT is within 1 %; row seq_failures. The planted fault
   tests/cases/fault_seq_en_one_sample.patch acts on EN after one sample and fails it;
-- seq_reset (benches/seq_reset.sh, benches/seq_reset.sv): Icarus on the RTL and on the netlist the
-  flow routes in the same run, reset with every input unknown; row reset_unknown counts X or Z
+- seq_reset (benches/seq_reset.sh, benches/seq_reset.sv): Icarus on the RTL and on the flow's
+  netlist from `make seq` (the one the co-simulation runs), reset with every input unknown; row reset_unknown counts X or Z
   outputs at every clock from reset on.
 
 In ngspice the sequencer is the flow's netlist co-simulated by d_cosim: `make cosim` compiles it with
