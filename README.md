@@ -224,7 +224,8 @@ flops, asserted at once, released on the clock), the EN sampler (two synchronisi
 samples; three equal samples act), BIAS_OK's two synchronising flops, the state (OFF, BIAS, RAMP,
 ON, whose three flops are EN_BIAS, EN_REG and READY themselves, so no output glitches) and an 8-bit
 count. A latch clock gate stops every flop but the EN sampler's in OFF and ON, where nothing changes
-until EN does: clocked every cycle, its 19 flops drew 12.2 uA at 10 MHz against the 5 uA budget.
+until EN does: clocked every cycle, its 19 flops drew 12.2 uA at 10 MHz against the 5 uA budget
+(`make seq` of bac4131, routed netlist, typical Liberty; design log, item 32).
 
 `make seq` (rtl/flow.sh, with rtl/config.mk and rtl/crivreg_seq.sdc) runs the kit's stock
 OpenROAD-flow-scripts ($FLOW_HOME, platform ihp-sg13g2) from synthesis to the routed GDS and a LEF
@@ -258,10 +259,10 @@ The function, iq, wake, pd, modes and ready benches run crivreg_macro with CLK, 
 sources with 2 ns edges through 1 kΩ; the VIN-ramp benches release RST_N from a bench power-on reset
 once VIN has passed 1.1 V. In the function bench CLK runs from 1 us before RST_N is released until
 35 us, after READY, and is held low from then on: in reset and in ON an edge changes no flop, and at
-tt the same run with CLK on throughout gave the same figures (2.1129 against 2.113 mV, 21.16 us
-both), at a third of the run time. The AC and DC benches drive EN_BIAS and EN_REG high from sources,
-since an operating point cannot settle flip-flops. signoff labels these runs with "Schematic of
-sg13g2_buf_2": the kit's SPICE netlist of its buffer cell.
+tt the same run with CLK on throughout gave the same figures (design runs on the schematic: 2.1129
+against 2.113 mV, 21.16 us both), at a third of the run time. The AC and DC benches drive EN_BIAS
+and EN_REG high from sources, since an operating point cannot settle flip-flops. signoff labels
+these runs with "Schematic of sg13g2_buf_2": the kit's SPICE netlist of its buffer cell.
 
 ## Set-up
 
