@@ -10,9 +10,9 @@ Rgrid vsup vin 0.5
 Vref vrefs 0 0.35
 XRref vrefs vref 0 rppd w=0.5u l=19.4u
 
-Xdut vin vref vout 0 en_b en_r ok crivreg
+Xdut vin vref vout 0 en_b en_r byp ok crivreg
 * enables held high
-Xen vin en_b en_r ok enables_on
+Xen vin en_b en_r byp ok enables_on
 
 * domain decoupling, 100 pF
 Xcl vout cload_100p

@@ -26,21 +26,24 @@ XCL3 OUT 0 cap_cmim w={129u * sqrt(c / 100p)} l={129u * sqrt(c / 100p)}
 XCL4 OUT 0 cap_cmim w={129u * sqrt(c / 100p)} l={129u * sqrt(c / 100p)}
 .ends cload_mim
 
-* enables held high: a driver's level from VIN through 1 kOhm; BIAS_OK
-* loaded as a synchroniser's input
-.subckt enables_on VIN EN_BIAS EN_REG BIAS_OK
+* enables and bypass held high: a driver's level from VIN through 1 kOhm;
+* BIAS_OK loaded as a synchroniser's input
+.subckt enables_on VIN EN_BIAS EN_REG BYPASS BIAS_OK
 Renb VIN EN_BIAS 1k
 Renr VIN EN_REG 1k
+Rby  VIN BYPASS 1k
 Cok BIAS_OK 0 5f
 .ends enables_on
 
-* enables in sequence, EN_BIAS at tb, EN_REG at tr: 2 ns edges to vdd
-* through 1 kOhm
-.subckt enables_seq EN_BIAS EN_REG BIAS_OK tb=1u tr=3u
+* enables in sequence, EN_BIAS at tb, EN_REG at tr, BYPASS at ty: 2 ns
+* edges to vdd through 1 kOhm
+.subckt enables_seq EN_BIAS EN_REG BYPASS BIAS_OK tb=1u tr=3u ty=19u
 Vb nb 0 PWL(0 0 {tb} 0 {tb + 2n} {vdd})
 Rb nb EN_BIAS 1k
 Vr nr 0 PWL(0 0 {tr} 0 {tr + 2n} {vdd})
 Rr nr EN_REG 1k
+Vy ny 0 PWL(0 0 {ty} 0 {ty + 2n} {vdd})
+Ry ny BYPASS 1k
 Cok BIAS_OK 0 5f
 .ends enables_seq
 

@@ -17,13 +17,13 @@ Rgrid vsup vin 0.5
 Vref vrefs 0 0.35
 XRref vrefs vref 0 rppd w=0.5u l=19.4u
 
-Xdut vin vref vout 0 en_b en_r ok crivreg
+Xdut vin vref vout 0 en_b en_r byp ok crivreg
 * enables from the SoC: low until VIN passes 1.1 V (power-on reset),
-* EN_BIAS 3 cycles later, EN_REG 16 cycles after that (10 MHz)
+* EN_BIAS 3 cycles later, EN_REG 24 cycles after that (10 MHz)
 .param tcyc=100n
 .param tbias={tramp * 1.1 / vdd + 3 * tcyc}
-.param treg={tbias + 16 * tcyc}
-Xen en_b en_r ok enables_seq tb={tbias} tr={treg}
+.param treg={tbias + 24 * tcyc}
+Xen en_b en_r byp ok enables_seq tb={tbias} tr={treg} ty={treg + 192 * tcyc}
 * BIAS_OK deadline: two synchroniser cycles before EN_REG
 Vtok ntok 0 {treg - 2 * tcyc}
 

@@ -19,10 +19,10 @@ Rgrid vsup vin 0.5
 Vref vrefs 0 0.35
 XRref vrefs vref 0 rppd w=0.5u l=19.4u
 
-Xcore vin 0 vref fb_core vout vg en_b en_r ok crivreg_core
-Xpass vin vg vout fb_div 0 en_r crivreg_pass
+Xcore vin 0 vref fb_core vout vg en_b en_r byp ok dis crivreg_core
+Xpass vin vg vout fb_div 0 en_r dis crivreg_pass
 * enables held high
-Xen vin en_b en_r ok enables_on
+Xen vin en_b en_r byp ok enables_on
 
 * Tian probe: Vprb in series, Iprb into the divider side
 Vprb fb_core fb_div DC 0 AC 1

@@ -22,15 +22,16 @@ Xdut vin vref vout 0 en clk rst_n ready crivreg_macro
 
 * SoC controls at VIN's level, 2 ns edges through 1 kOhm, 10 MHz, rising
 * at half cycles. RST_N released at 0.3 us; EN high for one cycle at
-* tpls; EN high at twk, low for 10 cycles at tab (in RAMP), then high;
+* tpls; EN high at twk, low for 10 cycles at tab (in RAMP), then high
+* (BIAS 24 cycles, RAMP 192: ON by 31.2 us);
 * CLK held low from tcs; RST_N low at trl with CLK still held, load
 * removed
 .param tcyc=100n
 .param tpls=0.5u
 .param twk=2u
 .param tab=8u
-.param tcs=33u
-.param trl=43u
+.param tcs=34u
+.param trl=44u
 Vpclk pclk 0 PULSE(0 1 {tcyc / 2} 2n 2n {tcyc / 2 - 2n} {tcyc} {tcs / tcyc})
 Vprst prst 0 PWL(0 0 0.3u 0 {0.3u + 2n} 1 {trl} 1 {trl + 2n} 0)
 Vpen pen 0 PWL(0 0 {tpls} 0 {tpls + 2n} 1 {tpls + tcyc} 1 {tpls + tcyc + 2n} 0
@@ -56,7 +57,32 @@ Vload vout nsnk 0
 set num_threads=1
 option sparse
 save v(vout) v(vin) v(ready) v(xdut.en_bias) v(xdut.en_reg)
-tran 10n 63u 0 20n
+tran 10n 64u 0 20n
+* the restart's wake-up: VOUT's largest fall below its running peak from
+* its EN_REG rising to CLK held, on the simulator's own time points
+let rt = time
+let rv = v(vout)
+let rreg = (v(xdut.en_reg) gt 0.5 * v(vin)) * (rt gt @vtab[dc] + 1u) * (rt lt @vtcs[dc])
+let nr = length(rt)
+let k = 0
+let rpk = -1
+let rfall = 0
+let rseen = 0
+while k lt nr
+  if rreg[k] gt 0
+    let rseen = 1
+    if rv[k] gt rpk
+      let rpk = rv[k]
+    end
+    if (rpk - rv[k]) gt rfall
+      let rfall = rpk - rv[k]
+    end
+  end
+  let k = k + 1
+end
+* variables outlive the plot that linearize replaces
+set rseen = $&rseen
+set rfall = $&rfall
 linearize
 let t = time
 let vo = v(vout)
@@ -94,6 +120,19 @@ if (ramp gt 0) & (off gt 0) & (on gt 0) & (mean(wc) gt 0) & (mean(w20) gt 0)
   * abort in RAMP: peak through the second wake-up
   let abort_peak_mv = 1e3 * vecmax(vo * wa)
   echo "abort_peak_mv = $&abort_peak_mv"
+  * the restart: VOUT in its BIAS, and its fall below the running peak
+  let wre = (t gt t2 + 1u) * (t lt t3)
+  let tb2 = vecmin(t + 1 - bh * wre)
+  let tr2 = vecmin(t + 1 - rh * wre)
+  if (tb2 lt tr2) & (tr2 lt 1) & ($rseen gt 0)
+    let wb2 = (t ge tb2) * (t lt tr2)
+    let restart_bias_vout_mv = 1e3 * vecmax(abs(vo) * wb2)
+    echo "restart_bias_vout_mv = $&restart_bias_vout_mv"
+    let restart_monotonic_mv = 1e3 * $rfall
+    echo "restart_monotonic_mv = $&restart_monotonic_mv"
+  else
+    echo "no BIAS and RAMP in the restart: no restart figures"
+  end
   * CLK held in ON: VOUT against its value before
   let von = mean(vo * wref) / mean(wref)
   let held = vecmin(bh * rh * yh * wc + (1 - wc))

@@ -75,12 +75,12 @@ module tb_seq;
     t_enfall = $realtime;
   end
 
-  // BIAS at least 16 cycles and BIAS_OK through two flops
+  // BIAS at least 24 cycles and BIAS_OK through two flops
   always @(posedge en_bias) if (armed) c_bias = ncyc;
   always @(posedge en_reg) if (armed) begin
     c_reg = ncyc;
-    if (c_reg - c_bias < 16)
-      miss($sformatf("BIAS lasted %0d cycles, under 16", c_reg - c_bias));
+    if (c_reg - c_bias < 24)
+      miss($sformatf("BIAS lasted %0d cycles, under 24", c_reg - c_bias));
     if (!ok_seq || c_ok < c_bias || c_reg - c_ok < 3)
       miss("EN_REG rose before BIAS_OK had passed two flops");
   end
@@ -137,7 +137,7 @@ module tb_seq;
     longint limit;
     at_phase(uniform());
     en = 1'b1;
-    limit = ncyc + 5 + 16 + 192 + 200;
+    limit = ncyc + 5 + 24 + 192 + 200;
     while (!ready && ncyc < limit) @(posedge sclk or posedge ready);
     if (!ready) miss("no READY");
     t_ready = $realtime;

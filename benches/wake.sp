@@ -44,8 +44,33 @@ Vload vout nsnk 0
 .control
 set num_threads=1
 option sparse
-save v(vout) v(vin) v(vref) v(ready) v(xdut.bias_ok) v(xdut.en_bias) v(xdut.en_reg)
+save v(vout) v(vin) v(vref) v(ready) v(xdut.bias_ok) v(xdut.en_bias) v(xdut.en_reg) i(vsup)
 tran 10n 34u 0 20n
+* VOUT's largest fall below its running peak from EN_REG rising, on the
+* simulator's own time points: the RAMP edge's dip lasts some 10 ns
+let rt = time
+let rv = v(vout)
+let rreg = v(xdut.en_reg) gt 0.5 * v(vin)
+let nr = length(rt)
+let k = 0
+let rpk = -1
+let rfall = 0
+let rseen = 0
+while k lt nr
+  if rreg[k] gt 0
+    let rseen = 1
+    if rv[k] gt rpk
+      let rpk = rv[k]
+    end
+    if (rpk - rv[k]) gt rfall
+      let rfall = rpk - rv[k]
+    end
+  end
+  let k = k + 1
+end
+* variables outlive the plot that linearize replaces
+set rseen = $&rseen
+set rfall = $&rfall
 linearize
 let t = time
 let vo = v(vout)
@@ -87,6 +112,29 @@ if (tbias gt te) & (treg gt tbias) & (trdy lt 1) & (okt lt 1) & (mean(wfin) gt 0
     * the source is 0.35 V: the pin's dip is 0.35 V less its lowest
     let wake_vref_dip_mv = 1e3 * (0.35 - vecmin(v(vref) * wake + (1 - wake)))
     echo "wake_vref_dip_mv = $&wake_vref_dip_mv"
+    if $rseen gt 0
+      let wake_monotonic_mv = 1e3 * $rfall
+      echo "wake_monotonic_mv = $&wake_monotonic_mv"
+    end
+  end
+  * BIAS: from EN_BIAS rising to EN_REG rising
+  let wb = (t ge tbias) * (t lt treg)
+  let bias_vout_mv = 1e3 * vecmax(abs(vo) * wb)
+  echo "bias_vout_mv = $&bias_vout_mv"
+  * VIN current in BIAS: every branch is a mirror of the bias; its final
+  * value over the last 0.3 us of BIAS, which lasts 3 us at 8 MHz
+  let iin = -i(vsup)
+  let wf = (t ge treg - 0.3u) * (t lt treg)
+  let wsett = (t ge tbias) * (t lt treg - 0.3u)
+  if (mean(wf) gt 0) & (mean(wsett) gt 0)
+    let ifin = mean(iin * wf) / mean(wf)
+    let away = (abs(iin - ifin) gt 0.05 * ifin) * wsett
+    let bias_settle_us = 1e6 * (vecmax(t * away) - tbias)
+    if vecmax(away) lt 1
+      let bias_settle_us = 0
+    end
+    echo "bias current in BIAS $&ifin A"
+    echo "bias_settle_us = $&bias_settle_us"
   end
 else
   echo "the sequencer did not run its wake-up: no figure"

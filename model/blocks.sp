@@ -26,10 +26,10 @@ Vref vrefs 0 0.35
 XRref vrefs vref 0 rppd w=0.5u l=19.4u
 
 * the analog top's two cells, VFB apart
-Xcore vin 0 vref vfb vout vg en_b en_r ok crivreg_core
-Xpass vin vg vout vfbd 0 en_r crivreg_pass
+Xcore vin 0 vref vfb vout vg en_b en_r byp ok dis crivreg_core
+Xpass vin vg vout vfbd 0 en_r dis crivreg_pass
 * enables held high
-Xen vin en_b en_r ok enables_on
+Xen vin en_b en_r byp ok enables_on
 
 * VG's hold for the sixth run: 1 aF otherwise
 Cvgh vg 0 1e-18

@@ -17,15 +17,18 @@ Rgrid vsup vin 0.5
 Vref vrefs 0 0.35
 XRref vrefs vref 0 rppd w=0.5u l=19.4u
 
-Xdut vin vref vout 0 en_b en_r ok crivreg
+Xdut vin vref vout 0 en_b en_r byp ok crivreg
 
-* enables in sequence: EN_BIAS at tb, EN_REG at tr (16 cycles at 8 MHz
+* enables in sequence: EN_BIAS at tb, EN_REG at tr (24 cycles at 8 MHz
 * later), both falling at tpd; 2 ns edges to vdd through 1 kOhm
-.param tb=1u tr=3u tpd=24u
+.param tb=1u tr=4u tpd=24u
 Vb nb 0 PWL(0 0 {tb} 0 {tb + 2n} {vdd} {tpd} {vdd} {tpd + 2n} 0)
 Rb nb en_b 1k
 Vr nr 0 PWL(0 0 {tr} 0 {tr + 2n} {vdd} {tpd} {vdd} {tpd + 2n} 0)
 Rr nr en_r 1k
+* BYPASS with READY, 192 cycles at 12 MHz after EN_REG
+Vy ny 0 PWL(0 0 {tr + 16u} 0 {tr + 16u + 2n} {vdd} {tpd} {vdd} {tpd + 2n} 0)
+Ry ny byp 1k
 * BIAS_OK loaded as a synchroniser's input
 Cok ok 0 5f
 

@@ -10,9 +10,10 @@
 Vin vin 0 DC {vdd} AC 0
 Vout vout 0 DC 0.85 AC 0
 Vg vg 0 DC 0.6 AC 0
-Xpass vin vg vout vfb 0 en_r crivreg_pass
-* EN_REG high: clamp and discharge off
+Xpass vin vg vout vfb 0 en_r dis crivreg_pass
+* EN_REG high, DIS low: clamp and discharge off
 Renr vin en_r 1k
+Rdis dis 0 1k
 
 .control
 set num_threads=1

@@ -12,7 +12,7 @@ module crivreg_seq (
   output logic READY
 );
 
-  localparam int BIAS_MIN = 16;          // cycles, 1.6 us
+  localparam int BIAS_MIN = 24;          // cycles: the bias settles, 2 us at 12 MHz
   localparam int RAMP_LEN = 192;         // cycles, 16 us at 12 MHz
 
   // ---- clock gate: latch open while CLK is low, then AND ----
@@ -50,7 +50,7 @@ module crivreg_seq (
   wire en_low  = ~(en_sync[1] | en_hist[0] | en_hist[1]);
 
   // ---- BIAS_OK: two synchronising flops ----
-  // Clocked in BIAS: its 16 cycles flush a stale sample.
+  // Clocked in BIAS: its 24 cycles flush a stale sample.
   logic [1:0] ok_sync;
   always_ff @(posedge clk_g or negedge rst_n)
     if (!rst_n) ok_sync <= 2'b00;

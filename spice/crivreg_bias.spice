@@ -72,6 +72,8 @@ XE8  ENA ENB     VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 XE3  PB  ENA     ENB VIN sg13_lv_pmos w=0.3u l=0.5u
 * NB to VSS through ENA: every NMOS sink off
 XE4  NB  ENB     ENA VSS sg13_lv_nmos w=0.3u l=0.5u
+* ng to VSS through ENA: the core's NMOS loop off, so PB reaches VIN
+XE11 ng  ENB     ENA VSS sg13_lv_nmos w=0.3u l=0.5u
 * start-up disarmed: XS1's source cut, st held low, XS3 off
 XE5  ys  ENB     yq  VIN sg13_lv_pmos w=0.3u l=0.2u
 * start-up cut once BIAS_OK is high: no bleed through XS1 at fast cold

@@ -5,7 +5,7 @@
 * is its gate-level netlist in Icarus through d_cosim; its outputs reach the
 * analog blocks through the kit's buffers as transistors from VIN and VSS.
 .subckt crivreg_macro VIN VREF VOUT VSS EN CLK RST_N READY
-Xana VIN VREF VOUT VSS EN_BIAS EN_REG BIAS_OK crivreg
+Xana VIN VREF VOUT VSS EN_BIAS EN_REG BYPASS BIAS_OK crivreg
 
 * ---- inputs: fractions of VIN ----
 * One threshold at half VIN reads <= 0.3 VIN as 0 and >= 0.7 VIN as 1. A
@@ -30,11 +30,14 @@ BARY ardy VSS V = v(nrdy) * v(VIN, VSS)
 XBEB EN_BIAS aeb  VIN VSS sg13g2_buf_2
 XBER EN_REG  aer  VIN VSS sg13g2_buf_2
 XBRY READY   ardy VIN VSS sg13g2_buf_2
+* soft-start bypass: READY's state, its own buffer
+XBBY BYPASS  ardy VIN VSS sg13g2_buf_2
 
 * estimated wire loads: sequencer to core and pass, pins
 XCW1 EN_BIAS VSS cparasitic c=20f
 XCW2 EN_REG  VSS cparasitic c=30f
 XCW3 BIAS_OK VSS cparasitic c=20f
+XCW8 BYPASS  VSS cparasitic c=20f
 XCW4 CLK     VSS cparasitic c=10f
 XCW5 EN      VSS cparasitic c=10f
 XCW6 RST_N   VSS cparasitic c=10f

@@ -2,11 +2,11 @@
 * crivreg_pass.spice - pass device, divider, VG clamp, discharge
 * ==========================================================================
 * EN_REG low: VG at VIN, VOUT discharged.
-.subckt crivreg_pass VIN VG VOUT VFB VSS EN_REG
+.subckt crivreg_pass VIN VG VOUT VFB VSS EN_REG DIS wdis=6u
 * pass device, 80 x 10u at minimum L: gm 8.8 mS at 0.5 mA at ff_hot,
 * the least; 5 mA at VSD 0.30 V with VG >= 0.2 V at ss_cold; about
 * 0.8 pF at the gate
-XMPASS VOUT VG   VIN  VIN  sg13_lv_pmos w=800u l=0.13u ng=80
+XMPASS VOUT VG   VIN  VIN  sg13_lv_pmos w=800u l=0.18u ng=80
 * divider, beta = 7/17: 17 units of 10 kOhm, separate for mismatch, 5 uA
 * R1, 10 units VOUT-VFB
 XR1_1  VOUT  N1_1  VSS rppd w=1u l=38u
@@ -32,14 +32,11 @@ XR2_7  N2_6  VSS   VSS rppd w=1u l=38u
 XCFF   VFB  VOUT cap_cmim w=10u l=10u
 
 * ---- off state ----
-* inverter, ENB for the discharge
-XMI1   ENB  EN_REG VIN VIN sg13_lv_pmos w=0.6u l=0.2u
-XMI2   ENB  EN_REG VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 * VG clamp: pass VSG 0 against stage 2's sink (5 uA at ff_hot)
 XMCL   VG   EN_REG VIN VIN sg13_lv_pmos w=2u l=0.13u
 * VOUT discharge, 0.35 to 0.47 kOhm (limit 4 kOhm): holds the
 * pass device's 10.9 uA leakage at ff_hot to 3.4 mV
-XMDIS  VOUT ENB   VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMDIS  VOUT DIS   VSS VSS sg13_lv_nmos w={wdis} l=0.13u
 
 * estimated wire loads: pass gate, VFB run
 XCW1   VG   VSS  cparasitic c=50f
