@@ -19,6 +19,9 @@ CLOADS    := 0.1p,20p,50p,100p,150p,160p,200p,500p,2n
 SEQ_V     := build/seq/crivreg_seq.v
 SEQ_VVP   := build/seq/crivreg_seq.vvp
 CELLS_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+CELLS_SP  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+# the same netlist as the kit's cells in OFF, for the pd bench's leakage
+SEQ_OFF   := build/seq/crivreg_seq_off
 # Cores for every signoff command: the machine is shared, so at most two
 # simulations run at once; JOBS=N where the machine is one's own.
 JOBS      ?= 2
@@ -36,7 +39,7 @@ help:
 	@echo "make model [same arguments]  fit the model at one corner, Verilator against the transistor runs"
 	@echo "make model-params model parameters at the four locked corners, into model/params/ (committed)"
 	@echo "make layout       draw the core, DRC in Magic and KLayout, LVS, own rule script"
-	@echo "make cosim        the sequencer's netlist compiled by Icarus for ngspice's d_cosim"
+	@echo "make cosim        the sequencer's netlist compiled by Icarus for ngspice's d_cosim, and as cells in OFF"
 	@echo "make layout-png   layout picture into doc/"
 	@echo "make seq          sequencer through the stock flow into build/seq: netlist, GDS, LEF, figures"
 	@echo "make test         layout, rule-script and model tests, signoff run on each configuration, pending list"
@@ -222,7 +225,8 @@ spice: needs cosim
 	devices=$$?; exit $$(( nets > devices ? nets : devices ))
 
 # sequencer for d_cosim: the netlist in a two-vector wrapper with the kit's cell models; Icarus's
-# "sorry: ifnone" notes on the cells' specify paths go to the log, anything else is shown
+# "sorry: ifnone" notes on the cells' specify paths go to the log, anything else is shown;
+# then its state in OFF after a power-down and the netlist as the kit's SPICE cells
 cosim: needs $(SEQ_V)
 	@rm -f $(SEQ_VVP)
 	@iverilog -g2012 -s crivreg_seq_cosim -o $(SEQ_VVP) benches/crivreg_seq_cosim.sv $(SEQ_V) \
@@ -231,6 +235,14 @@ cosim: needs $(SEQ_V)
 	  if [ $$status -ne 0 ] || [ ! -s $(SEQ_VVP) ]; then \
 	    echo "make cosim: Icarus did not compile $(SEQ_V) (build/seq/cosim.log)" >&2; rm -f $(SEQ_VVP); exit 1; fi
 	@echo "make cosim: $(SEQ_VVP) from $(SEQ_V), $$(grep -c '^ *sg13g2_' $(SEQ_V)) cell instances"
+	@rm -f $(SEQ_OFF).spice $(SEQ_OFF).txt $(SEQ_OFF).vcd build/seq/off_state.vvp
+	@iverilog -g2012 -s seq_off_state -o build/seq/off_state.vvp benches/seq_off_state.sv $(SEQ_V) \
+	  $(CELLS_V)/sg13g2_stdcell.v $(CELLS_V)/sg13g2_udp.v > build/seq/off_state.log 2>&1 \
+	  && vvp -n build/seq/off_state.vvp +vcd=$(SEQ_OFF).vcd >> build/seq/off_state.log 2>&1 \
+	  && grep -q '^seq_off_state: OFF after power-down dumped' build/seq/off_state.log \
+	  || { grep -v "sorry: ifnone with an edge-sensitive path" build/seq/off_state.log | tail -5 >&2; \
+	       echo "make cosim: no OFF state from $(SEQ_V) (build/seq/off_state.log)" >&2; exit 1; }
+	@$(PYTHON) rtl/seq_spice.py $(SEQ_V) $(SEQ_OFF).vcd $(CELLS_SP) $(SEQ_OFF).spice $(SEQ_OFF).txt
 
 # core drawn by Magic, its DRC count, then rppd's EXTBlock and body pSD, which Magic leaves out of
 # the GDS (pSD fills the guard ring, so that EXTBlock keeps its distance to no pSD edge)
