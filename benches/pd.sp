@@ -74,9 +74,12 @@ if (on gt 0) & (sane gt 0) & (tp lt 1) & (mean(wreg) gt 0) & (mean(w20) gt 0) & 
   if (abs(vreg - 0.85) lt 0.085) & (held gt 0)
     let pd_vout_mv = 1e3 * vecmax(abs(vo) * w20)
     echo "pd_vout_mv = $&pd_vout_mv"
-    * input current is -i(vsup); it carries the sequencer's output buffers
-    let pd_current_ua = 1e6 * mean(-i(vsup) * wi) / mean(wi)
-    echo "pd_current_ua = $&pd_current_ua"
+    * input current is -i(vsup); it carries the sequencer's output buffers,
+    * and benches/seq_leak.py adds its cells' leakage at this VIN
+    let pd_analog_ua = 1e6 * mean(-i(vsup) * wi) / mean(wi)
+    echo "pd_analog_ua = $&pd_analog_ua"
+    let vin_pd = mean(v(vin) * wi) / mean(wi)
+    echo "VIN in the current window $&vin_pd V"
     let okmax = vecmax(v(xdut.bias_ok) * wi)
     echo "BIAS_OK in power-down, at most $&okmax V"
     * discharge: VOUT below 50 mV, from power-down
