@@ -161,6 +161,24 @@ def figures_in(log):
     return figs
 
 
+def logs_of(bench):
+    """the logs that hold a run's figures: the deck's and its post script's, or the command's"""
+    if "deck" in bench:
+        return ["run.log"] + (["post.log"] if "post" in bench else [])
+    return ["command.log"]
+
+
+def run_figures(where, bench):
+    """figures of one run folder, in print order over its logs"""
+    figs = []
+    for name in logs_of(bench):
+        log = os.path.join(where, name)
+        if not os.path.exists(log):
+            fail(f"{log} is missing")
+        figs += figures_in(log)
+    return figs
+
+
 def read_run(config, run_dir, cfg):
     spec = os.path.join(run_dir, "spec")
     if not os.path.isdir(spec):
@@ -173,14 +191,12 @@ def read_run(config, run_dir, cfg):
             continue
         if bench not in cfg["benches"]:
             fail(f"{bdir}: no bench {bench} in {config}")
-        logname = "run.log" if "deck" in cfg["benches"][bench] else "command.log"
+        logname = logs_of(cfg["benches"][bench])[0]
         for folder in sorted(os.listdir(bdir)):
             where = os.path.join(bdir, folder)
             corner, seed = point_of(folder, cfg["corners"])
             log = os.path.join(where, logname)
-            if not os.path.exists(log):
-                fail(f"{log} is missing")
-            figs = figures_in(log)
+            figs = run_figures(where, cfg["benches"][bench])
             if not figs:
                 fail(f"{log}: no figure printed")
             runs.append({"bench": bench, "corner": corner, "seed": seed, "log": log, "figs": figs,

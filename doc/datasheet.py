@@ -154,7 +154,7 @@ def read_runs(run_dir, cfg, tolerate=()):
         bdir = os.path.join(spec, bench)
         if not os.path.isdir(bdir):
             continue
-        logname = "run.log" if "deck" in cfg["benches"][bench] else "command.log"
+        logname = figures.logs_of(cfg["benches"][bench])[0]
         for folder in sorted(os.listdir(bdir)):
             corner, rest = folder_where(folder, cfg["corners"])
             where = os.path.join(bdir, folder)
@@ -162,7 +162,7 @@ def read_runs(run_dir, cfg, tolerate=()):
             entry = {"bench": bench, "corner": corner, "at": rest, "folder": folder, "dir": where,
                      "log": rel(log), "figs": [], "void": ""}
             try:
-                entry["figs"] = figures.figures_in(log)
+                entry["figs"] = figures.run_figures(where, cfg["benches"][bench])
                 if not entry["figs"]:
                     entry["void"] = "no figure printed"
             except SystemExit as err:
@@ -486,8 +486,8 @@ def power_part(nets, pd_runs, logic_runs, netlist, issues):
                                                      ["logic_current (bench seq_flow)", fmt(il[0])],
                                                      ["sum", fmt(ig[0] + il[0])]])
     out += ["Only the EN sampler is clocked in OFF and ON (a latch clock gate stops the rest), so the "
-            "logic's share is about the same in power-down, where it adds to the pd_current figures below, "
-            "which the ngspice benches take without it.", ""]
+            "logic's share is about the same in power-down with CLK running, where it adds to the pd_current "
+            "figures below: those hold CLK low and count only the sequencer's leakage.", ""]
     body = []
     for c in CORNERS:
         row = [c]
@@ -500,7 +500,9 @@ def power_part(nets, pd_runs, logic_runs, netlist, issues):
         body.append(row)
     out += ["VIN current in power-down, in uA (bench pd: EN taken low from ON, the sequencer taking both enables "
             "low, CLK held from 1 us later, load removed, "
-            "mean from 22 to 32 us later), at each corner's process, VIN and passives, over temperature; run "
+            "mean from 22 to 32 us later, with the sequencer's cells' leakage in OFF from a transistor "
+            "operating point of the flow's netlist), at each corner's process, VIN and passives, over "
+            "temperature; run "
             f"R4, {netlist('R4', 'pd')}:", ""]
     out += figures.table(["corner"] + [f"{t} °C" for t in PD_TEMPS], body)
     out += ["Most of it at 125 °C is the pass device's leakage with its gate at VIN, which the discharge "
