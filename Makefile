@@ -324,7 +324,8 @@ seq: needs
 $(SEQ_V): $(SEQ_SRC)
 	bash rtl/flow.sh build/seq
 
-# CI: layout and sequencer built, rule script and its tests, model and records tests, every configuration, pending list
+# CI: layout and sequencer built, rule script and its tests, model, records and sequencer-cell tests, every
+# configuration, pending list
 test: needs layout-gds cosim
 	@status=0; \
 	echo "== rule script: known-answer tests"; \
@@ -333,6 +334,8 @@ test: needs layout-gds cosim
 	bash tests/cases/model/run.sh || status=1; \
 	echo "== records generator: known-answer tests"; \
 	bash tests/cases/records/run.sh || status=1; \
+	echo "== sequencer as cells and its leakage: known-answer tests"; \
+	bash tests/cases/seq_leak/run.sh || status=1; \
 	echo "== rule script on the core"; \
 	$(PYTHON) layout/rules.py build/layout/crivreg_core.gds crivreg_core || status=1; \
 	for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
