@@ -236,6 +236,12 @@ The whole circuit at typical, then a first look at the four corners.
     At ff_hot the faulty circuit's block fit itself gives the output node 1.7 pF (form error 27 %)
     and the fixed-step model then holds no settled sine, so no figure is printed there and signoff
     counts the fault as not caught; it stays in signoff/pending.
+38. **Power-down current 15.02 uA at ff_hot against 15 uA (row pd_current).** Cause: d_cosim
+    carries no supply current, so the sequencer's 134 cells were in no figure. An operating point of
+    the flow's netlist as the kit's transistors, every net in its state after power-down, adds
+    4.06 uA at ff_hot (1.32 V, 125 °C) to the deck's 10.97 uA, most of which is the pass device's
+    leakage; it adds 0.023 uA at tt, 0.0016 uA at ss_cold and 0.12 uA at ss_hot. Not fixed here: the
+    row misses by 0.02 uA (``signoff sim signoff/crivreg.toml pd --corner ff_hot --samples 0``).
 
 8. Open observations
 --------------------
