@@ -24,7 +24,7 @@ Xdut vin vref vout 0 en clk rst_n ready crivreg_macro
 * at half cycles: RST_N released at 0.3 us, EN high at 0.5 us and low at
 * toff in ON; CLK held low from 1 us after toff (power-down, CLK held)
 .param tcyc=100n
-.param toff=23u
+.param toff=25u
 Vpclk pclk 0 PULSE(0 1 {tcyc / 2} 2n 2n {tcyc / 2 - 2n} {tcyc} {(toff + 1u) / tcyc})
 Vprst prst 0 PWL(0 0 0.3u 0 {0.3u + 2n} 1)
 Vpen pen 0 PWL(0 0 0.5u 0 {0.5u + 2n} 1 {toff} 1 {toff + 2n} 0)
@@ -45,8 +45,8 @@ Vload vout nsnk 0
 .control
 set num_threads=1
 option sparse
-save v(vout) v(vin) v(ready) i(vsup) v(xdut.en_bias) v(xdut.en_reg) v(xdut.bias_ok) v(xdut.xana.xcore.nb) v(xdut.xana.xcore.pb)
-tran 10n 57u 0 20n
+save v(vout) v(vin) v(ready) i(vsup) i(vref) v(xdut.en_bias) v(xdut.en_reg) v(xdut.bias_ok) v(xdut.xana.xcore.nb) v(xdut.xana.xcore.pb)
+tran 10n 59u 0 20n
 linearize
 let t = time
 let vo = v(vout)
@@ -80,6 +80,9 @@ if (on gt 0) & (sane gt 0) & (tp lt 1) & (mean(wreg) gt 0) & (mean(w20) gt 0) & 
     echo "pd_analog_ua = $&pd_analog_ua"
     let vin_pd = mean(v(vin) * wi) / mean(wi)
     echo "VIN in the current window $&vin_pd V"
+    * the VREF pin's current through its 10 kOhm source, same window
+    let pd_vref_ua = 1e6 * mean(abs(i(vref)) * wi) / mean(wi)
+    echo "pd_vref_ua = $&pd_vref_ua"
     let okmax = vecmax(v(xdut.bias_ok) * wi)
     echo "BIAS_OK in power-down, at most $&okmax V"
     * discharge: VOUT below 50 mV, from power-down

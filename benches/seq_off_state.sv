@@ -2,9 +2,9 @@
 // seq_off_state.sv - sequencer's nets in OFF after power-down, VCD
 // ==========================================================================
 // Gate level, no delays, the pd bench's timing: RST_N released at 0.3 us,
-// EN high at 0.5 us and low at 23 us in ON, CLK (10 MHz, rising at half
-// cycles) held low from 24 us. BIAS_OK follows EN_BIAS 70 ns late. The nets
-// of crivreg_seq alone go to +vcd=PATH at 30 us; $fatal without ON or OFF.
+// EN high at 0.5 us and low at 25 us in ON, CLK (10 MHz, rising at half
+// cycles) held low from 26 us. BIAS_OK follows EN_BIAS 70 ns late. The nets
+// of crivreg_seq alone go to +vcd=PATH at 32 us; $fatal without ON or OFF.
 `timescale 1ns / 1ps
 
 module seq_off_state;
@@ -27,11 +27,11 @@ module seq_off_state;
     if (!$value$plusargs("vcd=%s", vcd)) $fatal(1, "seq_off_state: no +vcd=PATH");
     #300 rst_n = 1'b1;
     #200 en = 1'b1;
-    #22_500;
+    #24_500;
     if (ready !== 1'b1 || en_reg !== 1'b1 || en_bias !== 1'b1)
-      $fatal(1, "seq_off_state: not in ON 22.5 us after EN");
+      $fatal(1, "seq_off_state: not in ON 24.5 us after EN");
     en = 1'b0;
-    // the last rising edge at 23.95 us
+    // the last rising edge at 25.95 us
     #1000 clk_run = 1'b0;
     if (en_bias !== 1'b0 || en_reg !== 1'b0 || ready !== 1'b0)
       $fatal(1, "seq_off_state: not in OFF 1 us after EN low");
