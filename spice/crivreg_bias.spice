@@ -5,8 +5,9 @@
 * PB: gate of a 2u/2u PMOS sourcing I; NB: gate of a 3u/6u NMOS sinking I.
 * Consumers scale these units by fingers of the same width: a single wide
 * finger carries 1.5 to 1.9 times its share (narrow-width effect).
-* EN_BIAS low: PB at VIN, NB at VSS, start-up cut. ENB, its inverse, and
-* ENA, EN_BIAS buffered, go to the stages.
+* EN_BIAS low: PB pulled to VIN, NB and ng to VSS, start-up cut; the core
+* NMOS still leak 0.55 uA at ff_hot, which leaves PB 16 mV below VIN.
+* ENB, its inverse, and ENA, EN_BIAS buffered, go to the stages.
 .subckt crivreg_bias VIN VSS PB NB PCB EN_BIAS ENB ENA BIAS_OK
 
 * ---- core: beta multiplier, K = 4 ----
@@ -78,9 +79,11 @@ XE11 ng  ENB     ENA VSS sg13_lv_nmos w=0.3u l=0.5u
 XE5  ys  ENB     yq  VIN sg13_lv_pmos w=0.3u l=0.2u
 * start-up cut once BIAS_OK is high: no bleed through XS1 at fast cold
 XE10 yq  BIAS_OK VIN VIN sg13_lv_pmos w=0.3u l=0.5u
+* minimum W, L 0.5u; running, st sits within 1 mV of VSS
 XE6  st  ENB     VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 * SNS held low: BIAS_OK low while off, even with VIN still ramping
-* (leakage alone left SNS at 0.28 V at ss_cold)
+* (leakage alone left SNS at 0.28 V at ss_cold); minimum W, L 0.5u:
+* running, some 15 nA at ff_hot against XP4's 1.7 uA
 XE9  SNS ENB     VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 
 * ---- BIAS_OK: SNS through two inverters ----

@@ -2,10 +2,10 @@
 * crivreg_pass.spice - pass device, divider, VG clamp, discharge
 * ==========================================================================
 * EN_REG low: VG at VIN, VOUT discharged.
-.subckt crivreg_pass VIN VG VOUT VFB VSS EN_REG DIS wdis=6u
-* pass device, 80 x 10u at minimum L: gm 8.8 mS at 0.5 mA at ff_hot,
-* the least; 5 mA at VSD 0.30 V with VG >= 0.2 V at ss_cold; about
-* 0.8 pF at the gate
+.subckt crivreg_pass VIN VG VOUT VFB VSS EN_REG DIS
+* pass device, 80 x 10u; L 0.18u for power-down: 3.0 uA of leakage at
+* ff_hot, 9.7 uA at 0.13u. gm 8.5 mS at 0.5 mA at ff_hot, the least;
+* saturated at 5 mA with VSD 0.30 V at ss_cold
 XMPASS VOUT VG   VIN  VIN  sg13_lv_pmos w=800u l=0.18u ng=80
 * divider, beta = 7/17: 17 units of 10 kOhm, separate for mismatch, 5 uA
 * R1, 10 units VOUT-VFB
@@ -34,9 +34,10 @@ XCFF   VFB  VOUT cap_cmim w=10u l=10u
 * ---- off state ----
 * VG clamp: pass VSG 0 against stage 2's sink (5 uA at ff_hot)
 XMCL   VG   EN_REG VIN VIN sg13_lv_pmos w=2u l=0.13u
-* VOUT discharge, 0.35 to 0.47 kOhm (limit 4 kOhm): holds the
-* pass device's 10.9 uA leakage at ff_hot to 3.4 mV
-XMDIS  VOUT DIS   VSS VSS sg13_lv_nmos w={wdis} l=0.13u
+* VOUT discharge, 0.14 to 0.21 kOhm (limit 4 kOhm): the pass device's
+* 3 uA leakage at ff_hot leaves VOUT under 0.4 mV, and V1's rise at
+* EN_BIAS, through Cm1, under 10 mV
+XMDIS  VOUT DIS   VSS VSS sg13_lv_nmos w=6u l=0.13u
 
 * estimated wire loads: pass gate, VFB run
 XCW1   VG   VSS  cparasitic c=50f

@@ -22,11 +22,15 @@ XQ2  V1P V1P    VSS VSS sg13_lv_nmos w=1u l=3.3u
 XQV  V1  ERB    V1P VSS sg13_lv_nmos w=2u l=0.13u
 
 * ---- VG ceiling ----
-* pass device's replica: its length, 1/160 of its width, at 0.36 I
+* pass device's replica: its length, 1/160 of its width, at I/4
 XMR1 VA  VA     VIN VIN sg13_lv_pmos w=5u l=0.18u
 XMR2 VB  VB     VA  VIN sg13_lv_pmos w=1u l=0.5u
-XMR3 VB  NB     VSS VSS sg13_lv_nmos w=3u l=24u
-* ceiling device, one XMR2 unit: VG near VA while it carries 0.36 I,
+* I/4: four NB units in series
+XMR3A VB NB     nr1 VSS sg13_lv_nmos w=3u l=6u
+XMR3B nr1 NB    nr2 VSS sg13_lv_nmos w=3u l=6u
+XMR3C nr2 NB    nr3 VSS sg13_lv_nmos w=3u l=6u
+XMR3D nr3 NB    VSS VSS sg13_lv_nmos w=3u l=6u
+* ceiling device, one XMR2 unit: VG near VA while it carries I/4,
 * and stage 2's mirror lifts VG above it when it must
 XMX  nx  VB     VG  VIN sg13_lv_pmos w=1u l=0.5u
 XMX2 nx  EN_REG VSS VSS sg13_lv_nmos w=1u l=0.13u
