@@ -2,7 +2,7 @@
 * crivreg_rel.spice - loop state at the RAMP edge
 * ==========================================================================
 * EN_REG low: V1 preset to its regulating level. EN_REG high: VG held
-* below a ceiling where the pass device carries some 50 to 80 uA, so that
+* below a ceiling where the pass device carries 25 to 71 uA, so that
 * the soft start finds the loop conducting; from 0.5 mA on, VG sits far
 * below it.
 .subckt crivreg_rel VIN VSS V1 VG PB NB EN_REG
@@ -18,7 +18,7 @@ XQP3 nd  nd     nq  VIN sg13_lv_pmos w=10u l=0.5u
 XQN4 nd  NB     VSS VSS sg13_lv_nmos w=9u l=6u ng=3
 XQP4 V1P nd     nq  VIN sg13_lv_pmos w=10u l=0.5u
 XQ2  V1P V1P    VSS VSS sg13_lv_nmos w=1u l=3.3u
-* switch: V1 near mid-rail, so W 2u for some 10 kOhm at ss_cold
+* switch: V1 near mid-rail, so W 2u for 1 to 11 kOhm
 XQV  V1  ERB    V1P VSS sg13_lv_nmos w=2u l=0.13u
 
 * ---- VG ceiling ----
