@@ -67,7 +67,7 @@ NEED_seq         := flow make openroad yosys klayout iverilog vvp awk
 NEED_cosim       := kit iverilog $(NEED_seq)
 NEED_crossings   := $(NEED_layout-gds) $(NEED_spice) clean
 NEED_slow-ramp   := $(NEED_spice)
-NEED_review-runs := $(NEED_spice) patch
+NEED_review-runs := $(NEED_layout-gds) $(NEED_spice) patch
 NEED_cload-sweep := $(NEED_layout-gds) $(NEED_spice) clean
 NEED_test        := $(NEED_model) $(NEED_layout) $(NEED_seq) iverilog vvp patch awk py:numpy
 NEED_datasheet   := $(NEED_model) $(NEED_layout) py:numpy py:matplotlib clean
@@ -352,7 +352,7 @@ slow-ramp: needs cosim
 	  --out build/slow-ramp; test $$? -le 1
 
 # design variants: a patch from tests/cases on a copy, one bench
-review-runs: needs
+review-runs: needs layout-gds cosim
 	tests/cases/variant.sh tests/cases/dr2_no_gmf.patch loop psrr load_step --corner ss_hot,ff_hot -j $(JOBS)
 	tests/cases/variant.sh tests/cases/dr6_cm1_x4.patch load_step --corner tt -j $(JOBS)
 	tests/cases/variant.sh tests/cases/dr6_slow_loop.patch load_step --corner tt -j $(JOBS); test $$? -le 1
@@ -363,6 +363,10 @@ review-runs: needs
 	tests/cases/variant.sh tests/cases/dr16_no_cm1_no_gmf.patch ffwd --corner ss_hot,ff_hot -j $(JOBS)
 	$(SIGNOFF) sim $(CONFIG) model --schematic --corner tt --samples 0 -j $(JOBS) --out build/review/model
 	tests/cases/variant.sh tests/cases/dr14_stage2_half_gain.patch model --corner tt -j $(JOBS)
+	tests/cases/variant.sh --extracted tests/cases/dr30_no_bypass.patch noise psrr --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS)
+	tests/cases/variant.sh tests/cases/dr30_noise_shares.patch noise --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS)
+	tests/cases/variant.sh tests/cases/dr30_noise_shares_no_bypass.patch noise --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS)
+	tests/cases/variant.sh tests/cases/dr31_no_release.patch wake modes --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS); test $$? -le 1
 
 # supply-noise records: gcd flow, gate-level activity, grid, VIN record, model, doc/records.rst
 records: needs
