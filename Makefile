@@ -24,6 +24,10 @@ CELLS_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 JOBS      ?= 2
 CORNER    ?= tt
 comma     := ,
+# A temperature in TEMP is Icarus's and Python's temporary folder, and a
+# sub-make passes command-line values on again: no tool sees these.
+unexport CORNER VIN TEMP
+MAKEOVERRIDES := $(filter-out CORNER=% VIN=% TEMP=%,$(MAKEOVERRIDES))
 
 .PHONY: help setup needs spice pex model model-params crossings test slow-ramp review-runs layout layout-gds \
 	layout-png records datasheet cload-sweep seq cosim
@@ -54,20 +58,23 @@ help:
 # change (a generated document names its commit); any other word: a command on PATH.
 # python3 itself runs the command benches (boost, model).
 NEED_layout-gds  := kit magic py:klayout.db
-NEED_spice       := kit signoff ngspice python3 py:tomllib iverilog
-NEED_pex         := $(NEED_layout-gds) $(NEED_spice)
-NEED_model       := $(NEED_layout-gds) $(NEED_spice) verilator c++ make
+# NEED_sim: signoff sim on benches without the sequencer; a target that builds cosim
+# routes the sequencer first and needs NEED_cosim as well.
+NEED_sim         := kit signoff ngspice python3 py:tomllib iverilog
+NEED_seq         := kit flow make openroad yosys klayout iverilog vvp awk
+NEED_cosim       := kit iverilog $(NEED_seq)
+NEED_spice       := $(NEED_sim) $(NEED_cosim)
+NEED_pex         := $(NEED_layout-gds) $(NEED_sim)
+NEED_model       := $(NEED_layout-gds) $(NEED_sim) verilator c++ make
 NEED_model-params := $(NEED_model) clean
 NEED_layout      := $(NEED_layout-gds) signoff klayout netgen
 NEED_layout-png  := $(NEED_layout-gds) py:klayout.lay py:matplotlib py:PIL
-NEED_seq         := flow make openroad yosys klayout iverilog vvp awk
-NEED_cosim       := kit iverilog $(NEED_seq)
 NEED_crossings   := $(NEED_layout-gds) $(NEED_spice) clean
 NEED_slow-ramp   := $(NEED_spice)
-NEED_review-runs := $(NEED_spice) patch
-NEED_cload-sweep := $(NEED_layout-gds) $(NEED_spice) clean
+NEED_review-runs := $(NEED_sim) patch
+NEED_cload-sweep := $(NEED_layout-gds) $(NEED_sim) clean
 NEED_test        := $(NEED_model) $(NEED_layout) $(NEED_seq) iverilog vvp patch awk py:numpy
-NEED_datasheet   := $(NEED_model) $(NEED_layout) py:numpy py:matplotlib clean
+NEED_datasheet   := $(NEED_model) $(NEED_layout) $(NEED_cosim) py:numpy py:matplotlib clean
 NEED_records     := $(NEED_model) flow yosys openroad iverilog vvp awk py:numpy clean
 
 # commands and modules that make setup installs: NAME:PACKAGE
@@ -207,9 +214,11 @@ run(name, c, f"build/corners/{name}.toml", f"build/corners/{name}_devices.toml")
 endef
 export CORNER_PY
 
-# $(call corner,GOAL): the shell assignments of corner, config and schconfig, or exit 2
+# $(call corner,GOAL): the shell assignments of corner, config and schconfig, or exit 2;
+# unexport defines VIN and TEMP in this file, empty, where no one gave them
+given = $(if $(filter file,$(origin $(1))),undefined,$(origin $(1)))
 corner = mkdir -p build/corners && "$(PYTHON)" -c "$$CORNER_PY" $(1) $(LIMITS) $(CONFIG) $(SCHCONFIG) \
-	'$(CORNER)' '$(VIN)' '$(TEMP)' '$(origin VIN)' '$(origin TEMP)'
+	'$(CORNER)' '$(VIN)' '$(TEMP)' '$(call given,VIN)' '$(call given,TEMP)'
 ARGS = vars=$$($(call corner,$@)) || exit $$?; eval "$$vars"
 
 # every bench on the schematic; signoff sim exits 1 on a missed row or a failed run, and 2 on a
