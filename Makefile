@@ -26,8 +26,8 @@ CORNER    ?= tt
 comma     := ,
 # A temperature in TEMP is Icarus's and Python's temporary folder, and a
 # sub-make passes command-line values on again: no tool sees these.
-unexport CORNER VIN TEMP
-MAKEOVERRIDES := $(filter-out CORNER=% VIN=% TEMP=%,$(MAKEOVERRIDES))
+unexport CORNER VIN TEMP SAMPLES
+MAKEOVERRIDES := $(filter-out CORNER=% VIN=% TEMP=% SAMPLES=%,$(MAKEOVERRIDES))
 
 .PHONY: help setup needs spice pex model model-params crossings test slow-ramp review-runs layout layout-gds \
 	layout-png records datasheet cload-sweep seq cosim
@@ -36,6 +36,7 @@ help:
 	@echo "make setup        install what the targets need (Debian packages, Python modules), check the rest"
 	@echo "make spice [CORNER=tt|ss_cold|ss_hot|ff_hot]  every bench on the schematic at a locked corner"
 	@echo "make spice CORNER=tt|ss|ff [VIN=1.15..1.32] [TEMP=-40..125]  the same at a process, input and temperature"
+	@echo "make spice ... SAMPLES=0  the same on the nominal sample alone: the mismatch rows left out"
 	@echo "make pex   [same arguments]  extract the core, rerun loop, psrr, load_step on it"
 	@echo "make model [same arguments]  fit the model at one corner, Verilator against the transistor runs"
 	@echo "make model-params model parameters at the four locked corners, into model/params/ (committed)"
@@ -50,7 +51,7 @@ help:
 	@echo "make cload-sweep  loop margins over output capacitance, into doc/cload_sweep.rst"
 	@echo "make datasheet [REQUIRE=1]  fresh runs, curves and plots, into doc/datasheet.rst"
 	@echo "make records      gcd activity through a supply grid, on the model, into doc/records.rst"
-	@echo "JOBS=N            cores for each signoff command (default 2)"
+	@echo "JOBS=N            cores for each signoff command, for make spice's benches together (default 2)"
 
 # prerequisites
 # kit: $PDK_ROOT/ihp-sg13g2; flow: $FLOW_HOME with the kit's gcd;
@@ -123,6 +124,9 @@ needs:
 	@$(call check,$(sort $(foreach g,$(MAKECMDGOALS),$(NEED_$(g)))),make $(MAKECMDGOALS) stops$(comma) nothing run; missing:)
 	@$(foreach g,$(firstword $(filter spice pex model,$(MAKECMDGOALS))), \
 	  why=$$($(call corner,$(g)) 2>&1 >/dev/null) || { printf '%s\n' "$$why" >&2; exit 2; })
+	@$(if $(filter spice,$(MAKECMDGOALS)),case '$(SAMPLES)' in (*[!0-9]*) \
+	  echo "make spice: SAMPLES=$(SAMPLES) is not a whole number of samples" >&2; exit 2;; esac; \
+	  case '$(JOBS)' in (''|*[!0-9]*|0*) echo "make spice: JOBS=$(JOBS) is not a number of cores" >&2; exit 2;; esac)
 
 # Debian packages and Python modules, then a check of everything else
 setup:
@@ -221,14 +225,48 @@ corner = mkdir -p build/corners && "$(PYTHON)" -c "$$CORNER_PY" $(1) $(LIMITS) $
 	'$(CORNER)' '$(VIN)' '$(TEMP)' '$(call given,VIN)' '$(call given,TEMP)'
 ARGS = vars=$$($(call corner,$@)) || exit $$?; eval "$$vars"
 
-# every bench on the schematic; signoff sim exits 1 on a missed row or a failed run, and 2 on a
-# configuration it cannot read: the device benches run after the first two
+# make spice's benches, a line each for benches/spice.sh: NAME CORES COMMAND; those with no
+# mismatch rows first, on one core each and several at once, then each bench of a row with
+# samples alone on every core, as its samples run in parallel
+define SPICE_PY
+import sys, tomllib
+signoff, corner, samples, jobs, config, benches, schconfig, schbenches = sys.argv[1:]
+
+def rows(path):
+    try:
+        with open(path, "rb") as fh:
+            data = tomllib.load(fh)
+    except (OSError, tomllib.TOMLDecodeError) as why:
+        print(f"make spice: cannot read {path}: {why}", file=sys.stderr)
+        sys.exit(2)
+    inc = data.get("include", [])
+    for p in [inc] if isinstance(inc, str) else inc:
+        yield from rows(p)
+    yield from data.get("spec", [])
+
+single, shared = [], []
+for cfg, names, opts in ((config, benches, " --schematic"), (schconfig, schbenches, "")):
+    sampled = set() if samples == "0" else {r.get("figure", "").split(".")[0] for r in rows(cfg) if r.get("samples")}
+    for b in names.split():
+        n = jobs if b in sampled else "1"
+        (shared if b in sampled else single).append(
+            f"{b} {n} {signoff} sim {cfg} {b}{opts} --corner {corner}"
+            + (f" --samples {samples}" if samples else "") + f" -j {n} --out build/spice/{b}")
+alone = " ".join(line.split()[0] for line in shared)
+print(f"make spice: {len(single) + len(shared)} benches at {corner} on {jobs} cores: one core each, "
+      + (f"then {alone} each on all {jobs}" if alone else "several at once"), file=sys.stderr)
+print("\n".join(single + shared))
+endef
+export SPICE_PY
+
+# every bench on the schematic, one signoff sim each (out folder build/spice/BENCH), printed
+# as it ends; signoff sim exits 1 on a missed row or a failed run, and 2 on a configuration it
+# cannot read: the recipe ends with the highest status
 spice: needs cosim
 	@$(ARGS); \
-	$(SIGNOFF) sim $$config $(BENCHES) --schematic --corner $$corner -j $(JOBS) --out build/spice/nets; \
-	nets=$$?; [ $$nets -le 1 ] || exit $$nets; \
-	$(SIGNOFF) sim $$schconfig $(SCHBENCH) --corner $$corner -j $(JOBS) --out build/spice/devices; \
-	devices=$$?; exit $$(( nets > devices ? nets : devices ))
+	rm -rf build/spice || exit 1; \
+	"$(PYTHON)" -c "$$SPICE_PY" '$(SIGNOFF)' $$corner '$(SAMPLES)' '$(JOBS)' \
+	  $$config '$(BENCHES)' $$schconfig '$(SCHBENCH)' | bash benches/spice.sh '$(JOBS)' build/spice
 
 # sequencer for d_cosim: the netlist in a two-vector wrapper with the kit's cell models; Icarus's
 # "sorry: ifnone" notes on the cells' specify paths go to the log, anything else is shown
