@@ -44,7 +44,7 @@ help:
 	@echo "make cosim        the sequencer's netlist compiled by Icarus for ngspice's d_cosim"
 	@echo "make layout-png   layout picture into doc/"
 	@echo "make seq          sequencer through the stock flow into build/seq: netlist, GDS, LEF, figures"
-	@echo "make test         layout, rule-script and model tests, signoff run on each configuration, pending list"
+	@echo "make test         layout, rule-script, model and make spice tests, signoff run on each configuration, pending list"
 	@echo "make crossings    shortest benches at the corner crossings, into doc/crossings.rst"
 	@echo "make slow-ramp    function bench from a 1 ms VIN ramp at ss_cold and ff_hot"
 	@echo "make review-runs  the design-review variant runs"
@@ -74,12 +74,12 @@ NEED_crossings   := $(NEED_layout-gds) $(NEED_spice) clean
 NEED_slow-ramp   := $(NEED_spice)
 NEED_review-runs := $(NEED_sim) patch
 NEED_cload-sweep := $(NEED_layout-gds) $(NEED_sim) clean
-NEED_test        := $(NEED_model) $(NEED_layout) $(NEED_seq) iverilog vvp patch awk py:numpy
+NEED_test        := $(NEED_model) $(NEED_layout) $(NEED_seq) iverilog vvp patch awk git py:numpy
 NEED_datasheet   := $(NEED_model) $(NEED_layout) $(NEED_cosim) py:numpy py:matplotlib clean
 NEED_records     := $(NEED_model) flow yosys openroad iverilog vvp awk py:numpy clean
 
 # commands and modules that make setup installs: NAME:PACKAGE
-APT := make:make awk:gawk patch:patch ngspice:ngspice verilator:verilator c++:g++ iverilog:iverilog vvp:iverilog
+APT := make:make awk:gawk git:git patch:patch ngspice:ngspice verilator:verilator c++:g++ iverilog:iverilog vvp:iverilog
 PIP := klayout.db:klayout klayout.lay:klayout numpy:numpy matplotlib:matplotlib PIL:pillow
 APTCMDS := $(foreach p,$(APT),$(firstword $(subst :, ,$(p))))
 
@@ -359,7 +359,8 @@ seq: needs
 $(SEQ_V): $(SEQ_SRC)
 	bash rtl/flow.sh build/seq
 
-# CI: layout and sequencer built, rule script and its tests, model and records tests, every configuration, pending list
+# CI: layout and sequencer built, rule script and its tests, model and records tests, make spice's
+# set-up path on a clean copy, every configuration, pending list
 test: needs layout-gds cosim
 	@status=0; \
 	echo "== rule script: known-answer tests"; \
@@ -368,6 +369,8 @@ test: needs layout-gds cosim
 	bash tests/cases/model/run.sh || status=1; \
 	echo "== records generator: known-answer tests"; \
 	bash tests/cases/records/run.sh || status=1; \
+	echo "== make spice set-up path"; \
+	bash tests/cases/make/run.sh || status=1; \
 	echo "== rule script on the core"; \
 	$(PYTHON) layout/rules.py build/layout/crivreg_core.gds crivreg_core || status=1; \
 	for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
