@@ -231,8 +231,10 @@ until EN does: clocked every cycle, its 19 flops drew 12.2 uA at 10 MHz against 
 OpenROAD-flow-scripts ($FLOW_HOME, platform ihp-sg13g2) from synthesis to the routed GDS and a LEF
 abstract, with CORNERS slow and fast, a 5 % derate (early 0.95, late 1.05), a 0.1 ns hold margin, the
 clock tree clustered by 8 and not balanced across the clock gate, the tracks at 0.48 and 0.42 um and
-fillers without decaps. It leaves build/seq/crivreg_seq.v (the flow's final netlist), .gds and .lef,
-and prints the detailed router's violation count, the worst setup and hold slack with only the slow
+fillers without decaps. It removes the old results first and leaves build/seq/crivreg_seq.v (the
+flow's final netlist), .gds and .lef only once every step has passed (flow, violation count,
+activity run, the three figure sessions), so that a failed run leaves no netlist for the next make
+to take as built; it prints the detailed router's violation count, the worst setup and hold slack with only the slow
 or only the fast Liberty loaded, and the logic current: OpenROAD's power report on the routed netlist
 at the typical Liberty corner (1.20 V, 25 °C), CLK 10 MHz, in ON, with the activity of a gate-level
 Icarus run of that netlist (benches/seq_activity.sv), so that the clock gate counts as it switches.
@@ -269,7 +271,7 @@ these runs with "Schematic of sg13g2_buf_2": the kit's SPICE netlist of its buff
     make setup                               # installs what can be installed, checks the rest
 
 `make setup` installs, as root or through sudo, the Debian packages of the commands that are missing
-(make, gawk, patch, ngspice, verilator, g++ as Verilator's C++ compiler, iverilog), and with pip, into
+(make, gawk, git, patch, ngspice, verilator, g++ as Verilator's C++ compiler, iverilog), and with pip, into
 the Python that PYTHON_EXE names (python3 when it is unset), the modules that are missing (klayout,
 numpy, matplotlib, pillow). It then stops, naming each one, on what it cannot install:
 
@@ -291,6 +293,8 @@ means that all that failed is on the pending list, which is not a sign-off.
     make spice                               # every bench on the schematic at tt
     make spice CORNER=ss_cold                # the same at a locked corner, with its own VIN and TEMP
     make spice CORNER=ff VIN=1.32 TEMP=-40   # the same at a process, input and temperature: corner ff_1v32_m40c
+    make spice CORNER=ss VIN=1.15 TEMP=-40   # corner ss_1v15_m40c: 13.0 min (777 s) at JOBS=2, sequencer routed
+    make spice CORNER=ss VIN=1.15 TEMP=-40 SAMPLES=0  # the same on the nominal sample alone: 1.8 min (107 s)
     make pex   CORNER=ff VIN=1.32 TEMP=125   # the core drawn and extracted, then loop, psrr, load_step on it
     make model CORNER=ss VIN=1.15 TEMP=125   # block decks, fit and Verilator model against the transistor PSRR
     make seq                                 # sequencer through the stock flow into build/seq, with its figures
@@ -304,7 +308,7 @@ means that all that failed is on the pending list, which is not a sign-off.
     make datasheet                           # fresh runs, curves and plots, into doc/datasheet.rst
     make slow-ramp                           # start-up from a 1 ms VIN ramp at ss_cold and ff_hot
     make review-runs                         # the design-review variants (patches in tests/cases on a copy)
-    make test                                # layout, rule script, model tests, signoff run on each configuration, pending list
+    make test                                # layout, rule script, model tests, make spice's set-up path, signoff run on each configuration, pending list
 
 `make spice`, `make pex` and `make model` take CORNER as a locked corner of
 signoff/crivreg.limits.toml (tt, ss_cold, ss_hot, ff_hot; default tt), which brings its own VIN and
@@ -313,7 +317,44 @@ TEMP, or as a process (tt, ss, ff) with VIN from 1.15 to 1.32 V and TEMP from �
 input and temperature, in build/corners/, with the passives of that process's locked corner: for ss,
 ss_cold's (wcs) below 27 °C and ss_hot's (bcs) from 27 °C; for ff, ff_hot's (bcs); for tt, typical.
 A VIN or TEMP that conflicts with a locked corner, a value out of range or an unknown CORNER stops the
-target with a message (exit 2). JOBS sets the cores of each signoff command (default 2).
+target with a message (exit 2). JOBS sets the cores of each signoff command (default 2); in `make
+spice`, the cores of all its benches together. CORNER, VIN, TEMP and SAMPLES reach no tool's
+environment and no sub-make: Icarus and Python take TEMP as their temporary folder.
+
+The first `make spice` in a fresh tree, or after a change to the sequencer's sources, routes the
+sequencer through the stock flow (`make seq`'s steps, then `make cosim`) before any bench: about
+75 s on two cores (the flow took 73 s and 81 s in two runs here). It then runs each bench as its own
+`signoff sim`, with its own folder build/spice/BENCH, and prints the bench's output as the bench
+ends, under a line `== BENCH: exit N after T s (K of 17)`. The benches without mismatch rows run
+first, one core each and JOBS of them at once; then function, dc, wake and sat, whose rows carry 30
+mismatch samples, each alone on all JOBS cores. SAMPLES=0 passes `--samples 0` to each `signoff
+sim`: the benches run their nominal sample and the mismatch rows (starts_seeded,
+vout_accuracy_mismatch, wake_time_seeded, bias_start_seeded, sat_margin_mismatch) are left out. make
+stops non-zero when any bench misses a row or fails; its last line names the worst bench status
+(Error 1: a missed row or a failed run; Error 2: a configuration signoff cannot read, after which no
+further bench starts).
+
+The wall times above are of `make spice CORNER=ss VIN=1.15 TEMP=-40` at commit 20a037c with JOBS=2
+(the default), the sequencer already routed (its build took 81 s before them), measured with
+/usr/bin/time on an 8-core machine shared with two other workers, the SAMPLES=0 run with an empty
+HOME. No other corner was run with the simulator; the ff command above ran through the set-up test
+below, with the stand-in.
+
+| run | benches | wall time | longest benches |
+|---|---|---|---|
+| defaults | 17, 30 mismatch samples in function, dc, wake and sat | 777 s | wake 324 s, function 320 s, sat 58 s (2 cores each) |
+| SAMPLES=0 | 17, nominal sample only | 107 s | function 52 s, modes 30 s, iq 29 s (1 core each) |
+
+`make test` runs the same set-up path on a clean copy (tests/cases/make/run.sh): the tracked files
+alone in a temporary folder with an empty HOME, `make spice CORNER=ss VIN=1.15 TEMP=-40` and `make
+spice CORNER=ff VIN=1.32 TEMP=-40` (and the first with SAMPLES=0) with signoff replaced by
+tests/cases/make/standin.sh, which echoes its arguments; it checks that the sequencer is routed, the
+corner files written with their VIN and TEMP, one `signoff sim` for every bench of BENCHES and
+SCHBENCH at that corner, each printed, and no CORNER, VIN, TEMP or SAMPLES in the stand-in's
+environment; that TEMP=200 and CORNER=nokit stop with exit 2 before anything runs; that a missed row
+and an unreadable configuration end make spice with Error 1 and Error 2; and that a flow failing in
+its slow figure session leaves no netlist, GDS or LEF in build/seq. It takes about 2.5 min, two
+sequencer routings.
 
 `make slow-ramp`, `make review-runs`, `make crossings`, `make cload-sweep`, `make records` and `make
 datasheet` are recorded runs: CI does not run them, and their results are written into doc/. CI runs
