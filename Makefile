@@ -27,6 +27,10 @@ SEQ_OFF   := build/seq/crivreg_seq_off
 JOBS      ?= 2
 CORNER    ?= tt
 comma     := ,
+# A temperature in TEMP is Icarus's and Python's temporary folder, and a
+# sub-make passes command-line values on again: no tool sees these.
+unexport CORNER VIN TEMP SAMPLES
+MAKEOVERRIDES := $(filter-out CORNER=% VIN=% TEMP=% SAMPLES=%,$(MAKEOVERRIDES))
 
 .PHONY: help setup needs spice pex model model-params crossings test slow-ramp review-runs layout layout-gds \
 	layout-png records datasheet cload-sweep seq cosim
@@ -35,6 +39,7 @@ help:
 	@echo "make setup        install what the targets need (Debian packages, Python modules), check the rest"
 	@echo "make spice [CORNER=tt|ss_cold|ss_hot|ff_hot]  every bench on the schematic at a locked corner"
 	@echo "make spice CORNER=tt|ss|ff [VIN=1.15..1.32] [TEMP=-40..125]  the same at a process, input and temperature"
+	@echo "make spice ... SAMPLES=0  the same on the nominal sample alone: the mismatch rows left out"
 	@echo "make pex   [same arguments]  extract the core, rerun loop, psrr, load_step on it"
 	@echo "make model [same arguments]  fit the model at one corner, Verilator against the transistor runs"
 	@echo "make model-params model parameters at the four locked corners, into model/params/ (committed)"
@@ -42,14 +47,14 @@ help:
 	@echo "make cosim        the sequencer's netlist compiled by Icarus for ngspice's d_cosim, and as cells in OFF"
 	@echo "make layout-png   layout picture into doc/"
 	@echo "make seq          sequencer through the stock flow into build/seq: netlist, GDS, LEF, figures"
-	@echo "make test         layout, rule-script and model tests, signoff run on each configuration, pending list"
+	@echo "make test         layout, rule-script, model and make spice tests, signoff run on each configuration, pending list"
 	@echo "make crossings    shortest benches at the corner crossings, into doc/crossings.rst"
 	@echo "make slow-ramp    function bench from a 1 ms VIN ramp at ss_cold and ff_hot"
 	@echo "make review-runs  the design-review variant runs"
 	@echo "make cload-sweep  loop margins over output capacitance, into doc/cload_sweep.rst"
 	@echo "make datasheet [REQUIRE=1]  fresh runs, curves and plots, into doc/datasheet.rst"
 	@echo "make records      gcd activity through a supply grid, on the model, into doc/records.rst"
-	@echo "JOBS=N            cores for each signoff command (default 2)"
+	@echo "JOBS=N            cores for each signoff command, for make spice's benches together (default 2)"
 
 # prerequisites
 # kit: $PDK_ROOT/ihp-sg13g2; flow: $FLOW_HOME with the kit's gcd;
@@ -57,24 +62,27 @@ help:
 # change (a generated document names its commit); any other word: a command on PATH.
 # python3 itself runs the command benches (boost, model).
 NEED_layout-gds  := kit magic py:klayout.db
-NEED_spice       := kit signoff ngspice python3 py:tomllib iverilog
-NEED_pex         := $(NEED_layout-gds) $(NEED_spice)
-NEED_model       := $(NEED_layout-gds) $(NEED_spice) verilator c++ make
+# NEED_sim: signoff sim on benches without the sequencer; a target that builds cosim
+# routes the sequencer first and needs NEED_cosim as well.
+NEED_sim         := kit signoff ngspice python3 py:tomllib iverilog
+NEED_seq         := kit flow make openroad yosys klayout iverilog vvp awk
+NEED_cosim       := kit iverilog $(NEED_seq)
+NEED_spice       := $(NEED_sim) $(NEED_cosim)
+NEED_pex         := $(NEED_layout-gds) $(NEED_sim)
+NEED_model       := $(NEED_layout-gds) $(NEED_sim) verilator c++ make
 NEED_model-params := $(NEED_model) clean
 NEED_layout      := $(NEED_layout-gds) signoff klayout netgen
 NEED_layout-png  := $(NEED_layout-gds) py:klayout.lay py:matplotlib py:PIL
-NEED_seq         := flow make openroad yosys klayout iverilog vvp awk
-NEED_cosim       := kit iverilog $(NEED_seq)
 NEED_crossings   := $(NEED_layout-gds) $(NEED_spice) clean
 NEED_slow-ramp   := $(NEED_spice)
-NEED_review-runs := $(NEED_layout-gds) $(NEED_spice) patch
-NEED_cload-sweep := $(NEED_layout-gds) $(NEED_spice) clean
-NEED_test        := $(NEED_model) $(NEED_layout) $(NEED_seq) iverilog vvp patch awk py:numpy
-NEED_datasheet   := $(NEED_model) $(NEED_layout) py:numpy py:matplotlib clean
+NEED_review-runs := $(NEED_layout-gds) $(NEED_sim) $(NEED_cosim) patch
+NEED_cload-sweep := $(NEED_layout-gds) $(NEED_sim) clean
+NEED_test        := $(NEED_model) $(NEED_layout) $(NEED_seq) iverilog vvp patch awk git py:numpy
+NEED_datasheet   := $(NEED_model) $(NEED_layout) $(NEED_cosim) py:numpy py:matplotlib clean
 NEED_records     := $(NEED_model) flow yosys openroad iverilog vvp awk py:numpy clean
 
 # commands and modules that make setup installs: NAME:PACKAGE
-APT := make:make awk:gawk patch:patch ngspice:ngspice verilator:verilator c++:g++ iverilog:iverilog vvp:iverilog
+APT := make:make awk:gawk git:git patch:patch ngspice:ngspice verilator:verilator c++:g++ iverilog:iverilog vvp:iverilog
 PIP := klayout.db:klayout klayout.lay:klayout numpy:numpy matplotlib:matplotlib PIL:pillow
 APTCMDS := $(foreach p,$(APT),$(firstword $(subst :, ,$(p))))
 
@@ -119,6 +127,9 @@ needs:
 	@$(call check,$(sort $(foreach g,$(MAKECMDGOALS),$(NEED_$(g)))),make $(MAKECMDGOALS) stops$(comma) nothing run; missing:)
 	@$(foreach g,$(firstword $(filter spice pex model,$(MAKECMDGOALS))), \
 	  why=$$($(call corner,$(g)) 2>&1 >/dev/null) || { printf '%s\n' "$$why" >&2; exit 2; })
+	@$(if $(filter spice,$(MAKECMDGOALS)),case '$(SAMPLES)' in (*[!0-9]*) \
+	  echo "make spice: SAMPLES=$(SAMPLES) is not a whole number of samples" >&2; exit 2;; esac; \
+	  case '$(JOBS)' in (''|*[!0-9]*|0*) echo "make spice: JOBS=$(JOBS) is not a number of cores" >&2; exit 2;; esac)
 
 # Debian packages and Python modules, then a check of everything else
 setup:
@@ -210,19 +221,55 @@ run(name, c, f"build/corners/{name}.toml", f"build/corners/{name}_devices.toml")
 endef
 export CORNER_PY
 
-# $(call corner,GOAL): the shell assignments of corner, config and schconfig, or exit 2
+# $(call corner,GOAL): the shell assignments of corner, config and schconfig, or exit 2;
+# unexport defines VIN and TEMP in this file, empty, where no one gave them
+given = $(if $(filter file,$(origin $(1))),undefined,$(origin $(1)))
 corner = mkdir -p build/corners && "$(PYTHON)" -c "$$CORNER_PY" $(1) $(LIMITS) $(CONFIG) $(SCHCONFIG) \
-	'$(CORNER)' '$(VIN)' '$(TEMP)' '$(origin VIN)' '$(origin TEMP)'
+	'$(CORNER)' '$(VIN)' '$(TEMP)' '$(call given,VIN)' '$(call given,TEMP)'
 ARGS = vars=$$($(call corner,$@)) || exit $$?; eval "$$vars"
 
-# every bench on the schematic; signoff sim exits 1 on a missed row or a failed run, and 2 on a
-# configuration it cannot read: the device benches run after the first two
+# make spice's benches, a line each for benches/spice.sh: NAME CORES COMMAND; those with no
+# mismatch rows first, on one core each and several at once, then each bench of a row with
+# samples alone on every core, as its samples run in parallel
+define SPICE_PY
+import sys, tomllib
+signoff, corner, samples, jobs, config, benches, schconfig, schbenches = sys.argv[1:]
+
+def rows(path):
+    try:
+        with open(path, "rb") as fh:
+            data = tomllib.load(fh)
+    except (OSError, tomllib.TOMLDecodeError) as why:
+        print(f"make spice: cannot read {path}: {why}", file=sys.stderr)
+        sys.exit(2)
+    inc = data.get("include", [])
+    for p in [inc] if isinstance(inc, str) else inc:
+        yield from rows(p)
+    yield from data.get("spec", [])
+
+single, shared = [], []
+for cfg, names, opts in ((config, benches, " --schematic"), (schconfig, schbenches, "")):
+    sampled = set() if samples == "0" else {r.get("figure", "").split(".")[0] for r in rows(cfg) if r.get("samples")}
+    for b in names.split():
+        n = jobs if b in sampled else "1"
+        (shared if b in sampled else single).append(
+            f"{b} {n} {signoff} sim {cfg} {b}{opts} --corner {corner}"
+            + (f" --samples {samples}" if samples else "") + f" -j {n} --out build/spice/{b}")
+alone = " ".join(line.split()[0] for line in shared)
+print(f"make spice: {len(single) + len(shared)} benches at {corner} on {jobs} cores: one core each, "
+      + (f"then {alone} each on all {jobs}" if alone else "several at once"), file=sys.stderr)
+print("\n".join(single + shared))
+endef
+export SPICE_PY
+
+# every bench on the schematic, one signoff sim each (out folder build/spice/BENCH), printed
+# as it ends; signoff sim exits 1 on a missed row or a failed run, and 2 on a configuration it
+# cannot read: the recipe ends with the highest status
 spice: needs cosim
 	@$(ARGS); \
-	$(SIGNOFF) sim $$config $(BENCHES) --schematic --corner $$corner -j $(JOBS) --out build/spice/nets; \
-	nets=$$?; [ $$nets -le 1 ] || exit $$nets; \
-	$(SIGNOFF) sim $$schconfig $(SCHBENCH) --corner $$corner -j $(JOBS) --out build/spice/devices; \
-	devices=$$?; exit $$(( nets > devices ? nets : devices ))
+	rm -rf build/spice || exit 1; \
+	"$(PYTHON)" -c "$$SPICE_PY" '$(SIGNOFF)' $$corner '$(SAMPLES)' '$(JOBS)' \
+	  $$config '$(BENCHES)' $$schconfig '$(SCHBENCH)' | bash benches/spice.sh '$(JOBS)' build/spice
 
 # sequencer for d_cosim: the netlist in a two-vector wrapper with the kit's cell models; Icarus's
 # "sorry: ifnone" notes on the cells' specify paths go to the log, anything else is shown;
@@ -324,8 +371,8 @@ seq: needs
 $(SEQ_V): $(SEQ_SRC)
 	bash rtl/flow.sh build/seq
 
-# CI: layout and sequencer built, rule script and its tests, model, records and sequencer-cell tests, every
-# configuration, pending list
+# CI: layout and sequencer built, rule script and its tests, model, records and sequencer-cell
+# tests, make spice's set-up path on a clean copy, every configuration, pending list
 test: needs layout-gds cosim
 	@status=0; \
 	echo "== rule script: known-answer tests"; \
@@ -336,6 +383,8 @@ test: needs layout-gds cosim
 	bash tests/cases/records/run.sh || status=1; \
 	echo "== sequencer as cells and its leakage: known-answer tests"; \
 	bash tests/cases/seq_leak/run.sh || status=1; \
+	echo "== make spice set-up path"; \
+	bash tests/cases/make/run.sh || status=1; \
 	echo "== rule script on the core"; \
 	$(PYTHON) layout/rules.py build/layout/crivreg_core.gds crivreg_core || status=1; \
 	for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
