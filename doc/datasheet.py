@@ -67,9 +67,11 @@ LOGIC_SRC = {"seq": "logic: RTL with the model's committed parameters",
 PINS = {"VIN": ("supply", "input supply, 1.15 to 1.32 V; feeds the bias, both stages, the pass device, the "
                           "sequencer and its buffers"),
         "VREF": ("input", "0.35 V reference, through its source impedance; reaches stage 1's PMOS input pair "
-                          "through the soft start's 830 kΩ and 2.4 pF, and draws at most 0.42 uA"),
+                          "through the soft start's 830 kΩ and 2.4 pF during the wake-up (at most 0.42 uA) "
+                          "and through a 0.27 to 0.56 kΩ bypass in ON; its path is open in power-down "
+                          "(row pd_vref_current)"),
         "VOUT": ("output", "0.85 V regulated output, 0.5 to 5 mA, with the domain's 100 pF; pulled to VSS through "
-                           "0.35 to 0.47 kΩ in power-down"),
+                           "0.14 to 0.21 kΩ in power-down"),
         "VSS": ("ground", "ground; the divider's lower leg, every NMOS source and the logic's ground"),
         "EN": ("input, CMOS from VIN, asynchronous", "high: regulate; low: power-down; acted on after three equal "
                                                      "samples (section 6)"),
@@ -83,8 +85,12 @@ PINS = {"VIN": ("supply", "input supply, 1.15 to 1.32 V; feeds the bias, both st
 # nets between the sequencer and the analog top crivreg
 INNER = {"EN_BIAS": ("sequencer to analog", "high: bias and both stages on, start-up armed; low: every branch of "
                                             "the bias and both stages cut"),
-         "EN_REG": ("sequencer to analog", "high (only with EN_BIAS high): loop released, soft start runs; low: "
-                                           "VG at VIN, VOUT discharged, soft-start capacitor held low"),
+         "EN_REG": ("sequencer to analog", "high (only with EN_BIAS high): VG released to just above the pass "
+                                           "device's threshold, then, some 0.1 us later, the discharge off and "
+                                           "the soft start running; low: VG at VIN, VOUT discharged, "
+                                           "soft-start capacitor held low and the VREF path open, V1 preset"),
+         "BYPASS": ("sequencer to analog", "READY's state through its own sg13g2_buf_2; high: the soft "
+                                           "start's resistor shorted, so that its noise stays off VOUT"),
          "BIAS_OK": ("analog to sequencer", "high once the bias runs: the start-up's sense level through two "
                                             "inverters")}
 
@@ -444,9 +450,12 @@ def power_part(nets, pd_runs, logic_runs, netlist, issues):
     """lines of section 6"""
     out = ["The sequencer crivreg_seq (rtl/crivreg_seq.sv, synthesised and routed by the kit's stock "
            "OpenROAD flow, supplied from VIN) runs the wake-up. OFF: both enables low. EN seen high on three "
-           "samples in a row: BIAS, EN_BIAS high. At least 16 cycles later, and once BIAS_OK has passed two "
+           "samples in a row: BIAS, EN_BIAS high. At least 24 cycles later, and once BIAS_OK has passed two "
            "synchronising flops: RAMP, EN_REG high, and VOUT follows the soft start. 192 cycles later: ON, "
-           "READY high. EN seen low on three samples in a row, in any state: OFF, both enables low on the "
+           "READY high, and the soft start's resistor bypassed. The 24 cycles of BIAS are the bias's settling "
+           "time: at 12 MHz they last 2 us, against the VIN current in BIAS settling to 5 % within 1.5 us (rows "
+           "bias_settle, bias_settle_seeded); BIAS_OK only says that the bias runs. EN seen low on three "
+           "samples in a row, in any state: OFF, both enables low on the "
            "same edge; a wake-up aborted in BIAS or RAMP starts again from OFF. EN_REG is never high while "
            "EN_BIAS is low. The RAMP count is sized at 12 MHz against the slowest soft start, so READY "
            "follows VOUT by at least 2 us at every clock from 8 to 12 MHz.", "",
@@ -505,17 +514,20 @@ def power_part(nets, pd_runs, logic_runs, netlist, issues):
             "temperature; run "
             f"R4, {netlist('R4', 'pd')}:", ""]
     out += figures.table(["corner"] + [f"{t} °C" for t in PD_TEMPS], body)
-    out += ["Most of it at 125 °C is the pass device's leakage with its gate at VIN, which the discharge "
-            "path holds at VOUT. The discharge at each corner's own temperature (run R1, bench pd): the time "
-            "from the enables falling until VOUT stays below 50 mV, and VOUT from 20 us on:", ""]
+    out += ["Most of it at 125 °C is the leakage of the sequencer's cells and of the pass device (L 0.18 um, "
+            "its gate at VIN), which the discharge path holds at VOUT. The VREF pin's path into the soft-start "
+            "capacitor is open in power-down (row pd_vref_current). The discharge at each corner's own "
+            "temperature (run R1, bench pd): the time from the enables falling until VOUT stays below 50 mV, "
+            "VOUT from 20 us on, and the VREF pin's current:", ""]
     body = []
     for c in CORNERS:
         t50 = printed(nets, "pd", "pd_discharge_us", c)
         vpd = printed(nets, "pd", "pd_vout_mv", c)
-        if len(t50) != 1 or len(vpd) != 1:
-            fail(f"R1: bench pd at {c} printed no discharge figure")
-        body.append([c, fmt(t50[0]), fmt(vpd[0])])
-    out += figures.table(["corner", "to below 50 mV (us)", "VOUT after 20 us (mV)"], body)
+        ivr = printed(nets, "pd", "pd_vref_ua", c)
+        if len(t50) != 1 or len(vpd) != 1 or len(ivr) != 1:
+            fail(f"R1: bench pd at {c} printed no discharge or VREF figure")
+        body.append([c, fmt(t50[0]), fmt(vpd[0]), fmt(ivr[0])])
+    out += figures.table(["corner", "to below 50 mV (us)", "VOUT after 20 us (mV)", "VREF pin (uA)"], body)
     # wake-up curves
     style()
     fig, axes = plt.subplots(len(WAKE_CORNERS), 1, figsize=(6, 2.6 * len(WAKE_CORNERS)), sharex=True)
@@ -544,9 +556,13 @@ def power_part(nets, pd_runs, logic_runs, netlist, issues):
     where = "; ".join(f"{r['corner']}: {rel(os.path.dirname(r['dir']))}/{r['folder']}" for r in used)
     out += ["Wake-up from power-down with a 0.5 mA load, run by the sequencer (bench wake: crivreg_macro, "
             "the flow's netlist in d_cosim, CLK 8 MHz, RST_N released at 0.5 us, EN high at 2 us). The rows "
-            "bias_start, wake_time, wake_peak and wake_vref_dip (section 4) hold its figures at every corner; "
-            "ready_margin holds READY's lead over VOUT at 12 MHz (bench ready), and en_pulse_ignored, "
-            "abort_peak, clk_stop_hold and rst_power_down the mode changes through the logic (bench modes):",
+            "bias_start, bias_settle, bias_vout, wake_time, wake_peak, wake_monotonic and wake_vref_dip "
+            "(section 4) hold its figures at every corner; ready_margin holds READY's lead over VOUT at 12 MHz "
+            "(bench ready), and en_pulse_ignored, abort_peak, restart_monotonic, restart_bias_vout, "
+            "clk_stop_hold and rst_power_down the mode changes through the logic (bench modes). At the RAMP "
+            "edge the release block holds VG just above the pass device's threshold and has kept V1 at its "
+            "regulating level through BIAS, and the soft start and the discharge wait some 0.1 us for VG, so "
+            "that VOUT follows the soft start from its first millivolts without winding up:",
             "",
             f".. figure:: {png}", "   :width: 600px", "",
             f"   Figure 6.1: EN_BIAS, EN_REG, READY, VOUT and the VREF pin (right axis) during a wake-up by "
@@ -784,16 +800,20 @@ def main():
              "loop around the pass device that carries fast load steps. A self-biased beta-multiplier with "
              "a level-sensing start-up biases both stages.", "",
              "A power-up sequencer in logic gives a power-down state with a defined wake-up. It drives two "
-             "enables, CMOS levels from VIN: EN_BIAS low cuts every branch of the bias and both stages and "
-             "disarms the start-up, and BIAS_OK reports the bias running; EN_REG low clamps the pass device's "
-             "gate to VIN, discharges VOUT and holds the soft-start capacitor low, and EN_REG high releases "
-             "the loop, so that stage 1's reference rises from VREF through the soft start's RC (about 2 us) "
-             "and VOUT rises without overshoot. The macro crivreg_macro is the regulator with its sequencer, "
-             "whose pins are EN, CLK, RST_N and READY. ""Section 6 gives the sequence and its figures.", "",
+             "enables and a bypass, CMOS levels from VIN: EN_BIAS low cuts every branch of the bias and both "
+             "stages and disarms the start-up, and BIAS_OK reports the bias running; EN_REG low clamps the "
+             "pass device's gate to VIN, discharges VOUT, holds the soft-start capacitor low with the VREF "
+             "path open, and presets stage 1's output V1 to the level at which stage 2 regulates. EN_REG high "
+             "brings VG to just above the pass device's threshold and, some 0.1 us later, releases the "
+             "discharge and the soft start, so that stage 1's reference rises from VREF through an RC (about "
+             "2 us) and VOUT follows it without winding up. In ON the bypass shorts the soft start's "
+             "resistor, whose noise would otherwise reach VOUT. The macro crivreg_macro is the regulator "
+             "with its sequencer, whose pins are EN, CLK, RST_N and READY. Section 6 gives the sequence and "
+             "its figures.", "",
              "The block diagram (as in the project's README):", "", "::", ""]
     text += ["   " + ln for ln in readme_diagram()] + [""]
-    text += ["The drawn core (crivreg_core) holds the bias with its enable and BIAS_OK, the soft start, both "
-             "stages, gmf, Cm1 and Cm2; the pass device, the divider, Cff, the VG clamp and the VOUT discharge "
+    text += ["The drawn core (crivreg_core) holds the bias with its enable and BIAS_OK, the soft start with "
+             "its bypass and ramp-start delay, both stages, gmf, the release block, Cm1 and Cm2; the pass device, the divider, Cff, the VG clamp and the VOUT discharge "
              "(crivreg_pass) are not drawn yet and stay schematic in every figure below.", ""]
 
     # 2

@@ -9,7 +9,7 @@ from a constant-gm bias, so the loop's bandwidth does not move with the load, an
 Miller loop around the pass device that carries fast load steps.
 
 ```
- EN, CLK, RST_N ──▶┌──────────────────────────────────────┐──▶ READY
+ EN, CLK, RST_N ──▶┌──────────────────────────────────────┐──▶ READY, and BYPASS to the soft start
  (CMOS from VIN)   │ crivreg_seq: EN sampler, reset sync, │──▶ EN_BIAS, EN_REG to the blocks below
                    │ BIAS/RAMP timer, state; std cells    │◀── BIAS_OK from the bias
                    └──────────────────────────────────────┘
@@ -18,30 +18,33 @@ Miller loop around the pass device that carries fast load steps.
              ┌─────┴─────┐  ┌─────┴──────┐  ┌──────┴──────┐   ┌──────┴──────┐
  EN_BIAS ───▶│ bias      │  │ stage 1    │  │ stage 2     │   │ pass device │
  BIAS_OK ◀───┤ beta mult.├─▶│ gm1, folded├─▶│ gm2, NMOS CS├──▶│ PMOS CS gmL ├──┬──▶ VOUT 0.85 V
-             │ + start-up│  │ cascode    │V1│ + PMOS mirr.│VG │ 800u/0.13u  │  │   100 pF, 0.5-5 mA
+             │ + start-up│  │ cascode    │V1│ + PMOS mirr.│VG │ 800u/0.18u  │  │   100 pF, 0.5-5 mA
              └───────────┘  └──┬───────┬─┘  └──┬──────────┘   └──────┬──────┘  │
  VREF 0.35 V ── soft start ────┘       │       └─ gmf: V1 drives an NMOS sink at VOUT
-  830 kOhm, 2.4 pF (VREF_SS)           │  Cm1 5.0 pF: VOUT to V1   Cm2 0.6 pF: VOUT to VG
-                                       └── VFB ── R2 (7 rppd units) to VSS, R1 (10 units) to VOUT, Cff
- EN_REG low: VG clamped to VIN, VOUT discharged, soft-start capacitor held low
- drawn core crivreg_core = bias + soft start + stage 1 + stage 2 + gmf + Cm1 + Cm2; crivreg_pass
- (pass device, divider, Cff, VG clamp, discharge) stays schematic; macro crivreg_macro = crivreg
- + crivreg_seq (not drawn yet)
+  830 kOhm, 2.4 pF (VREF_SS);          │  Cm1 5.0 pF: VOUT to V1   Cm2 0.6 pF: VOUT to VG
+  bypassed in ON (BYPASS)              └── VFB ── R2 (7 rppd units) to VSS, R1 (10 units) to VOUT, Cff
+ release block: V1 preset while EN_REG is low; VG ceiling near the pass threshold once it is high
+ EN_REG low: VG clamped to VIN, VOUT discharged, soft-start capacitor held low, VREF path open
+ drawn core crivreg_core = bias + soft start + stage 1 + stage 2 + gmf + release + Cm1 + Cm2;
+ crivreg_pass (pass device, divider, Cff, VG clamp, discharge) stays schematic; macro
+ crivreg_macro = crivreg + crivreg_seq (not drawn yet)
 ```
-
 Macro `crivreg_macro VIN VREF VOUT VSS EN CLK RST_N READY` (spice/crivreg_macro.spice): the analog
-top `crivreg VIN VREF VOUT VSS EN_BIAS EN_REG BIAS_OK` (spice/crivreg.spice) with its power-up
+top `crivreg VIN VREF VOUT VSS EN_BIAS EN_REG BYPASS BIAS_OK` (spice/crivreg.spice) with its power-up
 sequencer crivreg_seq (rtl/crivreg_seq.sv). One subcircuit a file under spice/, each device with the
 reason for its size beside it; synthesisable SystemVerilog under rtl/; benches under benches/.
 
 EN, CLK, RST_N and READY are CMOS levels referred to VIN (low at most 0.3·VIN, high at least
 0.7·VIN); the sequencer's standard cells run from VIN. EN high, seen on three samples in a row, starts
-the wake-up: EN_BIAS high (bias and both stages on); at least 16 cycles later, and once BIAS_OK has
-passed two synchronising flops, EN_REG high (the loop is released and stage 1's reference rises from
-VREF through the soft start, about 2 us, so that VOUT follows without overshoot); 192 cycles later,
-READY high. EN seen low on three samples takes both enables low on one edge, within 5 cycles: the
-pass device's gate is clamped to VIN, VOUT discharged through 0.35 to 0.47 kΩ and the soft-start
-capacitor held low. A pulse on EN under 2 cycles is never acted on, one of 3 cycles or more always
+the wake-up: EN_BIAS high (bias and both stages on, stage 1's output V1 preset to the level at which
+stage 2 regulates); at least 24 cycles later, once the bias has settled, and once BIAS_OK has passed
+two synchronising flops, EN_REG high: VG drops to just above the pass device's threshold and, some
+0.1 us later, the discharge lets go and stage 1's reference rises from VREF through the soft start
+(about 2 us), so that VOUT follows it without winding up; 192 cycles later, READY high, and the soft
+start's resistor is bypassed, so that its noise stays off VOUT. EN seen low on three samples takes
+both enables low on one edge, within 5 cycles: the pass device's gate is clamped to VIN, VOUT
+discharged through 0.14 to 0.21 kΩ and the soft-start capacitor held low with the VREF path open.
+A pulse on EN under 2 cycles is never acted on, one of 3 cycles or more always
 is; a wake-up aborted in BIAS or RAMP starts again from OFF. RST_N low takes both enables low at once
 and is released through two flops; it must be low while VIN ramps, until VIN has passed 1.1 V (the
 SoC's always-on power-on reset). CLK (8 to 12 MHz) is needed only to change state: stopped, the state
