@@ -240,10 +240,58 @@ The whole circuit at typical, then a first look at the four corners.
     carries no supply current, so the sequencer's 134 cells were in no figure. An operating point of
     the flow's netlist as the kit's transistors, every net in its state after power-down, adds
     4.06 uA at ff_hot (1.32 V, 125 °C) to the deck's 10.97 uA, most of which is the pass device's
-    leakage; it adds 0.023 uA at tt, 0.0016 uA at ss_cold and 0.12 uA at ss_hot. Not fixed here: the
-    row misses by 0.02 uA (``signoff sim signoff/crivreg.toml pd --corner ff_hot --samples 0``).
+    leakage; it adds 0.023 uA at tt, 0.0016 uA at ss_cold and 0.12 uA at ss_hot. The row missed by
+    0.02 uA (``signoff sim signoff/crivreg.toml pd --corner ff_hot --samples 0``); fixed in item 39.
 
-8. Open observations
+8. Power-down and wake-up repairs
+---------------------------------
+
+Design runs on the schematic at the four corners: the signoff benches, and a wake-up deck with the
+enables from sources (EN_BIAS at 1 us, EN_REG at 3 us, 0.5 mA) that saves VG, V1 and VREF_SS.
+
+39. **Power-down current of the macro near its 15 uA limit.** Cause: the pass device at 0.13 um
+    leaks 9.5 uA at ff_hot with its gate at VIN. Fix: L 0.18 um (3.0 uA); gm at 0.5 mA falls from
+    8.8 to 8.5 mS at ff_hot and the gain margin from 14.1 to 12.8 dB there (schematic), the phase
+    margin moves by 0.2°. The beta multiplier's NMOS gate ng is clamped to VSS in power-down (XE11),
+    but the 0.57 uA the review named stays at 0.55 uA: it is the four core NMOS's subthreshold
+    leakage at VGS near 0 with VIN across them, not their loop, and it holds PB 16 mV below VIN. The
+    pd bench at ff_hot: 4.77 uA for the analog blocks, 3.92 uA for the sequencer's cells, 8.68 uA in
+    all.
+40. **VG pre-positioned, VOUT still overshot its soft-start path.** First attempt at the wind-up:
+    from the RAMP edge a ceiling holds VG just above the pass device's threshold (a replica of the
+    pass device's density and a source-follower clamp). The fall below the running peak went from
+    46.8 to 16.9 mV at ss_hot and stayed 5 to 12 mV elsewhere. Cause: in BIAS, stage 1's inputs are
+    both 0 V, so V1 sits wherever its offset leaves it (0.45 V at ss_hot against 0.60 V regulating);
+    stage 2 then keeps pulling VG down until VOUT, through Cm1, has lifted V1 by the difference, and
+    VOUT overshoots by some 50 mV. Fix: V1 preset while EN_REG is low to the level at which stage 2
+    holds VG still: stage 2 mirrored back into a diode copy of its CS device (crivreg_rel).
+41. **V1 preset 35 mV low.** Cause: three PB units feed 2.5 uA against the three NB units' 3.6 uA of
+    stage 2's sink (the narrow-width effect, between the two units' shapes). Fix: stage 2's sink and
+    mirror copied, so the diode carries the sink's own current: within 8 mV at tt.
+42. **V1 preset settling for 2 us at ss_cold.** Cause: the switch, 0.3/0.13 um, sees VGS = 0.65 V
+    at ss_cold with V1 near mid-rail, hundreds of kOhm. Fix: W 2 um, 1 to 11 kOhm.
+43. **A 1.3 mV dip at the RAMP edge.** Cause: VG's fall of 0.45 V in a few ns couples through Cm2
+    and the pass device's Cgd into VOUT before the pass device conducts, and the discharge turns off
+    at the same edge. Fix: the ramp-start delay (crivreg_ss): the discharge stays on, and the soft
+    start held, for 80 to 170 ns after EN_REG while VG reaches the ceiling, so the loop's target is
+    still 0 V; a weaker ceiling device (1 um) slows VG's fall. The fall from EN_REG on: 0.3 to 0.5 mV.
+44. **VREF_SS jumped to 280 mV at the delay's end.** Cause: the hold device returned to SSEN, which
+    rose before its gate (DIS) fell, so for a moment it drove VREF_SS up from SSEN. Fix: a third
+    inverter, SSR after DIS, as the hold's return and the VREF path switch's gate.
+45. **Ringing when the ceiling let go.** Second form of the ceiling: active only from EN_REG to
+    BYPASS. With no load, the loop wound V1 up against the ceiling during RAMP, and its release in ON
+    swung VOUT by 34 mV (ff_hot) and 89 mV (ss_cold). Fix: the ceiling stays on while EN_REG is high;
+    from 0.5 mA on VG sits far below it (the pass device carries 25 to 71 uA at the ceiling), and
+    stage 2's mirror lifts VG above it where the load is lighter.
+46. **VOUT up to 12 mV in BIAS at ff_hot (row bias_vout, at most 10 mV).** Cause: at EN_BIAS, V1
+    rises 0.85 V in 40 ns during the bias's start-up overshoot, through Cm1 into the 0.35 to 0.47 kOhm
+    discharge. Fix: the discharge device 2 to 6 um wide, 0.14 to 0.21 kOhm: 7.6 mV at ff_hot.
+47. **Bias settled 0.88 us after EN_BIAS at ss_cold against 0.83 us** (16 cycles at 12 MHz less
+    0.5 us, row bias_settle). Cause: the beta multiplier's overshoot at start-up (79 uA of VIN current
+    against 26 uA settled) decays over some 0.8 us. Fix: the BIAS minimum raised to 24 cycles in
+    rtl/crivreg_seq.sv (limit 1.5 us); the wake-up is 1 us longer at 8 MHz.
+
+9. Open observations
 --------------------
 
 No locked limit is missed by these.
@@ -254,6 +302,10 @@ No locked limit is missed by these.
   prints, from which the fit takes its values, is checked (bias running, VOUT near its target, held
   current within 10 % of the load), and the fitted model follows the transistors within 0.088 dB at
   100 kHz; the AC runs' own points are not checked one by one.
-- **Pass device gm at ff_hot.** 8.8 mS at 0.5 mA (row: at least 6 mS), under the architecture's own
-  target of 9 mS at the hot corners; the loop's margins at ff_hot on the extracted core (PM 64.1°,
-  GM 12.4 dB) meet the architecture's targets all the same.
+- **Pass device gm at ff_hot.** 8.5 mS at 0.5 mA at L 0.18 um (row: at least 6 mS), under the
+  architecture's own target of 9 mS at the hot corners.
+- **The bypass switch's charge injection.** Closing the soft-start bypass in ON moves VOUT by up to
+  1.3 mV (ff_hot, wake bench), counted in wake_monotonic (at most 2 mV).
+- **A wake-up with no load** (outside the specified 0.5 to 5 mA): VOUT runs up to 7 mV above its
+  path at the end of RAMP at ss_cold, while the ceiling holds the pass device's current above what
+  the divider draws, and regulates in ON.
