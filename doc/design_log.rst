@@ -243,7 +243,24 @@ The whole circuit at typical, then a first look at the four corners.
     leakage; it adds 0.023 uA at tt, 0.0016 uA at ss_cold and 0.12 uA at ss_hot. Not fixed here: the
     row misses by 0.02 uA (``signoff sim signoff/crivreg.toml pd --corner ff_hot --samples 0``).
 
-8. Open observations
+8. Core redrawn for the release block
+-------------------------------------
+
+39. **Core area 30,736 um² against 30,000 um² (row core_area).** The soft start's delay chain and
+    switches, the release block and XE11 first went into the rows' spare width at the old width:
+    90.25 × 340.6 um. Cause: each new segment puts its nets on tracks in the channels on both its
+    sides (21.8 um more height), and the bottom row alone set the width. Fix: the NB diode and the
+    PCB sink (XN3, XN5) moved into the row above, beside their PMOS, so that the core is as wide as
+    stage 2's row (82.95 um); the release block in a row of its own under stage 2, XQN4's three
+    units beside the cascodes; 82.95 × 349.87 um, 29,022 um².
+40. **Metal2 space (M2.b) at the delay chain's 0.5u/0.13u NMOS XD7.** Its gate via came 0.19 um from
+    its contacts' pads. Fix: drawn as the narrow devices are, gate via 0.4 um further out.
+41. **VFB 5.3 % under VREF_SS in the extraction (31.7 against 33.5 fF).** Cause: the soft-start MIM
+    now sits 10 um further left, which shortens VREF_SS's track in the channel above it and VFB's
+    beside it, while the switch nets' tracks (VREF, RSE, SSR, DIS) make up what VREF_SS lost. Fix:
+    VFB's run from 55 to 62.5 um; the pair within 0.1 % (layout/pairs.py).
+
+9. Open observations
 --------------------
 
 No locked limit is missed by these.

@@ -28,6 +28,7 @@ array set U {
   XE4   {n 0.3 0.5 NB ENB ENA}
   XE6   {n 0.3 0.5 st ENB VSS}
   XE9   {n 0.3 0.5 SNS ENB VSS}
+  XE11  {n 0.3 0.5 ng ENB ENA}
   XK2   {n 0.3 2 okb SNS VSS}
   XK4   {n 0.3 0.13 BIAS_OK okb VSS}
   XP1   {p 2 2 ng PB VIN}
@@ -64,11 +65,38 @@ array set U {
   XMP3  {p 10 0.5 D2 D2 VIN}
   XMP4  {p 10 0.5 VG D2 VIN}
   XMN4  {n 3 6 VG NB VSS}
-  XI1   {p 0.3 0.2 ENB_SS EN_REG VIN}
-  XI2   {n 0.3 0.2 ENB_SS EN_REG VSS}
-  XI3   {p 0.3 0.2 ENA_SS ENB_SS VIN}
-  XI4   {n 0.3 0.2 ENA_SS ENB_SS VSS}
-  XMSS  {n 0.3 0.5 VREF_SS ENB_SS ENA_SS}
+  XMSW  {n 0.3 0.13 RSE SSR VREF_SS}
+  XMBY  {n 4 0.13 VREF BYPASS VREF_SS}
+  XMSS  {n 0.3 0.5 VREF_SS DIS SSR}
+  XD1   {p 0.3 0.2 DLY EN_REG VIN}
+  XD2   {n 0.3 0.2 DLY EN_REG nd}
+  XD3   {n 3 6 nd NB VSS}
+  XCD   {n 4 4 VSS DLY VSS}
+  XD4   {p 0.3 0.2 SSEN DLY VIN}
+  XD5   {n 0.3 0.2 SSEN DLY VSS}
+  XD6   {p 1 0.13 DIS SSEN VIN}
+  XD7   {n 0.5 0.13 DIS SSEN VSS}
+  XD8   {p 0.3 0.2 SSR DIS VIN}
+  XD9   {n 0.3 0.2 SSR DIS VSS}
+}
+# release block; its nd is qd here, since every net name is one net
+array set U {
+  XI1   {p 0.3 0.2 ERB EN_REG VIN}
+  XI2   {n 0.3 0.2 ERB EN_REG VSS}
+  XQS   {p 1 0.13 nq EN_REG VIN}
+  XQP3  {p 10 0.5 qd qd nq}
+  XQP4  {p 10 0.5 V1P qd nq}
+  XQN4  {n 3 6 qd NB VSS}
+  XQ2   {n 1 3.3 V1P V1P VSS}
+  XQV   {n 2 0.13 V1 ERB V1P}
+  XMR1  {p 5 0.18 VA VA VIN}
+  XMR2  {p 1 0.5 VB VB VA}
+  XMR3A {n 3 6 VB NB nr1}
+  XMR3B {n 3 6 nr1 NB nr2}
+  XMR3C {n 3 6 nr2 NB nr3}
+  XMR3D {n 3 6 nr3 NB VSS}
+  XMX   {p 1 0.5 nx VB VG}
+  XMX2  {n 1 0.13 nx EN_REG VSS}
 }
 # end dummies: NMOS wholly on VSS, PMOS wholly on VIN (LVS drops them)
 array set U {
@@ -93,7 +121,7 @@ array set U {
   XR    {r 8 13.395 rs VSS}
   XRD1  {r 13 13.445 SBL VSS}
   XRD2  {r 13 13.445 SBR VSS}
-  XRSS  {r 61 26.68 VREF_SS VREF}
+  XRSS  {r 61 26.68 RSE VREF}
 }
 # MIMs: side, top plate (high-impedance node), bottom plate
 array set U {
@@ -110,22 +138,23 @@ array set U {
 # stubs: drain and source away from the gate, ring tie on their side;
 # terminals on the tie net: straps to the ring
 set rows {
-  {- {n VSS {DN XN2 XN2 XN1 XN2 XN2 DN}} {r VSS {XR/v}} {n VSS {XE2 XE8 XE4 XK2 XK4 XN3 XN5}}}
-  {- {p VIN {DL XP1 XP2 XP3 XP4 DL}} {p VIN {XE1 XE7 XE3 XK3 XK1 XP5b XP5a}}}
+  {- {n VSS {DN XN2 XN2 XN1 XN2 XN2 DN}} {r VSS {XR/v}} {n VSS {XE2 XE8 XE4 XE11 XK2 XK4}}}
+  {- {p VIN {DL XP1 XP2 XP3 XP4 DL}} {p VIN {XE1 XE7 XE3 XK3 XK1 XP5b XP5a}} {n VSS {XN3 XN5}}}
   {- {n VSS {XN4a XN4b XS3/v XE6 XS2/h XE9}} {p VIN {XS1 XE5 XE10}}}
-  {- {p VIN {XI1 XI3} top} {n VSS {XI2 XI4 XMSS} top} {r VSS {XRSS/v +XCSS/v}}}
+  {- {n VSS {XMSW XMBY XMSS} top} {r VSS {XRSS/v +XCSS/v}}}
   {- {n VSS {DS XMN2 XMN1 XMN1 XMN2 XMN2 XMN1 XMN1 XMN2 DS}}}
-  {v {p TAIL {~1.65 DI XMI2 XMI1 DI}} {p VIN {DL XMT XMT XMT XMT DL}}}
-  {- {p TAIL {DI XMI1 XMI2 DI}} {p VIN {DL XMT XMT XMT XMT DL}}}
+  {v {p TAIL {~1.65 DI XMI2 XMI1 DI}} {p VIN {DL XMT XMT XMT XMT DL}} {n VSS {XCD}}}
+  {- {p TAIL {DI XMI1 XMI2 DI}} {p VIN {DL XMT XMT XMT XMT DL}} {p VIN {XD1/v XD4 XD6/v XD8}} {n VSS {XD2/v XD5 XD7/v XD9 XD3/v}}}
   {- {n VSS {DS XMN1 XMN2 XMN2 XMN1 XMN1 XMN2 XMN2 XMN1 DS}}}
   {- {~ 22.26} {n VSS {DB XMB1 XMB2 XMB2/h XMB1/h DB} down} {p VIN {DL XMBL1 XMBL2 DL} down}}
-  {- {~ 19.9} {n VSS {DC XMC1 XMC2 XMC2 XMC1 XMC1/h XMC2/h XMC2/h XMC1/h DC}}}
+  {- {~ 19.9} {n VSS {DC XMC1 XMC2 XMC2 XMC1 XMC1/h XMC2/h XMC2/h XMC1/h DC}} {n VSS {XQN4 XQN4 XQN4}}}
   {- {p VIN {XMPC2 XMPC2 DM XMP1 XMP2 XMP2 XMP1 XMP2 XMP1 XMP1 XMP2 DM}}}
+  {- {p VIN {XI1 XQS XQP3 XQP4 XMR1 XMR2 XMX}} {n VSS {XI2 XQV/v XQ2 XMR3A XMR3B XMR3C XMR3D XMX2}}}
   {- {p VIN {XMP3 XMP4}} {n VSS {XMV1 XM2 XMF XMN4 XMN4 XMN4}} {r VSS {XRD1/h XRD2}}}
   {- {c - {XCM1 XCM2}}}
 }
 # ports; VIN and VSS trunks at the left edge, other trunks over a stub
-set ports {VIN VSS VREF VFB VOUT VG EN_BIAS EN_REG BIAS_OK}
+set ports {VIN VSS VREF VFB VOUT VG EN_BIAS EN_REG BYPASS BIAS_OK DIS}
 set edge {VIN VSS}
 # matched nets: adjacent equal tracks between VSS shields, adjacent trunks,
 # trunks placed block by block in this order
@@ -133,9 +162,10 @@ set blocks {{FL FR} {VFB VREF_SS} {SBL GL GR SBR}}
 # nets that run beside each other into every channel either reaches
 set follow {{VFB VREF_SS}}
 # runs: a port's track carried further right (um), shields beside it, pin
-# at its end. VFB's run stands for what VREF_SS's MIM plate adds to its
-# wiring in Magic's extraction (about 13 fF), so the pair's gates stay alike.
-set runs {VFB 55}
+# at its end. VFB's run stands for what VREF_SS's MIM plate and switches
+# add to its wiring in Magic's extraction (about 15 fF), so the pair's gates
+# stay alike.
+set runs {VFB 62.5}
 # track order from a channel's edge; unlisted nets inside
 set order {st ys yq VIN VSS TAIL PB NB PCB V1 FL FR SBL GL GR SBR}
 
@@ -199,6 +229,14 @@ proc captabs {s} {
   }
 }
 
+# narrow: under 0.45 um wide, or under 0.6 um at 0.13 um long, where the
+# gate's via comes within 0.21 um of the contacts' (M2.b)
+proc narrow {u} {
+  global U
+  lassign $U($u) kind w l
+  return [expr {$kind in {n p} && ($w < 0.45 || ($w < 0.6 && $l < 0.2))}]
+}
+
 # ---- generate a unit's cell once; note its box and terminals ----
 # terminals: {label x y net up|down}
 proc unitcell {u} {
@@ -209,8 +247,9 @@ proc unitcell {u} {
     n - p {
         set gen [list sg13_lv_[string map {n nmos p pmos} $kind] w $a l $b nf 1 \
                    topc 0 botc 1 viagate 100]
-        # under 0.45 um the full-length gate contact comes too near the ends
-        if {$a < 0.45} { lappend gen polycov 50 viagate 0 }
+        # narrow: a half-length gate contact (a full one comes too near a
+        # narrow device's ends), its via drawn further out
+        if {[narrow $u]} { lappend gen polycov 50 viagate 0 }
         set terms [list D $c up S $e up G $d down] }
     r { set gen [list rppd w 0.5 l $b nx $a snake 1 bar 0 guard 1]
         set terms [list R1 $c - R2 $d - B VSS down] }
@@ -683,7 +722,7 @@ for {set k 0} {$k < $nrow} {incr k} {
       set u [lindex $placed($k) $i 0]
       # contacts of a narrow device carry too little Metal1 (M1.d)
       # and its gate takes its via1 0.4 um further out
-      if {[lindex $U($u) 0] in {n p} && [lindex $U($u) 1] < 0.45} {
+      if {[narrow $u]} {
         if {$lab ne "G"} {
           rect m1 [expr {$x - 0.13}] [expr {min($ya, $ya + $sg * 0.5)}] [expr {$x + 0.13}] [expr {max($ya, $ya + $sg * 0.5)}]
         } else {
