@@ -259,6 +259,13 @@ The whole circuit at typical, then a first look at the four corners.
     now sits 10 um further left, which shortens VREF_SS's track in the channel above it and VFB's
     beside it, while the switch nets' tracks (VREF, RSE, SSR, DIS) make up what VREF_SS lost. Fix:
     VFB's run from 55 to 62.5 um; the pair within 0.1 % (layout/pairs.py).
+42. **Model bench's operating point not sane at tt, 5 mA, on the redrawn core.** The block deck's
+    bisection ends at a hold current of 59 uA, but the operating point solved once more at that
+    offset holds 0.545 mA, over the 10 % of the load that the deck accepts, so the bench gives no
+    figure at tt (``signoff sim signoff/crivreg.toml model --corner tt --samples 0``). On the
+    schematic it holds 26 uA; on the extracted core ss_cold, ss_hot and ff_hot pass, and moving
+    VFB's run by 0.5 um gives the same 0.545 mA. Not fixed here: it lies in the deck's search, not
+    in the layout.
 
 9. Open observations
 --------------------
