@@ -291,8 +291,32 @@ enables from sources (EN_BIAS at 1 us, EN_REG at 3 us, 0.5 mA) that saves VG, V1
     against 26 uA settled) decays over some 0.8 us. Fix: the BIAS minimum raised to 24 cycles in
     rtl/crivreg_seq.sv (limit 1.5 us); the wake-up is 1 us longer at 8 MHz.
 
-9. Open observations
---------------------
+9. Core redrawn for the release block
+-------------------------------------
+
+48. **Core area 30,736 um² against 30,000 um² (row core_area).** The soft start's delay chain and
+    switches, the release block and XE11 first went into the rows' spare width at the old width:
+    90.25 × 340.6 um. Cause: each new segment puts its nets on tracks in the channels on both its
+    sides (21.8 um more height), and the bottom row alone set the width. Fix: the NB diode and the
+    PCB sink (XN3, XN5) moved into the row above, beside their PMOS, so that the core is as wide as
+    stage 2's row (82.95 um); the release block in a row of its own under stage 2, XQN4's three
+    units beside the cascodes; 82.95 × 349.87 um, 29,022 um².
+49. **Metal2 space (M2.b) at the delay chain's 0.5u/0.13u NMOS XD7.** Its gate via came 0.19 um from
+    its contacts' pads. Fix: drawn as the narrow devices are, gate via 0.4 um further out.
+50. **VFB 5.3 % under VREF_SS in the extraction (31.7 against 33.5 fF).** Cause: the soft-start MIM
+    now sits 10 um further left, which shortens VREF_SS's track in the channel above it and VFB's
+    beside it, while the switch nets' tracks (VREF, RSE, SSR, DIS) make up what VREF_SS lost. Fix:
+    VFB's run from 55 to 62.5 um; the pair within 0.1 % (layout/pairs.py).
+51. **Model bench's operating point not sane at tt, 5 mA, on the redrawn core.** The block deck's
+    bisection ends at a hold current of 59 uA, but the operating point solved once more at that
+    offset holds 0.545 mA, over the 10 % of the load that the deck accepts, so the bench gives no
+    figure at tt (``signoff sim signoff/crivreg.toml model --corner tt --samples 0``). On the
+    schematic it holds 26 uA; on the extracted core ss_cold, ss_hot and ff_hot pass, and moving
+    VFB's run by 0.5 um gives the same 0.545 mA. Not fixed here: it lies in the deck's search, not
+    in the layout.
+
+10. Open observations
+---------------------
 
 No locked limit is missed by these.
 
