@@ -242,18 +242,33 @@ The whole circuit at typical, then a first look at the four corners.
     4.06 uA at ff_hot (1.32 V, 125 °C) to the deck's 10.97 uA, most of which is the pass device's
     leakage; it adds 0.023 uA at tt, 0.0016 uA at ss_cold and 0.12 uA at ss_hot. Not fixed here: the
     row misses by 0.02 uA (``signoff sim signoff/crivreg.toml pd --corner ff_hot --samples 0``).
+39. **Block deck's operating points by ngspice's transient fallback.** Near the point the search
+    seeks (its last sweep, its operating points, the twelve AC runs), most operating points of
+    model/blocks.sp failed gmin stepping, and 1 at tt, 4 at ss_cold, 8 at ss_hot and 9 at ff_hot
+    (schematic) failed source stepping too and came from the transient fallback. With the planted
+    boost fault it left the search at ss_cold on a point the sanity line refused (V1 0.77 V, the
+    held current the whole load). Cause: the held VOUT's source carries the blocks' own current,
+    near zero at the point sought, and ngspice tests a branch current's convergence relative to its
+    value; V1's 125 MOhm let that current move by some 50 nA from one iteration to the next
+    (0.5 mA, tt), far above 1e-4 of it. Nodesets from the found point did not help: the last sweep
+    at 5 mA still fell back at tt, and on an extracted core at ss_cold they led the search to a
+    point the sanity line refused. Fix: a standing current of 20 times the load through the hold,
+    taken off each DC reading; and Newton's limit for an operating point at 500 instead of 100,
+    since on the extracted core of eb96719 at ss_cold the last gmin step at the point sought took
+    150 to 200 iterations (source stepping then took over). Every operating point now converges in
+    the first gmin stepping at the four corners, on the schematic and on that extracted core, and
+    each AC run's point is the printed one (an operating-point plot of each AC run: the same V1, VG
+    and held current to six digits). The printed point's held current fell from up to 3.7 % of the
+    load to under 0.4 %; VG there moved by up to 2.8 mV, which moved the fitted stage-2 gain by up
+    to 0.08 dB, the model's PSRR at 100 kHz by up to 0.02 dB and the undershoot error by up to
+    1 point (3.2 to 2.1 % at ss_cold, extracted). model/run.py now stops when any of its ngspice
+    runs reached an operating point through the transient fallback.
 
 8. Open observations
 --------------------
 
 No locked limit is missed by these.
 
-- **Transient fallback in the model's block deck.** In the sign-off run of a770613 some AC runs of
-  model/blocks.sp (VOUT and VFB held) reached their operating point through ngspice's transient
-  fallback: 21 at tt, 28 at ss_cold, 2 at ff_hot, none at ss_hot. The operating point the deck
-  prints, from which the fit takes its values, is checked (bias running, VOUT near its target, held
-  current within 10 % of the load), and the fitted model follows the transistors within 0.088 dB at
-  100 kHz; the AC runs' own points are not checked one by one.
 - **Pass device gm at ff_hot.** 8.8 mS at 0.5 mA (row: at least 6 mS), under the architecture's own
   target of 9 mS at the hot corners; the loop's margins at ff_hot on the extracted core (PM 64.1°,
   GM 12.4 dB) meet the architecture's targets all the same.

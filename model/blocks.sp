@@ -15,6 +15,9 @@
 .include benches/fixture.spice
 
 .option method=gear reltol=1e-4
+* Newton's limit for an operating point, 100 by default: the last gmin
+* step at the point sought took up to 200 on an extracted core at ss_cold
+.option itl1=500
 
 * supply at the pin: through the grid's 0.5 Ohm, the pass current's drop
 * on VIN would close a loop of its own (VIN, stage 1, VG, pass device),
@@ -40,6 +43,11 @@ Vbase vbase 0 DC 0.85
 Voff vset vbase DC 0
 Ehold vhx 0 vset 0 1
 Vhold vout vhx DC 0 AC 0
+* standing current through the hold, 20 times the load, taken off each DC
+* reading: ngspice tests a branch current's convergence relative to its
+* value, and the blocks' own current is near zero at the point sought,
+* where operating points ran out of iterations into the transient fallback
+Istand 0 vout DC 10m
 Efb vfx 0 vset 0 {7 / 17}
 Vfb vfb vfx DC 0 AC 0
 
@@ -72,9 +80,12 @@ let k = 0
 foreach iref 5u 50u
   alter iref dc = $iref
   set load = lo
+  set istand = 10m
   if $iref = 50u
     set load = hi
+    set istand = 100m
   end
+  alter istand dc = $istand
   alter vfb acmag = 0
   alter vsup acmag = 0
   alter vhold acmag = 0
@@ -102,7 +113,7 @@ foreach iref 5u 50u
       let st = ($ob - $oa) / 100
       set st = "$&st"
       dc voff $oa $ob $st
-      let ih = i(vhold)
+      let ih = i(vhold) - $istand
       let vo = v(vset) - v(vbase)
       let n = length(ih)
       let k = 1
@@ -143,10 +154,10 @@ foreach iref 5u 50u
       let vhi = vmid + span
       alter voff dc = vlo
       op
-      let i_lo = i(vhold)
+      let i_lo = i(vhold) - $istand
       alter voff dc = vhi
       op
-      let i_hi = i(vhold)
+      let i_hi = i(vhold) - $istand
       let span = 4 * span
       let k = k + 1
     end
@@ -161,11 +172,11 @@ foreach iref 5u 50u
       let vmid = (vlo + vhi) / 2
       alter voff dc = vmid
       op
-      if abs(i(vhold)) lt ibest
+      if abs(i(vhold) - $istand) lt ibest
         let vbest = vmid
-        let ibest = abs(i(vhold))
+        let ibest = abs(i(vhold) - $istand)
       end
-      if i(vhold) gt 0
+      if (i(vhold) - $istand) gt 0
         let vlo = vmid
       else
         let vhi = vmid
@@ -177,7 +188,7 @@ foreach iref 5u 50u
     * bias started, output near its target, the hold's current within 10 %
     * of the load: solutions at one point, reached from different ones,
     * part by up to 5 % of the load at 0.5 mA
-    let resid = i(vhold)
+    let resid = i(vhold) - $istand
     let sane = (v(xcore.nb) gt 0.1) * ((v(vin) - v(xcore.pb)) gt 0.1) * (abs(v(vout) - 0.85) lt 0.085) * (abs(resid) lt 0.1 * i(vload))
     let op_i = i(vload)
     let op_v1 = v(xcore.v1)

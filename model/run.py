@@ -14,7 +14,8 @@
 #   model_bias_start_us, model_tau_ss_us, model_rdis_kohm, model_coff_pf  the enables' fit
 #   model_wake_err_us          |model - transistors|, EN_BIAS to VOUT within 1 %
 # An error figure is left out when its transistor deck gave no figure.
-# Exits non-zero when a simulation, the fit, the build or a measurement fails.
+# Exits non-zero when a simulation, the fit, the build or a measurement fails,
+# or when any ngspice run reached an operating point by its transient fallback.
 import os
 import re
 import subprocess
@@ -32,6 +33,7 @@ WAKE_SAMPLE_NS = 5.0
 STEP_BEFORE_US, STEP_AFTER_US = 5.0, 20.0   # the load record around the step's start
 STEP_PRE_US = 2.0               # VOUT before the step: its mean over this time
 SELF_TOL_DB = 0.5               # model run against its own equations
+FALLBACK = r"Transient op started"   # ngspice's note when Newton, gmin and source stepping all failed
 CELL_FILES = ("crivreg_core.spice", "crivreg_bias.spice", "crivreg_ss.spice", "crivreg_ea1.spice",
               "crivreg_ea2.spice", "crivreg_pass.spice")
 
@@ -93,6 +95,10 @@ def ngspice(work, name, text):
     if run.returncode != 0 or bad:
         why = bad.group(0).strip() if bad else f"exit {run.returncode}"
         fail(f"ngspice failed on {name}.sp: {why} (see {name}.log)")
+    fallbacks = len(re.findall(FALLBACK, log))
+    if fallbacks:
+        fail(f"{name}.sp reached {fallbacks} operating point(s) only by ngspice's transient fallback, "
+             f"which may leave a self-biased circuit at another point (see {name}.log)")
     note(f"{name}.sp ran in {time.time() - t0:.1f} s")
     return log
 

@@ -2,6 +2,8 @@
 # test_model.py - known-answer tests of the model bench
 # ==========================================================================
 # usage (from the project root): python3 tests/cases/model/test_model.py OUTDIR [--no-verilator]
+import contextlib
+import io
 import math
 import os
 import re
@@ -13,6 +15,7 @@ ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import fit          # noqa: E402
 import measure      # noqa: E402
+import run as bench  # noqa: E402
 
 OUT = os.path.abspath(sys.argv[1] if len(sys.argv) > 1 else "build/model_tests")
 results = []
@@ -402,6 +405,80 @@ def _():
         if why:
             return f"{spoil}: {why}"
     return ""
+
+
+# ---- ngspice logs: the transient fallback ----
+
+RUNS = ("blocks", "pass", "modes", "psrr", "load_step")   # the bench's ngspice runs
+CLEAN_LOG = """Circuit: * stub
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+No. of Data Rows : 1
+"""
+FALLBACK_LOG = CLEAN_LOG + """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+No. of Data Rows : 61
+"""
+
+
+def stub_ngspice(name, log):
+    """bench.ngspice on a stub that prints LOG and exits 0: (exit code or None, stderr, saved log)"""
+    work = os.path.join(OUT, "stub_runs")
+    stub = os.path.join(OUT, "stub_bin")
+    os.makedirs(work, exist_ok=True)
+    os.makedirs(stub, exist_ok=True)
+    write(os.path.join(stub, "log.txt"), log)
+    exe = write(os.path.join(stub, "ngspice"), f"#!/bin/sh\ncat '{os.path.join(stub, 'log.txt')}'\n")
+    os.chmod(exe, 0o755)
+    path = os.environ["PATH"]
+    os.environ["PATH"] = stub + os.pathsep + path
+    err, code = io.StringIO(), None
+    try:
+        with contextlib.redirect_stderr(err), contextlib.redirect_stdout(io.StringIO()):
+            bench.ngspice(work, name, "* stub deck\n.end\n")
+    except SystemExit as stop:
+        code = stop.code
+    finally:
+        os.environ["PATH"] = path
+    with open(os.path.join(work, f"{name}.log")) as fh:
+        return code, err.getvalue(), fh.read()
+
+
+@case("ngspice: a run's log with the transient fallback stops the bench, naming its log")
+def _():
+    for name in RUNS:
+        code, err, saved = stub_ngspice(name, FALLBACK_LOG)
+        if code != 1:
+            return f"{name}: exit {code}, 1 expected"
+        if "transient fallback" not in err or f"{name}.log" not in err or "1 operating point" not in err:
+            return f"{name}: message '{err.strip()}'"
+        if saved != FALLBACK_LOG:
+            return f"{name}: the log was not kept as ngspice printed it"
+    return ""
+
+
+@case("ngspice: a log with gmin and source stepping alone passes")
+def _():
+    log = CLEAN_LOG.replace("Dynamic gmin stepping completed", "Dynamic gmin stepping failed\n"
+                            "Note: Starting source stepping\nNote: Source stepping completed")
+    for name in RUNS:
+        code, err, _ = stub_ngspice(name, log)
+        if code is not None:
+            return f"{name}: exit {code}: {err.strip()}"
+    return ""
+
+
+@case("ngspice: fallbacks counted, three in one log")
+def _():
+    code, err, _ = stub_ngspice("blocks", FALLBACK_LOG + FALLBACK_LOG + FALLBACK_LOG)
+    return "" if code == 1 and "3 operating point" in err else f"exit {code}, message '{err.strip()}'"
 
 
 # ---- the model against its own equations, in Icarus and Verilator ----

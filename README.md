@@ -181,7 +181,9 @@ The bench `model` (model/run.py, `make model`) does, at the corner it runs at:
   device, load, divider and 100 pF return their current to the VOUT source; six AC runs (VFB, VIN,
   VOUT, a current into V1, a current into VG, and a current into V1 with VG held). The operating
   point is the held VOUT at which the blocks drive no current into it, found by DC sweeps and
-  operating points; no run closes the loop;
+  operating points; a standing current of 20 times the load through the hold, taken off each DC
+  reading, lets every operating point converge without ngspice's transient fallback; no run closes
+  the loop;
 - model/pass.sp: the pass device's gmL, gds, Cgs, Cgd and Cdb at 0.5 and 5 mA;
 - model/modes.sp: a wake-up (EN_BIAS at 1 us, EN_REG at 3 us) and power-down (both at 24 us) on
   transistors at 0.5 mA, for T_BIAS (BIAS_OK), TAU_SS (VREF_SS) and R_DIS (VOUT's decay), and an AC
@@ -194,6 +196,8 @@ The bench `model` (model/run.py, `make model`) does, at the corner it runs at:
   edge against benches/load_step.sp (the model driven by the load current the transistors drew),
   and the wake-up against model/modes.sp.
 
+The bench stops when any of its ngspice runs (blocks, pass, modes, psrr, load_step) reached an
+operating point through ngspice's transient fallback.
 It prints the fitted stage-2 gain, T_BIAS, TAU_SS, R_DIS and C_OFF, the model's own PSRR at 100 kHz,
 and psrr_100k_err_db, model_psrr_1m_err_db (both loads), model_undershoot_err_pct and
 model_wake_err_us for the rows model_psrr_100k (locked), model_psrr_1m, model_undershoot and
