@@ -312,8 +312,8 @@ enables from sources (EN_BIAS at 1 us, EN_REG at 3 us, 0.5 mA) that saves VG, V1
     offset holds 0.545 mA, over the 10 % of the load that the deck accepts, so the bench gives no
     figure at tt (``signoff sim signoff/crivreg.toml model --corner tt --samples 0``). On the
     schematic it holds 26 uA; on the extracted core ss_cold, ss_hot and ff_hot pass, and moving
-    VFB's run by 0.5 um gives the same 0.545 mA. Not fixed here: it lies in the deck's search, not
-    in the layout.
+    VFB's run by 0.5 um gives the same 0.545 mA. Cause: the deck's search, not the layout; fixed by
+    item 52, after which the bench runs at the four corners on this core.
 
 10. The model's block deck
 --------------------------

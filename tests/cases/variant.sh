@@ -15,7 +15,7 @@ while [ $# -gt 0 ] && [ "$1" != "--" ] && [ "${1#-}" = "$1" ]; do benches+=("$1"
 root=$(cd "$(dirname "$0")/../.." && pwd)
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
-cp -r "$root/spice" "$root/benches" "$root/signoff" "$root/model" "$work/"
+cp -r "$root/spice" "$root/benches" "$root/signoff" "$root/model" "$root/layout" "$work/"
 cd "$work"
 patch -p1 --quiet < "$patch_file"
 if [ $extracted = 1 ]; then
