@@ -235,7 +235,8 @@ The whole circuit at typical, then a first look at the four corners.
     the four corners; R_DIS 0.42 to 0.67 kOhm). The fault is now caught at tt, ss_cold and ss_hot.
     At ff_hot the faulty circuit's block fit itself gives the output node 1.7 pF (form error 27 %)
     and the fixed-step model then holds no settled sine, so no figure is printed there and signoff
-    counts the fault as not caught; it stays in signoff/pending.
+    counts the fault as not caught; it stood in signoff/pending until the block deck's repair
+    (item 52), after which the model's PSRR of the faulty circuit is 20.5 dB at ff_hot.
 38. **Power-down current 15.02 uA at ff_hot against 15 uA (row pd_current).** Cause: d_cosim
     carries no supply current, so the sequencer's 134 cells were in no figure. An operating point of
     the flow's netlist as the kit's transistors, every net in its state after power-down, adds

@@ -219,10 +219,10 @@ its plusargs are listed at the top of model/tb_crivreg.sv. tests/cases/model/run
 bench's known-answer tests (`make test`), among them a wake-up of each committed parameter set in
 Icarus and one run compared between Icarus and Verilator. The planted fault
 tests/cases/fault_model_boost_open.patch opens one stage-1 boost loop (XMC1's gate on PCB instead of
-GL, in the schematic and the layout script): the model's PSRR at 100 kHz falls to 21.8 dB at both
-loads at tt, 21.7 dB at ss_cold and 5.8 dB at ss_hot (extracted core) against 40 to 44 dB, and its
-own rows refuse it; at ff_hot the block fit of the faulty circuit gives no model that settles, so
-the fault stays in signoff/pending (design log, item 37).
+GL, in the schematic and the layout script): in design runs on a copy with the fault, extracted
+core, the model's PSRR at 100 kHz falls to 21.7, 21.6, 5.7 and 20.5 dB at tt, ss_cold, ss_hot and
+ff_hot (0.5 mA) against 41 to 46 dB, and its own rows refuse it at every corner (design log, items
+37 and 52).
 
 ## Sequencer
 
