@@ -344,7 +344,8 @@ ends, under a line `== BENCH: exit N after T s (K of 17)`. The benches without m
 first, one core each and JOBS of them at once; then function, dc, wake and sat, whose rows carry 30
 mismatch samples, each alone on all JOBS cores. SAMPLES=0 passes `--samples 0` to each `signoff
 sim`: the benches run their nominal sample and the mismatch rows (starts_seeded,
-vout_accuracy_mismatch, wake_time_seeded, bias_start_seeded, sat_margin_mismatch) are left out. make
+vout_accuracy_mismatch, wake_time_seeded, bias_start_seeded, bias_settle_seeded,
+sat_margin_mismatch) are left out. make
 stops non-zero when any bench misses a row or fails; its last line names the worst bench status
 (Error 1: a missed row or a failed run; Error 2: a configuration signoff cannot read, after which no
 further bench starts).
