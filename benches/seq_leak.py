@@ -6,9 +6,9 @@
 # figure and VIN from run.log, the model, option and temperature lines at the
 # top of run.sp (up to its first .include of a file other than the kit's
 # models), and the flow's netlist as the kit's cells with its state in OFF
-# from make cosim; one operating point in SIGNOFF_DIR/seq_leak. Exits
+# from make cosim, held as .ic; a 200 ns transient in SIGNOFF_DIR/seq_leak. Exits
 # non-zero, with no pd_current_ua, when anything is missing, off its rail,
-# or not an operating point.
+# or reached by ngspice's transient fallback.
 import os
 import re
 import shutil
@@ -104,20 +104,25 @@ def main():
     for node, level in INPUTS.items():
         if want[node][0] != level:
             fail(f"{STATE}: {node} is {want[node][0]} in the logic run, not its OFF level {level}")
-    # ---- operating point ----
+    # ---- state held, then released ----
     run = os.path.join(work, "seq_leak")
     os.makedirs(run, exist_ok=True)
     shutil.copyfile(os.path.join(kit, KIT_INIT), os.path.join(run, ".spiceinit"))
-    deck = ["* seq_leak.sp - sequencer's cells in OFF, operating point"] + lines + [
+    deck = ["* seq_leak.sp - sequencer's cells in OFF, held then released"] + lines + [
         f".include {os.path.join(kit, KIT_CELLS)}",
         f".param seq_vdd={vin!r}",
         f".include {os.path.abspath(CELLS)}",
         "Vdd VDD 0 {seq_vdd}",
         "Vss VSS 0 0"]
     deck += [f"V{n} {n} 0 " + ("{seq_vdd}" if level else "0") for n, level in INPUTS.items()]
-    deck += [".control", "set num_threads=1", "op",
-             "let seq_leak_a = -i(Vdd)", 'echo "seq_leak_a = $&seq_leak_a"']
-    deck += [f"print v({node})" for node in want]
+    # the transient's first point is the operating point with every node held
+    # at its .ic; released, the state holds, and the last point is read. At
+    # 200 ns the current is its DC value at 125 C (within 0.01 %); at 27 C
+    # the cells' inner nodes relax for tens of us more, some 3 %.
+    deck += [".control", "set num_threads=1", "tran 1n 200n", "let nlast = length(time) - 1",
+             "let seq_leak_a = -i(Vdd)[nlast]", 'echo "seq_leak_a = $&seq_leak_a"']
+    for node in want:
+        deck += [f"let vnode = v({node})[nlast]", f'echo "v({node.lower()}) = $&vnode"']
     deck += [".endc", ".end"]
     with open(os.path.join(run, "seq_leak.sp"), "w") as fh:
         fh.write("\n".join(deck) + "\n")
@@ -133,7 +138,7 @@ def main():
         fail(f"ngspice exited {proc.returncode} ({where})")
     if re.search(r"^\s*(Error|error)\b|Transient op started|[Tt]imestep too small|singular matrix"
                  r"|no convergence", out, flags=re.M | re.I):
-        fail(f"ngspice reported an error or left the operating point for a transient ({where})")
+        fail(f"ngspice reported an error or reached a point by its transient fallback ({where})")
     leak = one(rf"^seq_leak_a = ({NUM})\s*$", out, "seq_leak_a", where)
     # ---- every net on its rail ----
     off = []

@@ -340,6 +340,13 @@ enables from sources (EN_BIAS at 1 us, EN_REG at 3 us, 0.5 mA) that saves VG, V1
     to 0.08 dB, the model's PSRR at 100 kHz by up to 0.02 dB and the undershoot error by up to
     1 point (3.2 to 2.1 % at ss_cold, extracted). model/run.py now stops when any of its ngspice
     runs reached an operating point through the transient fallback.
+53. **The sequencer's leakage not measured at ff, 85 °C.** In the datasheet run's power-down sweep
+    the operating point of the flow's netlist as cells, its state given as nodesets, failed Newton's
+    method, and gmin stepping settled 39 nets on the other rail; the post script's rail check
+    refused it, and the bench gave no figure. Fix: the state given as initial conditions, which hold
+    every node during the transient's first operating point (one solution), then released for
+    200 ns: at 125 °C the current is then its DC value within 0.01 % (3.917 uA at ff_hot); at 27 °C
+    the cells' inner nodes go on relaxing for tens of us, some 3 % of a current of 0.02 uA.
 
 11. Open observations
 ---------------------

@@ -1,10 +1,10 @@
 # ==========================================================================
-# seq_spice.py - routed sequencer as kit cells, nodesets in OFF
+# seq_spice.py - routed sequencer as kit cells, its state in OFF
 # ==========================================================================
 # usage: python3 rtl/seq_spice.py NETLIST.v STATE.vcd CELLS.spice OUT.spice OUT.txt
 # STATE.vcd: the dump of benches/seq_off_state.sv (scope seq_off_state.dut).
 # OUT.spice: one line a cell instance between the sequencer's nets, VDD and
-# VSS, then a .nodeset for every net at 0 or {seq_vdd}, which the including
+# VSS, then a .ic for every net at 0 or {seq_vdd}, which the including
 # deck defines, and for the cells' inner nodes that follow from their pins.
 # OUT.txt: NODE VALUE KIND NAME, one line a net. Stops on anything it cannot
 # place: an unknown cell or pin, an unconnected pin, an X or Z, a net
@@ -348,13 +348,14 @@ def main(argv):
         fail(f"netlist: port {' '.join(missing)} reaches no cell")
     nodes = node_names(nets, ports)
     # netlist
-    sp = [f"* {out_sp.rsplit('/', 1)[-1]} - {module} as the kit's cells, nodesets in OFF",
+    sp = [f"* {out_sp.rsplit('/', 1)[-1]} - {module} as the kit's cells, its state in OFF as .ic",
           f"* written by rtl/seq_spice.py from {vpath} and {vcdpath}: {len(lines)} cells, {len(nets)} nets;",
           "* supplies VDD and VSS; the including deck defines .param seq_vdd",
           "* ports: " + " ".join(f"{nodes[p]} ({ports[p]})" for p in sorted(ports))]
     level = {0: "0", 1: "{seq_vdd}"}
-    # With the nets' nodesets alone Newton fails, and gmin stepping then
-    # settles the flops that hold 1 at 0: their inner nodes are set as well.
+    # Held by .ic, every node's level is given, so the transient's first
+    # operating point has one solution; as nodesets, gmin stepping settled
+    # the flops that hold 1 at 0 (ff, 85 C): inner nodes are set as well.
     inner = []
     for inst, cell, pins, conns in lines:
         x = "X" + re.sub(r"[^A-Za-z0-9_]", "_", inst)
@@ -362,9 +363,9 @@ def main(argv):
         known = {p: int(state[conns[p]]) for p in pins}
         known.update(VDD=1, VSS=0)
         for node, v in sorted(inner_state(pins + list(SUPPLIES), cells[cell][1], known).items()):
-            inner.append(f".nodeset v({x}.{node})={level[v]}")
+            inner.append(f".ic v({x}.{node})={level[v]}")
     for n in sorted(nets, key=lambda n: nodes[n]):
-        sp.append(f".nodeset v({nodes[n]})={level[int(state[n])]}")
+        sp.append(f".ic v({nodes[n]})={level[int(state[n])]}")
     sp.append("* inner nodes of the cells, from their transistors at switch level")
     sp += inner
     txt = [f"{nodes[n]} {state[n]} {ports.get(n, 'net')} {n}" for n in sorted(nets, key=lambda n: nodes[n])]

@@ -94,10 +94,10 @@ def pin_order():
     with open(sp) as fh:
         text = fh.read()
     # the flop holds 1: its slave node and output inverter's input
-    check("nodeset_net", ".nodeset v(u1_q)={seq_vdd}" in text and ".nodeset v(u2_y)=0" in text,
-          "no .nodeset of u1_q at {seq_vdd} or u2_y at 0")
-    check("nodeset_inner_flop", ".nodeset v(Xu1.net5)={seq_vdd}" in text and ".nodeset v(Xu1.net1)=0" in text,
-          "no inner nodesets net5 = 1, net1 = 0 in the flop holding 1")
+    check("ic_net", ".ic v(u1_q)={seq_vdd}" in text and ".ic v(u2_y)=0" in text,
+          "no .ic of u1_q at {seq_vdd} or u2_y at 0")
+    check("ic_inner_flop", ".ic v(Xu1.net5)={seq_vdd}" in text and ".ic v(Xu1.net1)=0" in text,
+          "no inner .ic net5 = 1, net1 = 0 in the flop holding 1")
     with open(txt) as fh:
         rows = [ln.split() for ln in fh]
     check("state_list", len(rows) == len(nets) and ["u1_q", "1", "net", "u1_q"] in rows
@@ -125,7 +125,7 @@ def fill_and_case():
     y, a_n, b = lines.get("Xu3", ["", "", ""])[:3]
     check("case_apart", y.lower() != b.lower() and lines.get("Xu5", [""])[0] == b,
           f"Y on {y}, B on {b}: one node to SPICE")
-    check("escaped_name", a_n == "a_n_0_" and ".nodeset v(a_n_0_)={seq_vdd}" in body, f"A_N on {a_n}")
+    check("escaped_name", a_n == "a_n_0_" and ".ic v(a_n_0_)={seq_vdd}" in body, f"A_N on {a_n}")
 
 
 def refusals():

@@ -275,11 +275,11 @@ these runs with "Schematic of sg13g2_buf_2": the kit's SPICE netlist of its buff
 
 d_cosim carries no supply current, so `make cosim` also runs the flow's netlist through the pd bench's
 power-down in Icarus (benches/seq_off_state.sv) and writes it as the kit's SPICE cells with every net's
-state in OFF as nodesets (rtl/seq_spice.py, build/seq/crivreg_seq_off.spice); the pd bench's post script
-benches/seq_leak.py solves one operating point of it at the run's models, temperature and VIN, checks
-every net on its rail, and prints seq_leak_ua and pd_current_ua, the deck's pd_analog_ua plus it. The
-sequencer leaks 0.023 uA at tt and 4.06 uA at ff_hot, which takes pd_current there to 15.02 uA, over its
-15 uA (design log, item 38).
+and every cell's inner node's state in OFF as initial conditions (rtl/seq_spice.py,
+build/seq/crivreg_seq_off.spice); the pd bench's post script benches/seq_leak.py solves its first point
+with every node held there, at the run's models, temperature and VIN, releases it for 200 ns, checks
+every net on its rail, and prints seq_leak_ua and pd_current_ua, the deck's pd_analog_ua plus it
+(design log, items 38 and 53).
 
 ## Set-up
 
