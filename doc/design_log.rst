@@ -316,8 +316,8 @@ enables from sources (EN_BIAS at 1 us, EN_REG at 3 us, 0.5 mA) that saves VG, V1
     VFB's run by 0.5 um gives the same 0.545 mA. Cause: the deck's search, not the layout; fixed by
     item 52, after which the bench runs at the four corners on this core.
 
-10. The model's block deck
---------------------------
+10. Bench repairs
+-----------------
 
 52. **Block deck's operating points by ngspice's transient fallback.** Near the point the search
     seeks (its last sweep, its operating points, the twelve AC runs), most operating points of
