@@ -54,95 +54,98 @@ VOUT is within 1 % at 12 MHz, and later at slower clocks.
 ## Results
 
 Every locked row and the project's own rows, worst over the four locked corners (tt, ss_cold, ss_hot,
-ff_hot), from runs on clean clones, 2026-12-25, with the drawn core extracted by Magic (capacitance
-only), crivreg_pass (pass device, divider, Cff, VG clamp, discharge) and the kit's sg13g2_buf_2 from
-their schematics, and the sequencer in d_cosim as the flow's routed netlist:
+ff_hot), from runs on a clean clone of b49931f, 2026-12-25, with the drawn core extracted by Magic
+(capacitance only), crivreg_pass (pass device, divider, Cff, VG clamp, discharge) and the kit's
+sg13g2_buf_2 from their schematics, and the sequencer in d_cosim as the flow's routed netlist:
 
-- `make datasheet` of e411654: every row bench at the four corners (run R1), the logic's command
-  benches once (R5), the devices' rows on the schematic (R2) and the drawn core's own configuration
-  (R3);
+- `make datasheet`: every row bench at the four corners (run R1), the power-down sweep over
+  temperature (R4), the logic's command benches once (R5), the devices' rows on the schematic (R2)
+  and the drawn core's own configuration (R3);
 - mismatch rows: `signoff sim signoff/crivreg.toml function wake dc` and `signoff sim
-  signoff/crivreg_schematic.toml sat` of 1b0c6d4, 30 fixed-seed samples a corner where the row asks
-  for them; the circuits and these benches are the same at e411654 (later commits changed the model's
-  discharge fit and documents).
+  signoff/crivreg_schematic.toml sat` on the same clone, 30 fixed-seed samples a corner where the
+  row asks for them.
 
 The sign-off run of each configuration (`.ci/run`, `make test`) judges the same rows, mismatch
-samples included; CI passes when each ends SIGNOFF PASS, or SIGNOFF OPEN on pending rows alone. The rows that probe devices run on the
-schematic alone in signoff/crivreg_schematic.toml, since the extraction renumbers devices and leaves
-the DC point as drawn. This issue's commits were not run with every cell from its schematic; the
-schematic figures of ee2483f, before the sequencer, are in that commit's README.
+samples included; CI passes when each ends SIGNOFF PASS, or SIGNOFF OPEN on pending rows alone. The
+rows that probe devices run on the schematic alone in signoff/crivreg_schematic.toml, since the
+extraction renumbers devices and leaves the DC point as drawn. signoff labels every row of
+signoff/crivreg.toml "met on the schematic" while crivreg_pass is schematic, though the core is
+extracted.
 
 | row | limit | figure |
 |---|---|---|
-| regulates_tt: \|VOUT − 0.85 V\| after power-up, 0.5 and 5 mA, tt | ≤ 30 mV | 2.09 mV |
-| regulates: the same at every corner | ≤ 30 mV | 2.84 mV (ss_cold) |
-| starts: from a 10 us VIN ramp, RST_N from VIN ≥ 1.1 V | ≤ 50 us | 23.5 us (ss_cold) |
+| regulates_tt: \|VOUT − 0.85 V\| after power-up, 0.5 and 5 mA, tt | ≤ 30 mV | 2.07 mV |
+| regulates: the same at every corner | ≤ 30 mV | 2.83 mV (ss_cold) |
+| starts: from a 10 us VIN ramp, RST_N from VIN ≥ 1.1 V | ≤ 50 us | 24.6 us (ss_cold) |
 | psrr_dc_5ma | ≥ 50 dB | 57.4 dB (ss_hot) |
-| psrr_100k_0p5ma (stretch 30 dB) | ≥ 25 dB | 40.3 dB (ss_hot) |
-| psrr_100k_5ma (stretch 30 dB) | ≥ 25 dB | 39.7 dB (ss_hot) |
-| phase_margin, 0.5 to 5 mA | ≥ 45° | 66.5° (ff_hot) |
-| gain_margin, 0.5 to 5 mA | ≥ 10 dB | 13.8 dB (ff_hot) |
-| undershoot, 0.5 → 5 mA in 2 us | ≤ 200 mV | 9.31 mV (ss_hot) |
+| psrr_100k_0p5ma (stretch 30 dB) | ≥ 25 dB | 42.1 dB (ss_cold) |
+| psrr_100k_5ma (stretch 30 dB) | ≥ 25 dB | 41.4 dB (ss_cold) |
+| phase_margin, 0.5 to 5 mA | ≥ 45° | 65.3° (ff_hot) |
+| gain_margin, 0.5 to 5 mA | ≥ 10 dB | 12.4 dB (ff_hot) |
+| undershoot, 0.5 → 5 mA in 2 us | ≤ 200 mV | 12.5 mV (ss_hot) |
 | recovery to within 1 % | ≤ 5 us | 0 us |
-| vout_accuracy, VIN 1.15 to 1.32 V, 0.5 to 5 mA | ≤ 30 mV | 2.75 mV (ss_cold) |
-| vout_accuracy_mismatch, 30 samples a corner | ≤ 30 mV | 8.61 mV (ss_cold, sample 29) |
-| ground_current at 0.5 mA, tt (stretch 60 uA), with the sequencer's buffers | ≤ 100 uA | 39.3 uA |
-| pass_gm at 0.5 mA (pass device schematic) | ≥ 6 mS | 8.80 mS (ff_hot) |
-| model_psrr_100k: model against transistors, 0.5 and 5 mA | ≤ 3 dB | 0.088 dB (ff_hot) |
-| output_noise, 10 Hz to 10 MHz (gates nothing) | none | 423.5 uVrms (ff_hot) |
-| own: starts_seeded, 30 samples at ss_cold and ff_hot | ≤ 50 us | 23.6 us (ss_cold, sample 26) |
-| own: starts_fast_ramp, 100 ns ramp | ≤ 50 us | 14.1 us (ss_cold) |
-| own: boost_phase_margin, 0.5 and 5 mA | ≥ 45° | 83.4° (ss_hot) |
-| own: model_psrr_100k_0p5ma, the model's own PSRR | ≥ 25 dB | 40.2 dB (ss_hot) |
-| own: model_psrr_100k_5ma, the same at 5 mA | ≥ 25 dB | 39.7 dB (ss_hot) |
-| own: model_psrr_1m, model against transistors at 1 MHz, both loads | ≤ 3 dB | 0.31 dB (ss_cold) |
-| own: model_undershoot, model against transistors, 2 us load step | ≤ 25 % | 3.15 % (ss_cold) |
-| own: model_wake, model against transistors, EN_BIAS to VOUT within 1 % | ≤ 0.5 us | 0.038 us (ss_cold) |
-| own: powerup_peak, 10 us VIN ramp | ≤ 892.5 mV | 852.7 mV (ss_cold) |
-| own: psrr_min_1_20mhz (stretch) | ≥ 0 dB | -1.25 dB (ff_hot) |
-| own: pd_current_tt, VIN current in power-down | ≤ 1 uA | 0.054 uA |
-| own: pd_current, every corner | ≤ 15 uA | 11.0 uA (ff_hot) |
-| own: pd_vout, 20 us after power-down, no load | ≤ 50 mV | 3.36 mV (ff_hot) |
-| own: wake_time, EN to VOUT within 1 %, 8 MHz | ≤ 20 us | 14.3 us (ss_cold) |
-| own: wake_time_seeded, 30 samples at ss_cold and ff_hot | ≤ 20 us | 14.3 us (ss_cold, sample 3) |
+| vout_accuracy, VIN 1.15 to 1.32 V, 0.5 to 5 mA | ≤ 30 mV | 2.74 mV (ss_cold) |
+| vout_accuracy_mismatch, 30 samples a corner | ≤ 30 mV | 6.82 mV (ss_cold, sample 20) |
+| ground_current at 0.5 mA, tt (stretch 60 uA), with the sequencer's buffers | ≤ 100 uA | 39.6 uA |
+| pass_gm at 0.5 mA (pass device schematic, L 0.18 um) | ≥ 6 mS | 8.50 mS (ff_hot) |
+| model_psrr_100k: model against transistors, 0.5 and 5 mA | ≤ 3 dB | 0.31 dB (ff_hot) |
+| output_noise, 10 Hz to 10 MHz (gates nothing) | none | 403.7 uVrms (ff_hot) |
+| own: starts_seeded, 30 samples at ss_cold and ff_hot | ≤ 50 us | 24.6 us (ss_cold, sample 13) |
+| own: starts_fast_ramp, 100 ns ramp | ≤ 50 us | 15.1 us (ss_cold) |
+| own: boost_phase_margin, 0.5 and 5 mA | ≥ 45° | 83.9° (ss_hot) |
+| own: model_psrr_100k_0p5ma, the model's own PSRR | ≥ 25 dB | 41.9 dB (ss_cold) |
+| own: model_psrr_100k_5ma, the same at 5 mA | ≥ 25 dB | 41.2 dB (ss_cold) |
+| own: model_psrr_1m, model against transistors at 1 MHz, both loads | ≤ 3 dB | 0.22 dB (ss_cold) |
+| own: model_undershoot, model against transistors, 2 us load step | ≤ 25 % | 3.72 % (ss_cold) |
+| own: model_wake, model against transistors, EN_BIAS to VOUT within 1 % | ≤ 0.5 us | 0.087 us (ss_cold) |
+| own: powerup_peak, 10 us VIN ramp | ≤ 892.5 mV | 853.0 mV (ss_cold) |
+| own: psrr_min_1_20mhz (stretch) | ≥ 0 dB | −1.62 dB (ff_hot) |
+| own: pd_current_tt, VIN current in power-down, the sequencer's leakage included | ≤ 1 uA | 0.069 uA |
+| own: pd_current, every corner | ≤ 15 uA | 8.76 uA (ff_hot) |
+| own: pd_vref_current, the VREF pin's current in power-down | ≤ 0.1 uA | 0.018 uA (ff_hot) |
+| own: pd_vout, 20 us after power-down, no load | ≤ 50 mV | 0.36 mV (ff_hot) |
+| own: wake_time, EN to VOUT within 1 %, 8 MHz | ≤ 20 us | 15.6 us (ss_cold) |
+| own: wake_time_seeded, 30 samples at ss_cold and ff_hot | ≤ 20 us | 15.6 us (ss_cold, sample 13) |
 | own: bias_start, EN_BIAS to BIAS_OK | ≤ 4 us | 0.070 us (ss_hot) |
 | own: bias_start_seeded, 30 samples at ss_cold | ≤ 4 us | 0.060 us (ss_cold, sample 1) |
-| own: wake_peak | ≤ 892.5 mV | 852.7 mV (ss_cold) |
-| own: wake_vref_dip, VREF pin through 10 kΩ | ≤ 10 mV | 4.41 mV (ff_hot) |
-| own: ready_margin, READY after VOUT within 1 %, 12 MHz | ≥ 2 us | 4.54 us (ss_cold) |
+| own: bias_settle, EN_BIAS to the bias current within 5 % | ≤ 1.5 us | 0.98 us (ss_cold) |
+| own: bias_settle_seeded, 30 samples at ss_cold | ≤ 1.5 us | 1.02 us (ss_cold, sample 8) |
+| own: bias_vout, VOUT in BIAS | ≤ 10 mV | 7.36 mV (ff_hot) |
+| own: wake_peak | ≤ 892.5 mV | 853.3 mV (ss_cold) |
+| own: wake_monotonic, VOUT's largest fall below its running peak from EN_REG on | ≤ 2 mV | 1.06 mV (ff_hot) |
+| own: wake_vref_dip, VREF pin through 10 kΩ | ≤ 10 mV | 6.82 mV (tt) |
+| own: ready_margin, READY after VOUT within 1 %, 12 MHz | ≥ 2 us | 4.04 us (ss_cold) |
 | own: en_pulse_ignored, a 1-cycle EN pulse changes nothing | ≥ 1 | 1 at every corner |
-| own: abort_peak, EN low 10 cycles in RAMP | ≤ 892.5 mV | 852.6 mV (ss_cold) |
-| own: clk_stop_hold, VOUT with CLK held 10 us in ON | ≤ 1 % | 0.026 % (ss_cold) |
-| own: rst_power_down, VOUT 20 us after RST_N low in ON | ≤ 50 mV | 3.36 mV (ff_hot) |
+| own: abort_peak, EN low 10 cycles in RAMP | ≤ 892.5 mV | 853.0 mV (ss_cold) |
+| own: restart_monotonic, the wake-up after that abort | ≤ 2 mV | 1.04 mV (ff_hot) |
+| own: restart_bias_vout, VOUT in its BIAS | ≤ 10 mV | 7.36 mV (ff_hot) |
+| own: clk_stop_hold, VOUT with CLK held 10 us in ON | ≤ 1 % | 8.4e-6 % (ss_cold) |
+| own: rst_power_down, VOUT 20 us after RST_N low in ON | ≤ 50 mV | 0.36 mV (ff_hot) |
 | own: seq_violations, routed sequencer's DRC count | 0 | 0 |
 | own: seq_setup_slow, 12 MHz, 5 % derate | ≥ 0 ns | 19.6 ns |
 | own: seq_setup_fast | ≥ 0 ns | 19.9 ns |
-| own: seq_hold_slow | ≥ 0 ns | 0.43 ns |
-| own: seq_hold_fast | ≥ 0 ns | 0.12 ns |
+| own: seq_hold_slow | ≥ 0 ns | 0.42 ns |
+| own: seq_hold_fast | ≥ 0 ns | 0.11 ns |
 | own: logic_current, typical, 10 MHz, ON | ≤ 5 uA | 3.45 uA |
 | own: seq_failures, sequencer bench | 0 | 0 |
 | own: reset_unknown, X or Z outputs after reset | 0 | 0 |
-| own: stage1_gain, crivreg_core.toml | ≥ 60 dB | 72.7 dB (ss_hot) |
-| own: core_area, crivreg_core.toml | ≤ 30,000 um² | 28,776 um² (drawn) |
+| own: stage1_gain, crivreg_core.toml | ≥ 60 dB | 72.5 dB (ss_hot) |
+| own: core_area, crivreg_core.toml | ≤ 30,000 um² | 29,022 um² (drawn) |
 | own: sat_margin, stages 1 and 2 and the pass device (schematic) | ≥ 25 mV | 41.3 mV (ff_hot) |
-| own: sat_margin_mismatch, 30 samples a corner (schematic) | ≥ 25 mV | 32.2 mV (ss_hot, sample 6) |
+| own: sat_margin_mismatch, 30 samples a corner (schematic) | ≥ 25 mV | 28.6 mV (ss_hot, sample 6) |
 | own: startup_off, start-up branch once running (schematic) | ≤ 1 % | 0.036 % (ff_hot) |
 
 The drawn core passes the kit's KLayout DRC deck, Magic's DRC (zero errors) and LVS in netgen
-(`make layout`; signoff/crivreg_core.toml ends SIGNOFF PASS); the own rule script finds no LU.b or
-wide-metal spacing violation on it. Its matched pairs (VFB and VREF_SS, GL and GR, FL and FR, SBL and
-SBR) lie within 2 % of each other in wiring capacitance (layout/pairs.py on the extraction of the same
-run). In the sign-off run of a770613 signoff/crivreg.toml ends SIGNOFF OPEN: every row is met and the
-divider and logic faults are caught, but the planted model fault is not caught at ff_hot (its pending
-row). No deck's run needed ngspice's transient fallback; the model's open-loop block deck reached the
-operating points of some of its AC runs through it (at tt, ss_cold and ff_hot), after the point it
-prints had passed its check (bias running, VOUT near its target, held current within 10 % of the
-load). What is not met or not built stands in signoff/pending,
-which CI prints. `make crossings` records the same benches at five crossings of the corners
-(doc/crossings.rst, generated from a clean clone of 0939dc7): every judged figure passes but the
-stretch row psrr_min_1_20mhz. doc/design_review.rst gives the run behind each review finding;
-doc/design_log.rst, each design failure met and its fix. doc/crivreg_core_layout.png is the drawn
-core, generated by layout/png.py (`make layout-png`).
+(`make layout`; signoff/crivreg_core.toml ends SIGNOFF PASS in run R3); the own rule script finds no
+LU.b or wide-metal spacing violation on it. Its matched pairs (VFB and VREF_SS, GL and GR, FL and FR,
+SBL and SBR) lie within 2 % of each other in wiring capacitance (layout/pairs.py on the extraction of
+run R3). No bench of these runs needed ngspice's transient fallback, and the model bench stops if one
+does. What is not met or not built stands in signoff/pending, which CI prints. `make crossings`
+records the benches at five crossings of the corners (doc/crossings.rst, generated from a clean clone
+of 0939dc7, before this circuit's power-down repairs): every judged figure passed but the stretch row
+psrr_min_1_20mhz. doc/design_review.rst gives the run behind each review finding; doc/design_log.rst,
+each design failure met and its fix. doc/crivreg_core_layout.png is the drawn core, generated by
+layout/png.py (`make layout-png`).
 
 ## Records and output capacitance
 
@@ -204,12 +207,12 @@ operating point through ngspice's transient fallback.
 It prints the fitted stage-2 gain, T_BIAS, TAU_SS, R_DIS and C_OFF, the model's own PSRR at 100 kHz,
 and psrr_100k_err_db, model_psrr_1m_err_db (both loads), model_undershoot_err_pct and
 model_wake_err_us for the rows model_psrr_100k (locked), model_psrr_1m, model_undershoot and
-model_wake. In the datasheet run of e411654 (four corners, extracted core, crivreg_pass schematic)
-the model followed the transistors within 0.088 dB at 100 kHz and 0.31 dB at 1 MHz, the undershoot
-within 3.2 % and the wake-up within 0.038 us. `make model-params` writes each corner's fit to
-model/params/CORNER/crivreg_params.svh (committed from a clean clone of 759cd28, each file naming
+model_wake. In the datasheet run of b49931f (four corners, extracted core, crivreg_pass schematic)
+the model followed the transistors within 0.31 dB at 100 kHz and 0.22 dB at 1 MHz, the undershoot
+within 3.7 % and the wake-up within 0.087 us. `make model-params` writes each corner's fit to
+model/params/CORNER/crivreg_params.svh (committed from a clean clone of b1ddf5d, each file naming
 it), so that the model runs without the kit: build with -Imodel/params/CORNER. In `make review-runs`
-(a clean clone of 4d43404), stage 2 loaded by 0.75 MOhm more
+(a clean clone of 4d43404, before the power-down repairs), stage 2 loaded by 0.75 MOhm more
 (tests/cases/dr14_stage2_half_gain.patch, tt, schematic) refits its gain from 25.5 to 19.1 dB, and
 the model still follows the transistors' PSRR as it falls by 1.3 dB at 100 kHz.
 
