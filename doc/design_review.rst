@@ -37,6 +37,21 @@ The runs named in the tables below, with the netlist each simulates:
      - ``make crossings`` on a clean clone of 0939dc7, figures in the crivreg corner crossings
        document
      - core extracted; istart and sat on the schematic
+   * - repair datasheet run
+     - ``make datasheet`` on a clean clone of b49931f, 2026-12-25: every row bench at the four
+       corners (R1), the power-down sweep over temperature (R4), the logic's command benches (R5)
+     - core extracted (redrawn with the release block); crivreg_pass and sg13g2_buf_2 schematic;
+       the sequencer as the flow's routed netlist in d_cosim, and as cells for its leakage
+   * - repair mismatch run
+     - ``signoff sim signoff/crivreg.toml function wake dc`` and ``signoff sim
+       signoff/crivreg_schematic.toml sat``, 30 fixed-seed samples a corner where the row asks,
+       on the same clean clone of b49931f
+     - as the repair datasheet run; sat on the schematic
+   * - repair variants
+     - the four variants of ``make review-runs`` that this review added (tests/cases/dr30_*.patch,
+       tests/cases/dr31_no_release.patch), run by tests/cases/variant.sh on the same clean clone
+       of b49931f
+     - dr30_no_bypass on the extracted core; the others on the schematic
    * - design runs
      - one-off runs while sizing, named in the crivreg design log
      - schematic
@@ -471,3 +486,169 @@ power-down state is built, its analog half and its sequencer; the current limit 
      - every row of those benches met, with no "timestep too small" and no transient fallback; a
        clocked stretch costs about 0.45 s of CPU a simulated us on the schematic and 0.75 s extracted
        (design runs), against 30 to 45 s for the sequencer as transistors; logic_current 3.45 uA
+
+9. Review of power-down, wake-up and the sequencer
+--------------------------------------------------
+
+Each finding of the review of power-down, wake-up and the sequencer as landed (crivreg design
+review, third table). This issue repairs the analog half and the power-down current; the
+sequencer's own findings stay open in signoff/pending (seq_repairs):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 8 24 18 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - result
+   * - DR28
+     - the power-down current leaves out the sequencer; the macro near or over 15 uA at ff_hot
+     - high
+     - the pd bench's post script adds the leakage of the flow's netlist as the kit's cells, its
+       state in OFF from a gate-level run, at the run's corner (design log, items 38 and 53); the
+       pass device at L 0.18 um (item 39)
+     - pd bench, every corner, and over −40 to 125 °C (rows pd_current_tt, pd_current); repair
+       datasheet run
+     - pd_current 0.069 uA at tt (the sequencer's cells 0.022 uA) and 8.76 uA at ff_hot (analog
+       4.84 uA, the cells 3.92 uA), at most 8.76 uA over −40 to 125 °C at any corner (repair
+       datasheet run, extracted core); before: 10.97 uA plus the cells' 4.06 uA, 15.02 uA at
+       ff_hot (design log, item 38)
+   * - DR29
+     - power-down current met only with the clock stopped
+     - medium
+     - open: the sequencer's clock gate is not yet repaired
+     - none yet
+     - open; signoff/pending (seq_repairs)
+   * - DR30
+     - the soft start's 830 kΩ stays in series with the reference in regulation
+     - medium
+     - a 4/0.13 um NMOS bypass (0.27 to 0.56 kΩ) from VREF to VREF_SS, closed in ON by BYPASS,
+       READY's state through its own sg13g2_buf_2 in the macro
+     - noise and psrr benches with the bypass (repair datasheet run) and with it held open
+       (tests/cases/dr30_no_bypass.patch, extracted); the noise shares of the resistor and the
+       switch (tests/cases/dr30_noise_shares*.patch, schematic); repair variants
+     - PSRR at 100 kHz with the bypass 41.4 to 46.0 dB, the least at ss_cold, 5 mA (41.38 dB);
+       held open 39.8 to 43.9 dB, the least at ss_hot, 5 mA (39.76 dB), extracted; noise 312, 257,
+       400 and 404 uVrms at tt, ss_cold, ss_hot and ff_hot with the bypass, 325, 269, 416 and
+       418 uVrms without (extracted); the resistor's share 0.17 to 0.33 uVrms with it, 80 to
+       117 uVrms without, the switch's own 7.7 to 12.6 uVrms (schematic)
+   * - DR31
+     - the loop winds up in the first half microsecond of RAMP
+     - medium
+     - the release block (crivreg_rel): V1 preset in BIAS to the level at which stage 2 holds VG
+       still, and from EN_REG a VG ceiling where the pass device carries 25 to 71 uA; the soft start
+       and the discharge held for 80 to 170 ns after EN_REG (design log, items 40 to 45)
+     - wake bench (row wake_monotonic) and the restart after an abort in the modes bench (row
+       restart_monotonic), every corner; the same without the release block
+       (tests/cases/dr31_no_release.patch, schematic)
+     - wake_monotonic 0.57 to 1.06 mV, restart_monotonic 0.57 to 1.04 mV, the largest at ff_hot,
+       where the bypass's closing in ON sets it (repair datasheet run); at most 1.09 mV in the 60
+       seeded wake-ups at ss_cold and ff_hot (repair mismatch run); without the release block
+       8.3 and 4.6 mV at tt and ss_cold (restart 9.9 and 8.2 mV), so the row fails there
+   * - DR32
+     - BIAS_OK says some bias current flows, not that the bias has settled
+     - low
+     - BIAS_OK keeps its meaning; the BIAS minimum raised from 16 to 24 cycles, 2 us at 12 MHz
+       (design log, item 47)
+     - wake bench: rows bias_settle (every corner) and bias_settle_seeded (30 samples at ss_cold),
+       at most 1.5 us
+     - bias_settle 0.31 to 0.98 us (ss_cold), bias_settle_seeded at most 1.02 us in 30 samples
+       (ss_cold, sample 8), against 1.5 us (repair datasheet and mismatch runs)
+   * - DR33
+     - power-down leaves two paths on
+     - low
+     - the beta multiplier's ng clamped to VSS through ENA (XE11); the VREF path opened at the
+       VREF_SS end of the soft-start resistor (XMSW) until the ramp starts
+     - pd bench, every corner: VIN current and the VREF pin's current (row pd_vref_current, at
+       most 0.1 uA)
+     - the VREF pin's current in power-down at most 0.018 uA (ff_hot); the ng clamp holds ng at
+       1.3 mV, but the core NMOS still leak 0.55 uA at ff_hot through XE3, which leaves PB 16 mV
+       below VIN: subthreshold leakage at VGS near 0 with VIN across them, not their loop (design
+       log, item 39); counted in pd_current
+   * - DR34
+     - the flow bench prints passing timing with no clock or with an unconstrained input
+     - high
+     - open: the flow script's checks are not yet added
+     - none yet
+     - open; signoff/pending (seq_repairs)
+   * - DR35
+     - the sequencer's bench cannot see two slips a designer could make
+     - medium
+     - open
+     - none yet
+     - open; signoff/pending (seq_repairs)
+   * - DR36
+     - the clock gate is a hand-made latch and AND, glitch-free only through a hold buffer
+     - medium
+     - open
+     - none yet
+     - open; signoff/pending (seq_repairs)
+   * - DR37
+     - the sequencer waits forever for BIAS_OK, and ignores its loss
+     - low
+     - open
+     - none yet
+     - open; signoff/pending (seq_repairs)
+   * - DR38
+     - the planted fault that must move the model is not caught at ff_hot
+     - medium
+     - the model's block deck converges without ngspice's transient fallback (a standing current
+       through the held VOUT, Newton's limit 500; design log, item 52), after which the block fit
+       of the faulty circuit gives a model at ff_hot as well; the fit's refusals are unchanged
+     - faults check of signoff/crivreg.toml (sign-off); design runs of the model bench on a copy
+       with the fault, extracted core
+     - the faulty circuit's model PSRR at 100 kHz, 0.5 mA: 21.7, 21.6, 5.7 and 20.5 dB at tt,
+       ss_cold, ss_hot and ff_hot against 41.2 to 45.7 dB (design runs); its pending row removed,
+       the sign-off's faults check judges it
+
+10. Review of the repaired later-work plan
+------------------------------------------
+
+Each finding of the review of the repaired later-work plan (crivreg design review, fourth table):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 8 24 18 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - result
+   * - DR39
+     - pre-biasing VG in BIAS fights the discharge
+     - high
+     - VG stays clamped to VIN through BIAS; the ceiling acts only from EN_REG, while the discharge
+       still holds VOUT for the ramp-start delay
+     - wake bench (rows bias_vout, wake_monotonic) and modes bench (rows restart_bias_vout,
+       restart_monotonic), every corner
+     - bias_vout 2.7 to 7.4 mV (ff_hot), restart_bias_vout the same (repair datasheet run); at most
+       7.46 mV in the 60 seeded wake-ups (repair mismatch run); wake_monotonic as DR31
+   * - DR40
+     - a BIAS timeout back to OFF either parks against the EN rule or loops
+     - medium
+     - open: no BIAS timeout is built yet
+     - none yet
+     - open; signoff/pending (seq_repairs)
+   * - DR41
+     - a clock gate that compares EN with the last sampler stage lets two short pulses add up
+     - medium
+     - open: the clock gate is not yet repaired
+     - none yet
+     - open; signoff/pending (seq_repairs)
+   * - DR42
+     - a BIAS_OK at half the nominal current still does not mean a settled bias
+     - low
+     - as DR32: the BIAS minimum of 24 cycles is the settling guarantee at 12 MHz
+     - rows bias_settle and bias_settle_seeded
+     - as DR32
+   * - DR43
+     - the sense device cannot share VSD with the pass device in a short
+     - low
+     - open: the current limit is not built
+     - none yet
+     - open; signoff/pending (current_limit)
