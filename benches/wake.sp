@@ -68,9 +68,15 @@ while k lt nr
   end
   let k = k + 1
 end
+* VREF pin's lowest from EN_BIAS rising, on the simulator's own points:
+* DIS's falling edge couples a dip of about 1 ns into it
+let rbias = vecmin(rt + 1 - (v(xdut.en_bias) gt 0.5 * v(vin)) * (v(vin) gt 0.5))
+let rwake = rt ge rbias
+let rdip = 1e3 * (0.35 - vecmin(v(vref) * rwake + (1 - rwake)))
 * variables outlive the plot that linearize replaces
 set rseen = $&rseen
 set rfall = $&rfall
+set rdip = $&rdip
 linearize
 let t = time
 let vo = v(vout)
@@ -92,7 +98,6 @@ let treg = vecmin(t + 1 - (v(xdut.en_reg) gt 0.5 * v(vin)) * hi)
 let trdy = vecmin(t + 1 - (v(ready) gt 0.5 * v(vin)) * hi)
 let okt = vecmin(t + 1 - (v(xdut.bias_ok) gt 0.5 * v(vin)) * hi)
 let wfin = (t ge 32u) * (t le 34u)
-let wake = t ge tbias
 * the sequencer acted: EN_BIAS, EN_REG and READY rose after EN
 if (tbias gt te) & (treg gt tbias) & (trdy lt 1) & (okt lt 1) & (mean(wfin) gt 0)
   let bias_us = 1e6 * (tbias - te)
@@ -110,7 +115,7 @@ if (tbias gt te) & (treg gt tbias) & (trdy lt 1) & (okt lt 1) & (mean(wfin) gt 0
     let wake_peak_mv = 1e3 * vecmax(vo)
     echo "wake_peak_mv = $&wake_peak_mv"
     * the source is 0.35 V: the pin's dip is 0.35 V less its lowest
-    let wake_vref_dip_mv = 1e3 * (0.35 - vecmin(v(vref) * wake + (1 - wake)))
+    let wake_vref_dip_mv = $rdip
     echo "wake_vref_dip_mv = $&wake_vref_dip_mv"
     if $rseen gt 0
       let wake_monotonic_mv = 1e3 * $rfall
