@@ -24,10 +24,29 @@ FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+
 VOID = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted"
                   r"|interrupted due to error|Timestep too small|no such command|^Undefined parameter"
                   r"|Unable to open input file|^Too (few|many) parameters for subcircuit")
+# figures a bench read wrongly before its repair: the repair's commit, the mark, how
+MISREAD = {
+    "wake_vref_dip_mv": ("9a95e7a", "read on a 10 ns grid",
+                         "read after linearize onto the bench's 10 ns grid, which steps over a dip of about 1 ns; "
+                         "the bench reads it on the simulator's own time points from 9a95e7a on"),
+}
 
 
 def fail(msg):
     sys.exit(f"figures: {msg}")
+
+
+def misread_marks(source):
+    """{figure: (mark, how)} for runs made at the commit of 'Source tree: commit X, ...' before each repair"""
+    head = re.match(r"Source tree: commit (\w+)", source).group(1)
+    marks = {}
+    for name, (fix, mark, how) in MISREAD.items():
+        r = subprocess.run(["git", "merge-base", "--is-ancestor", fix, head], capture_output=True)
+        if r.returncode not in (0, 1):
+            fail(f"git cannot tell whether {fix} precedes {head}: a shallow clone?")
+        if r.returncode == 1:
+            marks[name] = (mark, how)
+    return marks
 
 
 # configuration
@@ -321,6 +340,7 @@ def main():
         runs += got
         configs.append((config, run_dir, sorted({r["bench"] for r in got})))
     lines, state = judge(runs, rows)
+    marks = misread_marks(source)
     for _, run_dir in pairs:
         check_values_csv(run_dir, [ln for ln in lines if ln["run"]["run_dir"] == run_dir], rows)
 
@@ -385,14 +405,17 @@ def main():
             bad = [ln for ln in mine if ln["verdict"] != "pass"]
             key = (lambda ln: ln["value"]) if row.get("min") is not None else (lambda ln: -ln["value"])
             worst = sorted(bad or mine, key=lambda ln: (math.isfinite(ln["value"]), key(ln)))[0]
+            mark = marks.get(row["figure"].split(".", 1)[1].lower())
             body.append([r, row["figure"], limit_text(row), len(mine), worst["text"], where_of(worst["run"]),
-                         "pass" if not bad else f"{len(bad)} {bad[0]['verdict']}"])
+                         ("pass" if not bad else f"{len(bad)} {bad[0]['verdict']}") + (f", {mark[0]}" if mark else "")])
         else:
             bench = row["figure"].split(".", 1)[0]
             reason = ("; ".join(sorted(st["reasons"])) if st else
                       f"bench {bench} not run here" if bench in benches_known else f"no bench {bench} configured")
             idle.append([r, row["figure"], reason])
     text += table(["row", "figure", "limit", "figures", "worst", "at", "verdict"], body)
+    for name, (mark, how) in sorted(marks.items()):
+        text += [f"Marked \"{mark}\": {name}, {how}.", ""]
     if idle:
         text += ["The rows of the configurations not judged here, with the reason:", ""]
         text += table(["row", "figure", "reason"], idle)
@@ -407,7 +430,9 @@ def main():
         mine = [ln for ln in lines if ln["run"]["bench"] == bench]
         mine.sort(key=lambda ln: (order.index(ln["run"]["corner"]), ln["run"]["seed"] or 0))
         text += table(["crossing", "figure", "value", "row", "limit", "verdict"],
-                      [[where_of(ln["run"]), ln["figure"], ln["text"], ln["row"], ln["limit"], ln["verdict"]]
+                      [[where_of(ln["run"]), ln["figure"], ln["text"], ln["row"], ln["limit"],
+                        ln["verdict"] + (f", {marks[ln['name']][0]}" if ln["name"] in marks and ln["row"] != "(none)"
+                                         else "")]
                        for ln in mine])
 
     while text and text[-1] == "":

@@ -284,7 +284,7 @@ def summarise(row, entry):
         ok = ((row.get("min") is None or worst[2] >= row["min"]) and
               (row.get("max") is None or worst[2] <= row["max"]))
         if not ok:
-            verdict = "missed (stretch)" if row.get("stretch") else "MISSED"
+            verdict = "missed (stretch)" if row.get("stretch") else "fails"
     elif row.get("min") is None and row.get("max") is None:
         verdict = "reported"
     return cell(lo), fmt(typ[2]) if typ else "—", cell(hi), verdict, worst
@@ -556,10 +556,12 @@ def power_part(nets, pd_runs, logic_runs, netlist, issues):
     where = "; ".join(f"{r['corner']}: {rel(os.path.dirname(r['dir']))}/{r['folder']}" for r in used)
     out += ["Wake-up from power-down with a 0.5 mA load, run by the sequencer (bench wake: crivreg_macro, "
             "the flow's netlist in d_cosim, CLK 8 MHz, RST_N released at 0.5 us, EN high at 2 us). The rows "
-            "bias_start, bias_settle, bias_vout, wake_time, wake_peak, wake_monotonic and wake_vref_dip "
-            "(section 4) hold its figures at every corner; ready_margin holds READY's lead over VOUT at 12 MHz "
-            "(bench ready), and en_pulse_ignored, abort_peak, restart_monotonic, restart_bias_vout, "
-            "clk_stop_hold and rst_power_down the mode changes through the logic (bench modes). At the RAMP "
+            "bias_start, bias_settle, bias_vout, wake_time, wake_peak and wake_monotonic (section 4) hold its "
+            "figures at every corner; ready_margin holds READY's lead over VOUT at 12 MHz (bench ready), and "
+            "en_pulse_ignored, abort_peak, restart_monotonic, restart_bias_vout, clk_stop_hold and "
+            "rst_power_down the mode changes through the logic (bench modes). Row wake_vref_dip fails: DIS's "
+            "falling edge couples a dip of about 1 ns into the VREF pin through the core's wiring, so a shared "
+            "reference sees it. At the RAMP "
             "edge the release block holds VG just above the pass device's threshold and has kept V1 at its "
             "regulating level through BIAS, and the soft start and the discharge wait some 0.1 us for VG, so "
             "that VOUT follows the soft start from its first millivolts without winding up:",
@@ -670,6 +672,14 @@ def records_part():
         out += tb
     out += [f"Its sections, for the rest: {'; '.join(t for t, _ in secs)}.", ""]
     return out, ""
+
+
+def cload_stale():
+    """what stands against the committed output capacitance sweep, or None"""
+    if not os.path.exists(os.path.join(ROOT, CLOAD_CSV)):
+        return None
+    _, notes = cload.read_csv(os.path.join(ROOT, CLOAD_CSV))
+    return cload.superseded(next((n for n in notes if n.startswith("Source tree")), ""))
 
 
 def pending_rows():
@@ -843,7 +853,8 @@ def main():
         ["temperature", f"{min(temps):g}", f"{cn['tt']['temp']:g}", f"{max(temps):g}", "°C", ""],
         ["load current", "0.5", "", "5", "mA", "switched MOS sink, 1:100 cascode mirror"],
         ["reference VREF", "", "0.35", "", "V", "through an rppd source resistor (0.5u/19.4u)"],
-        ["output capacitance", "", "100", "", "pF", "MIM; the range that stays stable is in section 10"],
+        ["output capacitance", "", "100", "", "pF", "MIM; margins specified at 100 pF" if cload_stale() else
+         "MIM; the range that stays stable is in section 10"],
         ["output voltage VOUT", "", "0.85", "", "V", "set by a 7/17 rppd divider, no trim"]])
     text += ["The four corners every row is simulated at (res, cap and hbt are the kit's corners of "
              "the resistors, MIM capacitors and bipolars):", ""]
@@ -1051,13 +1062,18 @@ def main():
         values, at, good, (lo, hi), edges = cload.find_range(points)
         net = next((n[len("netlist: "):] for n in notes if n.startswith("netlist: ")), "unknown")
         made = next((n for n in notes if n.startswith("Source tree")), "")
+        stale = cload.superseded(made)
         text += [f"From ``make cload-sweep`` ({CLOAD_RST}, its data in {CLOAD_CSV}): the loop bench with the "
                  "output capacitance swept, at the four corners and loads of 0.5, 1, 2 and 5 mA, on the "
-                 f"extracted core ({net}). Phase margin of at least {cload.PM_MIN:g}° and gain margin of at "
-                 f"least {cload.GM_MIN:g} dB hold everywhere from {cload.pf_text(lo)} to {cload.pf_text(hi)} "
-                 f"of the values swept. The sweep's own record: {made}", "",
-                 " ".join(cload.edge_text(e) for e in edges), ""]
-        text += ["The least margins over the corners and loads at each value swept:", ""]
+                 f"extracted core ({net}). "
+                 + (f"{stale} The margins are specified at 100 pF (section 4)." if stale else
+                    f"Phase margin of at least {cload.PM_MIN:g}° and gain margin of at least {cload.GM_MIN:g} dB "
+                    f"hold everywhere from {cload.pf_text(lo)} to {cload.pf_text(hi)} of the values swept.")
+                 + f" The sweep's own record: {made}", ""]
+        if not stale:
+            text += [" ".join(cload.edge_text(e) for e in edges), ""]
+        text += [("The least margins of that sweep" if stale else "The least margins")
+                 + " over the corners and loads at each value swept:", ""]
         body = []
         for v in values:
             pw, gw = cload.worst(at[v], "pm"), cload.worst(at[v], "gm")
@@ -1067,7 +1083,8 @@ def main():
         png = cload_plot(points, issues)
         text += [f".. figure:: {png}", "   :width: 600px", "",
                  "   Figure 10.1: least phase and gain margin over the four corners and loads against output "
-                 f"capacitance, limits dotted, the nominal 100 pF grey; extracted core ({net}); ``make cload-sweep``.", ""]
+                 f"capacitance, limits dotted, the nominal 100 pF grey; extracted core ({net}); ``make cload-sweep``"
+                 + (f" on {made.split()[3].rstrip(',')}, superseded." if stale else "."), ""]
 
     # 11
     text += section("Unmet and not built", 11)

@@ -603,6 +603,12 @@ sequencer's own findings stay open in signoff/pending (seq_repairs):
      - the faulty circuit's model PSRR at 100 kHz, 0.5 mA: 21.7, 21.6, 5.7 and 20.5 dB at tt,
        ss_cold, ss_hot and ff_hot against 41.2 to 45.7 dB (design runs); its pending row removed,
        the sign-off's faults check judges it
+   * - DR44
+     - DIS's falling edge dips the VREF pin 37.5 to 48.9 mV for about 1 ns
+     - medium
+     - wake_vref_dip read on the simulator's own points; layout not repaired
+     - wake bench, four corners, 9a95e7a
+     - fails 10 mV; signoff/pending
 
 10. Review of the repaired later-work plan
 ------------------------------------------
