@@ -28,7 +28,8 @@ FOLDER = re.compile(r"^(\w+?)_cload_([0-9.]+)([fpnu])$")
 # sweeps that no longer describe the design, by the commit they ran on
 SUPERSEDED = {
     "b7b90ff": "The sweep was run on b7b90ff, before the pass device's present length, and does not hold for "
-               "the current design: at 160 pF the gain margin fails 10 dB at ff_hot, 0.5 mA.",
+               "the current design: at 160 pF the gain margin fails 10 dB at ff_hot, 0.5 mA (9.66 dB in the "
+               "loop bench on 9a95e7a, extracted core).",
 }
 
 
@@ -37,9 +38,8 @@ def fail(msg):
 
 
 def superseded(source):
-    """what stands against a sweep whose record reads 'Source tree: commit X, ...', or None"""
-    m = re.match(r"Source tree: commit (\w+)", source)
-    return SUPERSEDED.get(m.group(1)) if m else None
+    """what stands against a sweep whose record is source, provenance()'s text, or None"""
+    return SUPERSEDED.get(figures.commit_of(source))
 
 
 def pf_text(pf):

@@ -37,8 +37,8 @@ def fail(msg):
 
 
 def misread_marks(source):
-    """{figure: (mark, how)} for runs made at the commit of 'Source tree: commit X, ...' before each repair"""
-    head = re.match(r"Source tree: commit (\w+)", source).group(1)
+    """{figure: (mark, how)} for runs made at the commit of source, provenance()'s text, before each repair"""
+    head = commit_of(source)
     marks = {}
     for name, (fix, mark, how) in MISREAD.items():
         r = subprocess.run(["git", "merge-base", "--is-ancestor", fix, head], capture_output=True)
@@ -318,6 +318,12 @@ def provenance():
              "commit, then run again")
     return (f"Source tree: commit {head.stdout.strip()}, clean."
             f" Written {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC.")
+
+
+def commit_of(source):
+    """the commit that provenance()'s text names, or None"""
+    m = re.match(r"Source tree: commit (\w+)", source)
+    return m.group(1) if m else None
 
 
 def main():

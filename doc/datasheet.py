@@ -674,14 +674,6 @@ def records_part():
     return out, ""
 
 
-def cload_stale():
-    """what stands against the committed output capacitance sweep, or None"""
-    if not os.path.exists(os.path.join(ROOT, CLOAD_CSV)):
-        return None
-    _, notes = cload.read_csv(os.path.join(ROOT, CLOAD_CSV))
-    return cload.superseded(next((n for n in notes if n.startswith("Source tree")), ""))
-
-
 def pending_rows():
     rows = []
     with open(os.path.join(ROOT, PENDING)) as fh:
@@ -845,6 +837,12 @@ def main():
     cn = cfg["corners"]
     vdds = [cn[c]["vdd"] for c in CORNERS]
     temps = [cn[c]["temp"] for c in CORNERS]
+    # the committed output capacitance sweep, its record, and what stands against it
+    sweep = None
+    if os.path.exists(os.path.join(ROOT, CLOAD_CSV)):
+        points, notes = cload.read_csv(os.path.join(ROOT, CLOAD_CSV))
+        made = next((n for n in notes if n.startswith("Source tree")), "")
+        sweep = (points, notes, made, cload.superseded(made))
     text += section("Operating conditions", 3)
     text += ["The conditions over which section 4's figures hold:", ""]
     text += figures.table(["parameter", "min", "typ", "max", "unit", "note"], [
@@ -853,7 +851,7 @@ def main():
         ["temperature", f"{min(temps):g}", f"{cn['tt']['temp']:g}", f"{max(temps):g}", "°C", ""],
         ["load current", "0.5", "", "5", "mA", "switched MOS sink, 1:100 cascode mirror"],
         ["reference VREF", "", "0.35", "", "V", "through an rppd source resistor (0.5u/19.4u)"],
-        ["output capacitance", "", "100", "", "pF", "MIM; margins specified at 100 pF" if cload_stale() else
+        ["output capacitance", "", "100", "", "pF", "MIM; margins specified at 100 pF" if sweep and sweep[3] else
          "MIM; the range that stays stable is in section 10"],
         ["output voltage VOUT", "", "0.85", "", "V", "set by a 7/17 rppd divider, no trim"]])
     text += ["The four corners every row is simulated at (res, cap and hbt are the kit's corners of "
@@ -1054,15 +1052,13 @@ def main():
 
     # 10
     text += section("Output capacitance range", 10)
-    if not os.path.exists(os.path.join(ROOT, CLOAD_CSV)):
+    if sweep is None:
         issues.append(f"{CLOAD_CSV} is missing (make cload-sweep)")
         text += [f"Not available: {CLOAD_CSV} is missing; ``make cload-sweep`` makes it.", ""]
     else:
-        points, notes = cload.read_csv(os.path.join(ROOT, CLOAD_CSV))
+        points, notes, made, stale = sweep
         values, at, good, (lo, hi), edges = cload.find_range(points)
         net = next((n[len("netlist: "):] for n in notes if n.startswith("netlist: ")), "unknown")
-        made = next((n for n in notes if n.startswith("Source tree")), "")
-        stale = cload.superseded(made)
         text += [f"From ``make cload-sweep`` ({CLOAD_RST}, its data in {CLOAD_CSV}): the loop bench with the "
                  "output capacitance swept, at the four corners and loads of 0.5, 1, 2 and 5 mA, on the "
                  f"extracted core ({net}). "
@@ -1084,7 +1080,7 @@ def main():
         text += [f".. figure:: {png}", "   :width: 600px", "",
                  "   Figure 10.1: least phase and gain margin over the four corners and loads against output "
                  f"capacitance, limits dotted, the nominal 100 pF grey; extracted core ({net}); ``make cload-sweep``"
-                 + (f" on {made.split()[3].rstrip(',')}, superseded." if stale else "."), ""]
+                 + (f" on {figures.commit_of(made)}, superseded." if stale else "."), ""]
 
     # 11
     text += section("Unmet and not built", 11)

@@ -607,7 +607,7 @@ sequencer's own findings stay open in signoff/pending (seq_repairs):
      - DIS's falling edge dips the VREF pin 37.5 to 48.9 mV for about 1 ns
      - medium
      - wake_vref_dip read on the simulator's own points; layout not repaired
-     - wake bench, four corners, 9a95e7a
+     - wake bench, extracted core, four corners, 9a95e7a
      - fails 10 mV; signoff/pending
 
 10. Review of the repaired later-work plan

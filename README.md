@@ -113,7 +113,7 @@ extracted.
 | own: bias_vout, VOUT in BIAS | ≤ 10 mV | 7.36 mV (ff_hot) |
 | own: wake_peak | ≤ 892.5 mV | 853.3 mV (ss_cold) |
 | own: wake_monotonic, VOUT's largest fall below its running peak from EN_REG on | ≤ 2 mV | 1.06 mV (ff_hot) |
-| own: wake_vref_dip, VREF pin through 10 kΩ | ≤ 10 mV | fails: 48.9 mV (ff_hot; `signoff sim signoff/crivreg.toml wake` on 9a95e7a) |
+| own: wake_vref_dip, VREF pin through 10 kΩ | ≤ 10 mV | fails: 48.9 mV (ff_hot; extracted core, `signoff sim signoff/crivreg.toml wake` on 9a95e7a) |
 | own: ready_margin, READY after VOUT within 1 %, 12 MHz | ≥ 2 us | 4.04 us (ss_cold) |
 | own: en_pulse_ignored, a 1-cycle EN pulse changes nothing | ≥ 1 | 1 at every corner |
 | own: abort_peak, EN low 10 cycles in RAMP | ≤ 892.5 mV | 853.0 mV (ss_cold) |
@@ -161,7 +161,8 @@ The recorded runs below are not part of CI; each writes its generated document i
 - `make cload-sweep` (doc/cload_sweep.rst, from a clean clone of b7b90ff, extracted core, four
   corners, 0.5 to 5 mA): The sweep was run on b7b90ff, before the pass device's present length,
   and does not hold for the current design: at 160 pF the gain margin fails 10 dB at ff_hot,
-  0.5 mA. The margins are specified at 100 pF (the datasheet, section 4).
+  0.5 mA (9.66 dB in the loop bench on 9a95e7a, extracted core). The margins are specified at
+  100 pF (the datasheet, section 4).
 - `make datasheet` (doc/datasheet.rst): electrical characteristics over the corners, typical curves
   (doc/datasheet_*.png), power-down and wake-up, the layout with its paired-net table, the model's
   agreement, the records and what is unmet; it runs only on a clean tree and names its commit.
